@@ -5,7 +5,7 @@ PYTHON ?= python3
 VVP_DIR := build/rtl
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all build rtl deps channel test bench plots signoff clean
+.PHONY: all build rtl deps channel test bench plots crossings signoff clean
 
 all: build
 
@@ -38,6 +38,10 @@ plots: deps build
 	signoff sim $(CONFIG) channel --corner tt
 	signoff sim $(CONFIG) noise --corner ss_hot
 	$(PYTHON) doc/plots.py
+
+# every block bench at the crossing corners, outside CI, into doc/crossings.rst
+crossings: deps build
+	$(PYTHON) crossings/run.py
 
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
