@@ -102,6 +102,9 @@ Detector-mode gain 4.5% above test-mode gain with the detector attached
 Detector-mode gain 3.7% below test-mode gain at ff
    The detector bench first took the test-mode gain from codes 0 to 3 only, to save frames. Each steered cell adds a small net charge at its two edges (about 0.3 fC at ff and 70 C, 0.05 LSB), which inflated a slope taken over three codes by about 3%, while the CTIA integrated the same slope (177.7 fF effective at ff and 70 C) in both modes. The bench now runs all 16 test frames and takes the end-point slope of the whole staircase, as the tester does. The difference at ff and 70 C is now 0.2%.
 
+Phase margin read a turn too high
+   The stability bench printed 180 deg plus the continuous phase at the crossover, and with the cds cell as load that read 429.7 deg at ss_cold, a figure that passes whatever the loop does. It also carried its own reference stack and a column load unlike the cds cell. The bench now wires the injection_dac, bias, ctia, row_follower and cds cells and the kit drivers as the channel does, with 1 pF on OUT and the bench reference of the other decks, and takes the crossover phase against the phase at the bottom of the sweep, wrapped into one turn, so the margin lies between -180 and 180 deg. The sweep starts at 1 mHz because the 1 GOhm hold across Cint puts a pole and a zero near 0.1 and 0.8 Hz, which at 1 Hz still turn the loop by about 34 deg. The worst margins of the schematic runs over the five corners are 67.4 deg in reset and 78.0 deg in integration, both at ff_cold without the detector. With the reset switch at a tenth of its width (the planted fault) the reset margin with the detector reads 58.2 deg at tt, 54.3 deg at ss_hot and 45.4 deg at ss_cold, and 60.1 and 63.0 deg at ff_cold and ff_hot.
+
 Noise spectra not found
    After a ``noise`` analysis the current plot holds the integrated totals. The deck steps back to the spectrum with ``setplot previous`` before writing it.
 
