@@ -1,4 +1,4 @@
-"""Detector-mode gain against the test-mode staircase, and recovery after an overrange frame."""
+"""Detector-mode gain against the bare channel's test staircase, the held level over the flag, and overrange frames."""
 
 import os
 import sys
@@ -12,8 +12,11 @@ from benches import channel_post, records  # noqa: E402
 TEST_CODES = tuple(range(16))
 STEP_AMPS = 2e-9
 # photocurrents of the detector frames, as multiples of full scale (32 nA)
-DETECTOR_SCHEDULE = (0, 1, 2, 10, 0, 1)
+DETECTOR_SCHEDULE = (0, 1, 2, 10, 0, 1, 60)
 FULL_SCALE_AMPS = 32e-9
+LEVEL_NAMES = {0: "dark", 1: "full_scale", 2: "twice_full_scale", 10: "ten_full_scale", 60: "sixty_full_scale"}
+# both channels hang on the same sequencer lines, so their flags must agree to within the drivers' skew
+FLAG_SKEW_LIMIT = 5e-9
 
 
 DetectorError = records.RecordError
@@ -30,12 +33,40 @@ def read_copies(path):
     return values
 
 
-def measure(record, photo_time, photo_current, copies):
-    frames = channel_post.find_frames(record)
+def staircase_frames(frames, name):
     tests = [frame for frame in frames if frame["test"]]
-    if [frame["code"] for frame in tests] != list(TEST_CODES):
-        raise DetectorError(f"test frames carry codes {[frame['code'] for frame in tests]}, expected {list(TEST_CODES)}")
-    after = [frame for frame in frames if not frame["test"] and frame["rise"] > tests[-1]["fall"]]
+    codes = [frame["code"] for frame in tests]
+    if codes != list(TEST_CODES):
+        raise DetectorError(f"test frames of the {name} carry codes {codes}, expected {list(TEST_CODES)}")
+    return tests
+
+
+def rise_level(record, frame):
+    return float(np.interp(frame["rise"], record["time"], record["out"]))
+
+
+def early_departure(record, frame):
+    """Largest distance of OUT from its late level between the flag's rise and the late half of the flag."""
+    time = record["time"]
+    end = frame["fall"] - 0.5 * (frame["fall"] - frame["rise"])
+    inside = (time > frame["rise"]) & (time < end)
+    points = np.concatenate(([frame["rise"]], time[inside], [end]))
+    wave = np.interp(points, time, record["out"])
+    return float(np.abs(wave - frame["level"]).max())
+
+
+def measure(record, bare, photo_time, photo_current, copies):
+    frames = channel_post.find_frames(record)
+    bare_frames = channel_post.find_frames(bare)
+    if len(frames) != len(bare_frames):
+        raise DetectorError(f"{len(frames)} frames on the detector channel against {len(bare_frames)} on the bare channel")
+    skew = max(abs(ours["rise"] - theirs["rise"]) for ours, theirs in zip(frames, bare_frames))
+    if skew > FLAG_SKEW_LIMIT:
+        raise DetectorError(f"the flags of the two channels differ by {skew:.3g} s, so they did not run on one sequencer")
+
+    bare_tests = staircase_frames(bare_frames, "bare channel")
+    attached_tests = staircase_frames(frames, "detector channel")
+    after = [frame for frame in frames if not frame["test"] and frame["rise"] > attached_tests[-1]["fall"]]
     if len(after) != len(DETECTOR_SCHEDULE):
         raise DetectorError(f"{len(after)} detector frames after the test frames, expected {len(DETECTOR_SCHEDULE)}")
 
@@ -51,27 +82,34 @@ def measure(record, photo_time, photo_current, copies):
             raise DetectorError(f"photocurrents {currents} do not follow the schedule {DETECTOR_SCHEDULE} of full scale")
 
     # end-point slope of the whole staircase, as the tester reads it
-    test_gain = (tests[-1]["level"] - tests[0]["level"]) / (copies["copy_code15_a"] - copies["copy_code0_a"])
+    step_amps = copies["copy_code15_a"] - copies["copy_code0_a"]
+    test_gain = (bare_tests[-1]["level"] - bare_tests[0]["level"]) / step_amps
+    attached_gain = (attached_tests[-1]["level"] - attached_tests[0]["level"]) / step_amps
     detector_gain = (after[1]["level"] - after[0]["level"]) / (currents[1] - currents[0])
     lsb_volts = abs(test_gain) * STEP_AMPS
-    return {
+
+    figures = {
         "test_transimpedance_mohm": test_gain / 1e6,
+        "attached_test_transimpedance_mohm": attached_gain / 1e6,
         "detector_transimpedance_mohm": detector_gain / 1e6,
         "gain_error_pct": (detector_gain / test_gain - 1) * 100,
         "dark_recovery_lsb": abs(after[4]["level"] - after[0]["level"]) / lsb_volts,
         "bright_recovery_lsb": abs(after[5]["level"] - after[1]["level"]) / lsb_volts,
-        "level_dark_v": after[0]["level"],
-        "level_full_scale_v": after[1]["level"],
-        "level_twice_full_scale_v": after[2]["level"],
-        "level_ten_full_scale_v": after[3]["level"],
+        "flag_settling_lsb": max(early_departure(record, frame) for frame in after) / lsb_volts,
     }
+    for multiple, name in LEVEL_NAMES.items():
+        frame = after[DETECTOR_SCHEDULE.index(multiple)]
+        figures[f"level_{name}_v"] = frame["level"]
+        figures[f"rise_level_{name}_v"] = rise_level(record, frame)
+    return figures
 
 
 def read_and_measure(folder):
     record = channel_post.read_record(os.path.join(folder, "channel.txt"))
+    bare = channel_post.read_record(os.path.join(folder, "bare.txt"))
     photo_time, photo_current = read_photocurrent(os.path.join(folder, "photocurrent.txt"))
     copies = read_copies(os.path.join(folder, "detector_copies.txt"))
-    return measure(record, photo_time, photo_current, copies)
+    return measure(record, bare, photo_time, photo_current, copies)
 
 
 def main():
