@@ -107,10 +107,10 @@ IPROBE_DC 0 out_dc dc 0 ac 1
 .control
 set noaskquit
 
-* Loop gain from the two injections, T = (Tv Ti - 1)/(Tv + Ti + 2). The sweep starts at
-* 1 mHz, far below the 1 GOhm hold corners, so the first point carries the dc phase of the loop.
-* The crossover phase is taken against it and wrapped into (-360, 0], so the margin lies in
-* (-180, 180] and a loop with more than 180 deg of lag reads negative.
+* loop gain from the two injections, T = (Tv Ti - 1)/(Tv + Ti + 2)
+* the sweep starts at 1 mHz, far below the 1 GOhm hold corners, so its first point carries the dc
+* phase of the loop. The crossover phase is taken against it and wrapped into (-360, 0], so the
+* margin lies in (-180, 180] and a loop with more than 180 deg of lag reads negative.
 
 * integration, reset switch off, clamp open, sample closed
 op
