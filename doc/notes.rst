@@ -109,7 +109,7 @@ Power-up row could not see the VREF_F filter
    The power-up bench reads VREF_F 80 ns after its short to VREF opens, so an open pseudo-resistor or a leak acting over milliseconds passes it. The vref_filter bench takes the bias cell on its own, settled with STARTUP low, and reads the admittance of VREF_F at 1 Hz, whose real part is the pseudo-resistor's conductance and whose imaginary part the filter capacitance. A first version forced 2 pA into VREF_F and read 74 TOhm at ss_cold, the drop of a pseudo-resistor driven far out of its small-signal range, so the small-signal admittance is used instead. With ngspice's default gmin the junctions on the node read 0.024 Hz at ss_cold in place of 0.0018 Hz, so the deck runs with gmin at 1e-15. The row vref_filter_corner holds the corner between 0.1 Hz and 1 kHz. Schematic runs read 0.23 Hz (51 GOhm) at tt, 0.47 Hz at ss_hot, 0.0018 Hz (5.9 TOhm) at ss_cold, 0.51 Hz at ff_cold and 34.9 Hz (0.39 GOhm) at ff_hot, so the row is missed at ss_cold. The bias cell gives the lvt pair's value at ff and 70 C only. On the slow corner at 0 C it comes within two decades of the regular devices it replaced, and a change to the bias cell is needed. With the pseudo-resistor's far terminal left open the bench reads 3.6e-5 Hz at ss_cold, 1.7e-4 Hz at tt, 0.015 Hz at ss_hot, 4.7e-5 Hz at ff_cold and 0.059 Hz at ff_hot, and with both gates on VSS it reads 11.9 kHz at ss_cold and 101 kHz at ff_hot. At the crossing corners the row is also missed at ss_cold_high_supply (0.0018 Hz), ss_cold_low_passives (0.0023 Hz) and sf_high_supply (0.00036 Hz, 29.6 TOhm), and the highest corner is 124 Hz at fs_low_supply.
 
 Detector-mode gain was judged against a staircase with the detector attached
-   The tester reads the staircase before any detector is bonded, but the detector bench took it from the channel whose detector was attached, and the detector's 1 pF on IN shortens the test step. The bench now runs a second, bare channel on the same sequencer lines, with its own bench reference, takes the end-point slope of its 16 test frames, and compares the detector channel's detector-mode transimpedance with it. The post script refuses records whose flags differ by more than 5 ns. Against the bare channel the error reads -0.32% at tt, -0.50% at ss_hot, +0.10% at ss_cold, -0.75% at ff_cold and -1.73% at ff_hot (detector bench, schematic). The attached staircase is 0.7 to 1.5% shallower than the bare one (-8.07 against -8.15 MOhm at tt, -9.33 against -9.47 MOhm at ff_hot), so ff_hot now sits 0.27% inside the 2% limit. One run of the two-channel bench (154.8 us of transient) takes 4 min 19 s of user time at tt and 3 min 35 s at ss_cold with KLU, against 5 min 20 s at tt with SPARSE, which gives the same figures to five digits.
+   The tester reads the staircase before any detector is bonded, but the detector bench took it from the channel whose detector was attached, and the detector's 1 pF on IN shortens the test step. The bench now runs a second, bare channel on the same sequencer lines, with its own bench reference, takes the end-point slope of its 16 test frames, and compares the detector channel's detector-mode transimpedance with it. The post script refuses records whose flags differ by more than 5 ns. Against the bare channel the error reads -0.32% at tt, -0.50% at ss_hot, +0.10% at ss_cold, -0.75% at ff_cold and -1.73% at ff_hot (detector bench, schematic). The attached staircase is 0.7 to 1.5% shallower than the bare one (-8.07 against -8.15 MOhm at tt, -9.33 against -9.47 MOhm at ff_hot), so ff_hot now sits 0.27% inside the 2% limit. One run of the two-channel bench (154.8 us of transient) takes 4 min 0 s to 4 min 19 s of user time at tt (two runs) and 3 min 35 s at ss_cold with KLU, against 5 min 20 s at tt with SPARSE, which gives the same figures to five digits.
 
 Held output moved after the detector-mode flag rose
    The CTIA reset at cycle 46 kicks the shared bias lines one cycle before the flag rises, so OUT is still moving early in the flag. The detector bench prints the held level at the flag's rise beside the level late in the flag, and the row detector_flag_settling holds the largest departure from the late level between the rise and the late half of the flag within 0.5 LSB. The worst frame is the one at sixty times full scale, 5.0 mV at tt (0.31 LSB) and 4.5 mV at ss_cold (0.32 LSB), and the row reads 0.35 LSB at ss_hot, 0.27 LSB at ff_cold and 0.33 LSB at ff_hot (detector bench, schematic), so the flag timing is kept. The departure peaks after the rise, for example 2.6 mV at full scale at ss_cold where the level at the rise is 0.9 mV off.
