@@ -1,8 +1,9 @@
 """Input-referred noise estimate of the channel from the noise deck's files.
 
-Three parts are added once each in quadrature: the noise at X in the integrating
-state weighted by the CDS transfer, kT/C of the clamp and of the sample switch, and
-the buffer's noise at OUT in the hold state, unweighted.
+Five parts are added once each in quadrature: the noise at X in the integrating state
+weighted by the CDS transfer, the noise that the clamp opening freezes on X and H, the
+sample switch's kT/C on H, the part of the reset sample that is still settling when the
+clamp opens, and the buffer's noise at OUT in the hold state, unweighted.
 """
 
 import math
@@ -18,7 +19,16 @@ from benches import records  # noqa: E402
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 CDS_WINDOW_S = 3.0e-6
-SCALARS = ("f0_hz", "z_x_ohm", "z_h_ohm", "z_out_ohm", "c_x_f", "c_h_f")
+# the deck writes the input island's charge as a voltage in units of 1 pC
+CHARGE_UNIT_C = 1e-12
+# a release step smaller than this cannot show how far it has settled
+LEAST_RELEASE_STEP_V = 1e-3
+# the holding resistors must not move VREF_F from one state to the next
+VREF_F_TOLERANCE_V = 1e-3
+SCALARS = ("f0_hz", "z_x_ohm", "z_h_ohm", "z_out_ohm", "c_total_f", "c_h_f",
+           "ctia_reset_v", "ctia_clamp_v", "ctia_sample_v",
+           "vref_f_v", "vref_f_clamp_v", "vref_f_transient_v")
+POSITIVE = ("f0_hz", "z_x_ohm", "z_h_ohm", "z_out_ohm", "c_total_f", "c_h_f")
 
 
 NoiseError = records.RecordError
@@ -36,9 +46,14 @@ def read_spectrum(path):
 
 def read_scalars(path):
     values = records.read_named(path, SCALARS)
-    for name in SCALARS:
+    for name in POSITIVE:
         if values[name] <= 0:
             raise NoiseError(f"{path}: {name} = {values[name]} must be positive")
+    if values["c_total_f"] <= values["c_h_f"]:
+        raise NoiseError(f"{path}: c_total_f must exceed c_h_f")
+    for name in ("vref_f_clamp_v", "vref_f_transient_v"):
+        if abs(values[name] - values["vref_f_v"]) > VREF_F_TOLERANCE_V:
+            raise NoiseError(f"{path}: {name} = {values[name]} V is more than 1 mV from vref_f_v = {values['vref_f_v']} V")
     return values
 
 
@@ -59,17 +74,41 @@ def electrons_per_volt(scalars, node):
     return 1 / volts_per_electron
 
 
-def estimate(folder, kelvin):
-    x_frequency, x_density = read_spectrum(os.path.join(folder, "noise_x.txt"))
-    out_frequency, out_density = read_spectrum(os.path.join(folder, "noise_out.txt"))
-    scalars = read_scalars(os.path.join(folder, "noise_scalars.txt"))
+def release_fraction(scalars):
+    """Share of the reset release step that the CTIA still has to settle when the clamp opens."""
+    step = scalars["ctia_reset_v"] - scalars["ctia_sample_v"]
+    if abs(step) < LEAST_RELEASE_STEP_V:
+        raise NoiseError(f"release step of {step * 1e3:.3f} mV is too small to read its settling")
+    fraction = (scalars["ctia_clamp_v"] - scalars["ctia_sample_v"]) / step
+    if not 0 <= fraction <= 1:
+        raise NoiseError(f"release fraction {fraction:.3f} at the clamp opening is outside 0 to 1")
+    return fraction
 
-    chain = math.sqrt(integrate(x_frequency, x_density, True)) * electrons_per_volt(scalars, "x")
-    ktc_volts = math.sqrt(BOLTZMANN * kelvin * (1 / scalars["c_x_f"] + 1 / scalars["c_h_f"]))
-    ktc = ktc_volts * electrons_per_volt(scalars, "h")
-    buffer = math.sqrt(integrate(out_frequency, out_density, False)) * electrons_per_volt(scalars, "out")
-    total = math.sqrt(chain**2 + ktc**2 + buffer**2)
-    return {"chain_e_rms": chain, "ktc_e_rms": ktc, "buffer_e_rms": buffer, "input_e_rms": total}
+
+def estimate(folder, kelvin):
+    def spectrum(name):
+        return read_spectrum(os.path.join(folder, name))
+
+    scalars = read_scalars(os.path.join(folder, "noise_scalars.txt"))
+    chain_volts = math.sqrt(integrate(*spectrum("noise_x.txt"), True))
+    clamp_volts = math.sqrt(integrate(*spectrum("noise_clamp.txt"), False))
+    buffer_volts = math.sqrt(integrate(*spectrum("noise_out.txt"), False))
+    reset_charge = math.sqrt(integrate(*spectrum("noise_reset_charge.txt"), False)) * CHARGE_UNIT_C / ELECTRON
+
+    # the sample switch opening between X and H leaves kT C_X/(C_H C_total) on H
+    sample_volts = math.sqrt(BOLTZMANN * kelvin * (1 / scalars["c_h_f"] - 1 / scalars["c_total_f"]))
+    fraction = release_fraction(scalars)
+
+    parts = {
+        "chain_e_rms": chain_volts * electrons_per_volt(scalars, "x"),
+        "clamp_e_rms": clamp_volts * electrons_per_volt(scalars, "h"),
+        "sample_e_rms": sample_volts * electrons_per_volt(scalars, "h"),
+        "residue_e_rms": fraction * reset_charge,
+        "buffer_e_rms": buffer_volts * electrons_per_volt(scalars, "out"),
+    }
+    total = math.sqrt(sum(value**2 for value in parts.values()))
+    return {**parts, "input_e_rms": total, "release_fraction": fraction,
+            "reset_charge_e_rms": reset_charge, "vref_f_v": scalars["vref_f_v"]}
 
 
 def main():
