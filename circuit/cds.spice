@@ -7,16 +7,18 @@ Cw_col COL VSS 500f ; wire estimate, column line
 XCCOL COL VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, puts the column pole near 2.5 MHz to cut the wideband follower and ctia noise
 
 * sampling capacitor
-XCSMP X COL sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; 2 pF, top plate on the floating node
+XCSMP X COL sky130_fd_pr__cap_mim_m3_1 W=38 L=38 ; 3 pF, top plate on the floating node, large for the gain at H against the noise after it
 Cw_x X VSS 10f ; wire estimate
 
 * clamp level buffer
 * VCLAMP is buffered here so the charge that Csmp moves during the clamp never reaches the filtered reference.
 XMBP BP VCLAMP VSS BP sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; level shift up, well at source
 XMBPS BP VPB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA
+XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 m=2 mult=2 ; 8 pF, band-limits the p stage noise that the clamp freezes on X
 XMBN VDD BP VCB VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt and wide, about 10 kOhm out, little shift down
 XMBNC VCB VCN BNC VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
 XMBNS BNC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 uA keeps the clamp lag under 2% in detector mode
+XCCB VCB VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 m=2 mult=2 ; 8 pF, band-limits the n stage noise without adding lag to the clamp
 Cw_vcb VCB VSS 10f ; wire estimate
 
 * clamp switch
@@ -36,10 +38,9 @@ XMPS PS VPB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 m=4 mult=4 ad=1.16 as=1.16 p
 Cw_ps PS VSS 10f ; wire estimate
 
 * n follower
-XMNF VDD PS OUT VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt keeps OUT above the sink at ss
-XMNC OUT VCN NC VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
-XMNS NC VBN NS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA in four stacks of two sink units, low gm and large area for flicker noise
+XMNF VDD PS OUT VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, and wide for a small vgs, keeps OUT above the sink at fs and 1.62 V
+XMNS OUT VBN NS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA in four stacks of two sink units, low gm and large area for flicker noise, uncascoded for headroom at full scale
 XMNSL NS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 ; 4 pF sets the buffer noise bandwidth
+XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 m=2 mult=2 ; 8 pF sets the buffer noise bandwidth
 Cw_out OUT VSS 50f ; wire estimate
 .ends cds
