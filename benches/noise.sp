@@ -36,10 +36,10 @@ RDET in detcom 1g
 EDET detlevel 0 xc.vref_f 0 1
 VDETAC detcom detlevel dc 0 ac 0
 
-* floating nodes held by noiseless 1 GOhm to a copy of VREF_F
-* the copy draws nothing, so the holding resistors neither pull VREF_F nor close a loop
-* through the clamp-level buffer
-ELEVEL level 0 xc.vref_f 0 1
+* floating nodes held by noiseless 1 GOhm to a bench level at VREF_F, set from the first operating point
+* the level draws nothing from VREF_F, so the holding resistors neither pull it nor close a loop
+* through the clamp-level buffer, and it passes none of VREF_F's noise to X and H
+VLEVEL level 0 dc 0.85
 RBINT in xc.ctia_out 1g noisy=0
 RBX xc.xcds.x level 1g noisy=0
 RBH xc.xcds.h level 1g noisy=0
@@ -54,6 +54,10 @@ IVREF 0 xc.vref_f dc 0 ac 0
 EQX qxmid 0 xc.xcds.x 0 0.5
 EQH qx qxmid xc.xcds.h 0 0.5
 
+* clamp level and OUT together, as OUT-referred volts, for the bias-line noise that both carry
+ESHAREDVCB sharedmid 0 xc.xcds.vcb 0 1
+ESHARED shared sharedmid out 0 1
+
 * charge on the ctia input island in pC, gains set from the measured capacitances
 EQIN qinmid 0 in 0 1
 EQOUT qoutmid qinmid xc.ctia_out 0 -0.2
@@ -62,6 +66,10 @@ EQDET qin qoutmid detcom 0 -1
 .control
 set f0 = 30e3
 set fc = 100e3
+
+op
+let vref_f_level = v(xc.vref_f)
+alter VLEVEL dc = $&vref_f_level
 
 * release transient: reset released at 1.0 us, clamp opens at 1.5 us, sample opens at 4.5 us
 tran 5n 4.6u
@@ -89,6 +97,8 @@ let z_h = mag(v(xc.xcds.h))
 let z_out = mag(v(out))
 echo "z_h_ohm $&z_h" >> noise_scalars.txt
 echo "z_out_ohm $&z_out" >> noise_scalars.txt
+set z_h = "$&z_h"
+set z_out = "$&z_out"
 let c_int = 1/(2*pi*$f0*mag(v(xc.ctia_out)))
 set c_int = "$&c_int"
 echo "c_int_f $c_int" >> noise_scalars.txt
@@ -132,6 +142,18 @@ wrdata noise_x.txt onoise_spectrum
 noise v(out) IAC dec 40 1 1g
 setplot previous
 wrdata noise_out.txt onoise_spectrum
+
+* hold state: the clamp level and OUT share the bias lines, so their sum gives the cross term
+* between the clamp-frozen part and the buffer part
+let shared_weight = $z_out/$z_h
+echo "shared_weight $&shared_weight" >> noise_scalars.txt
+alter ESHAREDVCB gain = $&shared_weight
+noise v(xc.xcds.vcb) IAC dec 40 1 1g
+setplot previous
+wrdata noise_vcb.txt onoise_spectrum
+noise v(shared) IAC dec 40 1 1g
+setplot previous
+wrdata noise_shared.txt onoise_spectrum
 
 * clamp state, ctia integrating: the noise that the clamp opening freezes on X and H
 alter VCLAMP dc = $supply

@@ -3,7 +3,9 @@
 Five parts are added once each in quadrature: the noise at X in the integrating state
 weighted by the CDS transfer, the noise that the clamp opening freezes on X and H, the
 sample switch's kT/C on H, the part of the reset sample that is still settling when the
-clamp opens, and the buffer's noise at OUT in the hold state, unweighted.
+clamp opens, and the buffer's noise at OUT in the hold state, unweighted. The bias lines
+reach both the clamp level and the buffer, so the cross term of those two parts is added
+as well, taken from the clamp level and OUT summed in the hold state.
 """
 
 import math
@@ -25,7 +27,9 @@ CHARGE_UNIT_C = 1e-12
 LEAST_RELEASE_STEP_V = 1e-3
 # the holding resistors must not move VREF_F from one state to the next
 VREF_F_TOLERANCE_V = 1e-3
-SCALARS = ("f0_hz", "z_x_ohm", "z_h_ohm", "z_out_ohm", "c_total_f", "c_h_f",
+# the deck prints the weight of the clamp level to six figures
+WEIGHT_TOLERANCE = 1e-3
+SCALARS = ("f0_hz", "z_x_ohm", "z_h_ohm", "z_out_ohm", "c_total_f", "c_h_f", "shared_weight",
            "ctia_reset_v", "ctia_clamp_v", "ctia_sample_v",
            "vref_f_v", "vref_f_clamp_v", "vref_f_transient_v")
 POSITIVE = ("f0_hz", "z_x_ohm", "z_h_ohm", "z_out_ohm", "c_total_f", "c_h_f")
@@ -51,6 +55,8 @@ def read_scalars(path):
             raise NoiseError(f"{path}: {name} = {values[name]} must be positive")
     if values["c_total_f"] <= values["c_h_f"]:
         raise NoiseError(f"{path}: c_total_f must exceed c_h_f")
+    if abs(values["shared_weight"] * values["z_h_ohm"] / values["z_out_ohm"] - 1) > WEIGHT_TOLERANCE:
+        raise NoiseError(f"{path}: shared_weight = {values['shared_weight']} is not z_out_ohm/z_h_ohm")
     for name in ("vref_f_clamp_v", "vref_f_transient_v"):
         if abs(values[name] - values["vref_f_v"]) > VREF_F_TOLERANCE_V:
             raise NoiseError(f"{path}: {name} = {values[name]} V is more than 1 mV from vref_f_v = {values['vref_f_v']} V")
@@ -99,6 +105,11 @@ def estimate(folder, kelvin):
     sample_volts = math.sqrt(BOLTZMANN * kelvin * (1 / scalars["c_h_f"] - 1 / scalars["c_total_f"]))
     fraction = release_fraction(scalars)
 
+    # cross term of the clamp-frozen and buffer parts, from the sum of the clamp level and OUT
+    shared_power = integrate(*spectrum("noise_shared.txt"), False)
+    level_power = integrate(*spectrum("noise_vcb.txt"), False)
+    cross = (shared_power - scalars["shared_weight"] ** 2 * level_power - buffer_volts**2) * electrons_per_volt(scalars, "out") ** 2
+
     parts = {
         "chain_e_rms": chain_volts * electrons_per_volt(scalars, "x"),
         "clamp_e_rms": clamp_volts * electrons_per_volt(scalars, "h"),
@@ -106,8 +117,11 @@ def estimate(folder, kelvin):
         "residue_e_rms": fraction * reset_charge,
         "buffer_e_rms": buffer_volts * electrons_per_volt(scalars, "out"),
     }
-    total = math.sqrt(sum(value**2 for value in parts.values()))
-    return {**parts, "input_e_rms": total, "release_fraction": fraction,
+    total_power = sum(value**2 for value in parts.values()) + cross
+    if total_power <= 0:
+        raise NoiseError(f"the cross term of {cross:.4g} e-^2 leaves no positive total")
+    return {**parts, "shared_e_rms": math.copysign(math.sqrt(abs(cross)), cross),
+            "input_e_rms": math.sqrt(total_power), "release_fraction": fraction,
             "reset_charge_e_rms": reset_charge, "vref_f_v": scalars["vref_f_v"]}
 
 

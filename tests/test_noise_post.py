@@ -9,7 +9,9 @@ F0 = 30e3
 CINT = 200e-15
 KELVIN = 343.15
 TOP = 1e9
-SPECTRA = ("noise_x.txt", "noise_out.txt", "noise_clamp.txt", "noise_reset_charge.txt")
+SPECTRA = ("noise_x.txt", "noise_out.txt", "noise_clamp.txt", "noise_reset_charge.txt", "noise_vcb.txt", "noise_shared.txt")
+# OUT-referred weight of the clamp level, z_out/z_h
+WEIGHT = 0.3 / 0.4
 PARTS = ("chain_e_rms", "clamp_e_rms", "sample_e_rms", "residue_e_rms", "buffer_e_rms")
 
 
@@ -22,9 +24,12 @@ def volts_per_electron(gain):
 
 
 def write_case(folder, densities=None, gains=(0.5, 0.4, 0.3), c_total=3e-12, c_h=1e-12,
-               release=(0.850, 0.838, 0.835), vref_f=(0.8566, 0.8566, 0.8566)):
+               release=(0.850, 0.838, 0.835), vref_f=(0.8566, 0.8566, 0.8566), cross_density=0.0, weight=WEIGHT):
     densities = {"noise_x.txt": 1e-7, "noise_out.txt": 1e-8, "noise_clamp.txt": 2e-9,
-                 "noise_reset_charge.txt": 3e-9, **(densities or {})}
+                 "noise_reset_charge.txt": 3e-9, "noise_vcb.txt": 4e-9, **(densities or {})}
+    # the summed node carries both spectra plus the cross spectrum, signed, in V^2/Hz at OUT
+    densities.setdefault("noise_shared.txt", math.sqrt(
+        densities["noise_out.txt"] ** 2 + WEIGHT**2 * densities["noise_vcb.txt"] ** 2 + cross_density))
     frequency = numpy.geomspace(1, TOP, 181)
     for name, density in densities.items():
         with open(folder / name, "w") as handle:
@@ -33,7 +38,8 @@ def write_case(folder, densities=None, gains=(0.5, 0.4, 0.3), c_total=3e-12, c_h
     scalars = {"f0_hz": F0, "z_x_ohm": transimpedance(gains[0]), "z_h_ohm": transimpedance(gains[1]),
                "z_out_ohm": transimpedance(gains[2]), "c_total_f": c_total, "c_h_f": c_h,
                "ctia_reset_v": release[0], "ctia_clamp_v": release[1], "ctia_sample_v": release[2],
-               "vref_f_v": vref_f[0], "vref_f_clamp_v": vref_f[1], "vref_f_transient_v": vref_f[2]}
+               "vref_f_v": vref_f[0], "vref_f_clamp_v": vref_f[1], "vref_f_transient_v": vref_f[2],
+               "shared_weight": weight}
     (folder / "noise_scalars.txt").write_text("".join(f"{name} {value:.9e}\n" for name, value in scalars.items()))
 
 
@@ -94,7 +100,30 @@ def test_release_outside_its_range_fails(tmp_path, release):
 def test_total_adds_every_part_once(tmp_path):
     write_case(tmp_path)
     figures = noise_post.estimate(tmp_path, KELVIN)
-    assert figures["input_e_rms"] == pytest.approx(math.sqrt(sum(figures[name] ** 2 for name in PARTS)))
+    assert figures["shared_e_rms"] == pytest.approx(0, abs=1e-3 * figures["buffer_e_rms"])
+    assert figures["input_e_rms"] == pytest.approx(math.sqrt(sum(figures[name] ** 2 for name in PARTS)), rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cross_term_of_the_shared_lines_adds_with_its_sign(tmp_path, sign):
+    write_case(tmp_path, cross_density=sign * 5e-17)
+    figures = noise_post.estimate(tmp_path, KELVIN)
+    cross = sign * 5e-17 * (TOP - 1) / volts_per_electron(0.3) ** 2
+    assert figures["shared_e_rms"] == pytest.approx(math.copysign(math.sqrt(abs(cross)), sign), rel=0.01)
+    parts = sum(figures[name] ** 2 for name in PARTS)
+    assert figures["input_e_rms"] == pytest.approx(math.sqrt(parts + cross), rel=1e-3)
+
+
+def test_cross_term_larger_than_the_parts_fails(tmp_path):
+    write_case(tmp_path, densities={"noise_vcb.txt": 1e-6, "noise_shared.txt": 1e-12})
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.estimate(tmp_path, KELVIN)
+
+
+def test_clamp_level_weight_off_its_gains_fails(tmp_path):
+    write_case(tmp_path, weight=2 * WEIGHT)
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.estimate(tmp_path, KELVIN)
 
 
 def test_doubled_density_doubles_its_part_only(tmp_path):
@@ -107,9 +136,9 @@ def test_doubled_density_doubles_its_part_only(tmp_path):
         assert double[name] == pytest.approx(single[name], rel=1e-9)
 
 
-@pytest.mark.parametrize("loud", SPECTRA)
+@pytest.mark.parametrize("loud", SPECTRA[:4])
 def test_each_spectrum_lands_in_its_own_part(tmp_path, loud):
-    write_case(tmp_path, densities={name: (1e-5 if name == loud else 1e-12) for name in SPECTRA})
+    write_case(tmp_path, densities={name: (1e-5 if name == loud else 1e-12) for name in SPECTRA[:5]})
     figures = noise_post.estimate(tmp_path, KELVIN)
     part = {"noise_x.txt": "chain_e_rms", "noise_out.txt": "buffer_e_rms",
             "noise_clamp.txt": "clamp_e_rms", "noise_reset_charge.txt": "residue_e_rms"}[loud]
