@@ -67,6 +67,7 @@ EQDET qin qoutmid detcom 0 -1
 set f0 = 30e3
 set fc = 100e3
 
+* bench level from the reset-state operating point
 op
 let vref_f_level = v(xc.vref_f)
 alter VLEVEL dc = $&vref_f_level

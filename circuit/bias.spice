@@ -124,9 +124,10 @@ Xstartp startn STARTUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 Xstartn startn STARTUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias line decoupling
-* the ctia cascodes kick VCN when its output slews into reset, and the buffer cascode in the cds
-* on the same line then moves the held output, so VCN carries 4 pF; more on these lines delays start-up
-Xvpbcap VPB VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1 mult=1 ; 2 pF, filters the buffer source noise
+* the ctia cascodes kick VCN when its output slews into reset, so VCN carries 4 pF
+* noise on VPB moves the frozen clamp level and the cds buffer output the same way, so VPB is
+* filtered; more on these lines delays start-up, and more on VBN moves the detector-mode gain
+Xvpbcap VPB VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=4 mult=4 ; 8 pF, the clamp level and the cds buffer carry its noise alike
 Xvcncap VCN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=2 mult=2 ; 4 pF
 
 * wire estimates

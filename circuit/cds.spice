@@ -7,7 +7,7 @@ Cw_col COL VSS 500f ; wire estimate, column line
 XCCOL COL VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, puts the column pole near 2.5 MHz to cut the wideband follower and ctia noise
 
 * sampling capacitor
-XCSMP X COL sky130_fd_pr__cap_mim_m3_1 W=38 L=38 ; 3 pF, top plate on the floating node, large for the gain at H against the noise after it
+XCSMP X COL sky130_fd_pr__cap_mim_m3_1 W=35 L=35 ; 2.5 pF, top plate on the floating node, large for the gain at H against the noise after it
 Cw_x X VSS 10f ; wire estimate
 
 * clamp level buffer

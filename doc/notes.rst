@@ -60,14 +60,18 @@ Noise at 768 electrons
 
    The channel power at tt rose from 56 to 72 uW. The stretch row (300 e-) stays missed.
 
-   The estimate of attempt 3 left out sources. When the clamp opens it freezes the noise of the clamp-level buffer and of the bias lines behind it on X and H, not only the switch's kT/C. The CTIA also settles from its reset release with a time constant near 0.3 us, so part of the reset sample is still moving when the clamp opens and the CDS does not cancel it. The sample switch opening between X and H leaves kT C_X/(C_H C_total) on H, not kT/C_H. Counted once each, the same circuit read 473 e- (chain 292, clamp-frozen 282, sample 121, reset residue 100, buffer 187), still under the 500 e- of the specification but with little margin. The attempts that followed aimed at 400 e- or less, each read on the noise bench at ss_hot:
+   The estimate of attempt 3 left out sources. When the clamp opens it freezes the noise of the clamp-level buffer and of the bias lines behind it on X and H, not only the switch's kT/C. The CTIA also settles from its reset release with a time constant near 0.3 us, so part of the reset sample is still moving when the clamp opens and the CDS does not cancel it. The sample switch opening between X and H leaves kT C_X/(C_H C_total) on H, not kT/C_H. Counted once each, the same circuit read 473 e- (chain 292, clamp-frozen 282, sample 121, reset residue 100, buffer 187), and 493 e- once the cross term of attempt 10 is added, under the 500 e- of the specification by very little. The attempts that followed aimed at 400 e- or less, each read on the noise bench at ss_hot, and attempts 4 to 9 were read before the cross term was counted:
 
    4. 4 pF of kit MIM on BP, the node between the two followers of the clamp-level buffer: 429 e- (clamp-frozen 199).
    5. 4 pF on the clamp level VCB as well: 420 e-. 8 pF on each: 415 e- (clamp-frozen 166). A capacitor on VCB adds no lag to the clamp once it has settled, since the follower sets the level's slope, but it raises the clamp switch's share of the frozen noise (the switch now sees the series capacitance), so going beyond 8 pF gains little.
    6. 8 pF on OUT in place of 4 pF: 405 e- (buffer 161). The buffer's flicker noise and the noise of the shared VPB line are not band-limited by it.
-   7. Csmp of 3 pF in place of 2 pF, which raises the gain at H by 12%: 388 e- (chain 292, clamp-frozen 148, sample 114, residue 100, buffer 143). The detector-mode gain error at ss_cold rose from +0.90% to +1.55% (detector bench), because the clamp and the column carry more charge while the CTIA ramps during the clamp.
+   7. Csmp of 3 pF in place of 2 pF, which raises the gain at H by 12%: 388 e- (chain 292, clamp-frozen 148, sample 114, residue 100, buffer 143), and 389 e- with the output-stage change for the crossings (below, under CDS). On the detector bench the detector-mode gain error rose to +1.55% at ss_cold and +1.47% at ss_hot, and the dark frame after ten times full scale to 0.29 LSB at ss_hot, because the clamp and the column carry more charge while the CTIA ramps during the clamp. At ss_hot the same circuit with Csmp at 2 pF read +0.73% and 0.12 LSB, and with Csmp at 3 pF but without the capacitors on BP and VCB +1.57% and 0.26 LSB, so Csmp alone costs that margin.
+   8. Csmp back at 2 pF, with more on VPB in the bias block: 400.0 e- with 4 pF and 395 e- with 8 pF, which would slow the bias start-up (attempt 2). With 12 pF on OUT instead: 401 e-, and 399 e- with 16 pF.
+   9. Csmp of 2.5 pF with the rest of attempt 7: 395 e- (chain 292, clamp-frozen 154, sample 116, residue 100, buffer 153). On the detector bench the gain error reads +1.25% at ss_cold and +1.14% at ss_hot, and the dark frame after ten times full scale 0.17 and 0.21 LSB.
 
-   The output-stage change for the crossings (below, under CDS) leaves the figure at 389 e- (buffer 146). Attempt 7 is the circuit now, with the bias lines and the hold capacitor unchanged. A larger Ch was not taken, because the gain at H falls with it and the buffer and clamp-frozen parts grow faster than the sample part shrinks.
+   10. The bias lines reach both the clamp level and the output buffer, and a slow rise of VPB or VBN lowers the frozen clamp level and the buffer's output alike, so the clamp-frozen and buffer parts are not independent. The bench now sums the clamp level and OUT in the hold state, each weighted to the input, and adds the cross term of the two parts (127 e- as the root of its square with attempt 9, 414 e- in all). It assumes that the shared noise is slow against the 4 us between the clamp opening and the read, which holds for bias lines whose corners lie near 20 kHz. 4 pF on VBN in the bias block: 406 e-. 8 pF on VPB in place of 2 pF: 399 e- (chain 290, clamp-frozen 148, sample 116, residue 100, buffer 136, cross term 106). Both: 390 e-, but the detector-mode gain error at ss_cold rose from +1.27% to +1.44% (detector bench), so VBN gets no capacitor. VBN also biases the CTIA's folding sinks, which is the likely path, but it was not traced. With 8 pF on VPB alone the dark frame after ten times full scale reads 0.13 LSB at ss_cold. With 8 pF on VPB alone the power-up bench at ss_cold reads 0.46% for the injection current and 0.21% for VREF_F.
+
+   Attempt 10 with 8 pF on VPB is the circuit now, with the hold capacitor unchanged. A larger Ch was not taken, because the gain at H falls with it and the buffer and clamp-frozen parts grow faster than the sample part shrinks. The CTIA's and the row follower's noise also reach the clamp-state node through Csmp above the clamp's bandwidth, which is about 7% of that part's power (per-device output of the same ``.noise`` runs), counted there as well as in the chain part.
 
 Held output moved after the sample opened
    With the larger CTIA, slewing into reset cut off its cascodes, and their gate charge kicked VCN by about 80 mV. The CDS buffer's cascode shares that line, so the held level moved by up to 9 mV and the detector-mode gain read 1.6% low at tt. VCN carries 4 pF of kit MIM to VSS.
@@ -85,7 +89,7 @@ Two level shifts put OUT under its current sink at ss
    With a regular nfet_01v8 in both N followers (the clamp-level buffer and the output buffer) each stage shifted down by about 0.27 V more than its P follower shifted up, so at ss, 1.62 V and 0 C the full-scale output would have sat at about 0.07 V, below the cascoded 4 uA sink. Both N followers are nfet_01v8_lvt.
 
 Output sink out of saturation at fs, 1.62 V and 70 C
-   With low passives at that crossing the output at code 15 sat at 0.21 V and the cascode of the output sink kept only 0.09 V of drain, so the output stage left saturation near full scale. The cascode is gone, so the sink's two-unit stacks take OUT directly, and the N follower is four times wider for a VGS about 50 mV smaller. On the channel bench at fs_low_supply code 15 now sits at 0.205 V with Csmp at 3 pF, and an operating point of the noise deck's hold state at the same level gives the upper sink device 0.171 V of drain against a saturation voltage of 0.085 V. The sink current moves by 4% over the output range, which the end-point fit takes as gain. Removing the cascode also takes the buffer off the VCN line that the CTIA kicks when it enters reset.
+   With low passives at that crossing the output at code 15 sat at 0.21 V and the cascode of the output sink kept only 0.09 V of drain, so the output stage left saturation near full scale. The cascode is gone, so the sink's two-unit stacks take OUT directly, and the N follower is four times wider for a VGS about 50 mV smaller. On the channel bench at fs_low_supply code 15 now sits at 0.220 V (INL 0.17 LSB), and an operating point of the noise deck's hold state with H moved to give that level gives the upper sink device 0.18 V of drain against a saturation voltage of 0.085 V. The sink current moves by 4% over the output range, which the end-point fit takes as gain. Removing the cascode also takes the buffer off the VCN line that the CTIA kicks when it enters reset.
 
 Sequencer and co-simulation
 ---------------------------
@@ -115,13 +119,13 @@ Detector-mode gain 3.7% below test-mode gain at ff
    The detector bench first took the test-mode gain from codes 0 to 3 only, to save frames. Each steered cell adds a small net charge at its two edges (about 0.3 fC at ff and 70 C, 0.05 LSB), which inflated a slope taken over three codes by about 3%, while the CTIA integrated the same slope (177.7 fF effective at ff and 70 C) in both modes. The bench now runs all 16 test frames and takes the end-point slope of the whole staircase, as the tester does. The difference at ff and 70 C is now 0.2%.
 
 Noise bench pulled VREF_F
-   The 1 GOhm bench resistors that held X and H went to VREF_F itself, whose source is a pseudo-resistor, so their leakage currents held VREF_F 30 mV low in the integrating operating point, and in the clamp state they closed a loop through the clamp-level buffer that pulled VREF_F to 0.13 V. The resistors now go to a controlled-source copy of VREF_F that draws nothing from it. At ss_hot the noise deck reads VREF_F at 0.85663 V in the integrating and clamp operating points and in its own release transient, and the post script fails if the three differ by more than 1 mV. A run of the channel bench's deck at ss_hot with VREF_F measured from 50 us to the end of the last test frame averages 0.85700 V (0.85429 to 0.85707 V), 0.37 mV from the noise deck's operating point.
+   The 1 GOhm bench resistors that held X and H went to VREF_F itself, whose source is a pseudo-resistor, so their leakage currents held VREF_F 30 mV low in the integrating operating point, and in the clamp state they closed a loop through the clamp-level buffer that pulled VREF_F to 0.13 V. The resistors now go to a bench source set to VREF_F from the deck's first operating point, which draws nothing from VREF_F and passes none of its noise to X and H. At ss_hot the noise deck reads VREF_F at 0.85663 V in the integrating and clamp operating points and in its own release transient, and the post script fails if the three differ by more than 1 mV. A run of the channel bench's deck at ss_hot with VREF_F measured from 50 us to the end of the last test frame averages 0.85700 V (0.85429 to 0.85707 V), 0.37 mV from the noise deck's operating point.
 
 Release residue read at the column
    The share of the reset release that is still settling when the clamp opens read 36% at COL but 18.5% at CTIA_OUT (noise bench, ss_hot). COL carries a slower settling of the bias lines that the reset edge kicks, which repeats every frame and is an offset rather than noise. The residue of the frozen reset charge follows the CTIA's own settling, so the estimate takes the share at CTIA_OUT.
 
 Dark level follows slow supply changes
-   The supply bench puts AC on VDD and refers the transfers of the three noise states to the input. For 1 mV rms of white noise on VDD from 1 Hz to 10 MHz it reads 49 to 58 e- over the five sign-off corners, mostly from the integrating state, against about 2000 e- when the clamp level followed VDD directly. Slow changes pass, though. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD, and a 1 mV rms sine at 1 Hz reads 400 to 1340 e- at tt, ss_hot, ff_cold and ff_hot (128 e- at ss_cold, where the filter corner lies lower). This is a drift of the dark level between frames, not noise within one, and it is not fixed.
+   The supply bench puts AC on VDD and refers the transfers of the three noise states to the input. For 1 mV rms of white noise on VDD from 1 Hz to 10 MHz it reads 42 to 50 e- over the five sign-off corners, mostly from the integrating state, against about 2000 e- when the clamp level followed VDD directly. Slow changes pass, though. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD, and a 1 mV rms sine at 1 Hz reads 420 to 1400 e- at tt, ss_hot, ff_cold and ff_hot (at ss_cold, where the filter corner lies lower, the worst is 129 e- at 181 kHz). This is a drift of the dark level between frames, not noise within one, and it is not fixed. The figures add the three states in quadrature, which holds for white noise over this band because almost none of its power lies below the 250 kHz or so at which the clamp and read instants stop being independent.
 
 Noise spectra not found
    After a ``noise`` analysis the current plot holds the integrated totals. The deck steps back to the spectrum with ``setplot previous`` before writing it.
