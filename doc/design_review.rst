@@ -103,3 +103,68 @@ Second review
      - serious
      - The mirror output finger and the turnaround are sized so that systematic error plus 3 sigma stays within 10%.
      - Row ``full_scale_mismatch``: mean plus or minus 3 sigma of the full-scale error within 10% over 30 samples.
+
+Review of the first landed channel
+----------------------------------
+
+The channel as first built on transistors was read again against the specification and the plan, and its noise figure was estimated by an independent route. Each case below was shown by a short single-bench simulation at one corner, some of them at corners outside the sign-off set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - When the clamp opens, the noise of the clamp-level buffer and of the bias lines it passes on is frozen on X and H with the clamp switch's kT/C, and the CDS does not remove it. The estimate counted kT/C alone (about 86 e- at ss_hot) where a ``.noise`` run of the clamp state gives about 280 e-.
+     - serious
+     - @L1_FIX@
+     - Noise bench, which prints the clamp-frozen part (``clamp_e_rms``); tests of its post script with a known spectrum.
+   * - L2
+     - The CTIA settles with a time constant near 0.3 us after the reset release at cycle 10, so about a fifth of the release transient falls inside the CDS window, which opens at cycle 15. That part of the reset sample is not cancelled (about 100 e-).
+     - serious
+     - @L2_FIX@
+     - Noise bench, which prints the reset residue (``residue_e_rms``).
+   * - L3
+     - The noise bench held X and H with 1 GOhm to VREF_F, which pulled VREF_F about 30 mV off its level and closed a loop through the clamp buffer in the clamp state. The sample switch opening between X and H was counted as kT/C_H.
+     - minor
+     - @L3_FIX@
+     - Noise bench operating point against the channel transient's VREF_F.
+   * - L4
+     - A large photocurrent moves the CTIA while X is clamped (cycles 10 to 14), so above about twice full scale the held level folds back into the valid range. At ten and sixty times full scale a glint reads inside the range and cannot be flagged.
+     - serious
+     - Stated in the datasheet as the linear range and the fold-back until an overrange detector, the first mode after the specification, flags or clips such frames.
+     - Detector bench, which prints the held levels at 10 and 60 times full scale at every corner (``level_ten_full_scale_v``, ``level_sixty_full_scale_v``); no row until the overrange detector exists.
+   * - L5
+     - In detector mode the CTIA's reset at cycle 46 kicks the shared bias lines, so the held output 50 ns after the flag rises lay 2.4 to 4.6 mV below the level judged late in the flag.
+     - minor
+     - Judged over the whole flag. The largest departure from the late level is within 0.5 LSB at every corner, so the flag timing stays.
+     - Row ``detector_flag_settling`` at every corner.
+   * - L6
+     - The power-up row read VREF_F 80 ns after its short opened, so an open pseudo-resistor or a slow leak passed.
+     - minor
+     - A bench of the bias cell reads the VREF_F filter corner from the settled admittance, and the settled offset of VREF_F from VREF.
+     - Rows ``vref_filter_corner`` (1 kHz or lower) and ``vref_f_offset`` (within 100 uV) at every corner. An open pseudo-resistor fails the offset at tt and ss_cold.
+   * - L7
+     - The phase margin was 180 deg plus the unwrapped phase, so with the real cds load the bench printed about 430 deg, which passes whatever the loop does. The bench also copied the reference stack and a column load unlike the cds cell.
+     - minor
+     - The stability bench wires the injection_dac, bias, ctia, row_follower and cds cells as the channel does, with the loop probe between OUT and FB, and wraps the crossover phase into one turn against the phase at the bottom of the sweep.
+     - Rows ``ctia_pm_reset`` and ``ctia_pm_integrate``; the planted reset switch at a tenth of its width fails ``ctia_pm_reset``.
+   * - L8
+     - ``detector_gain`` took the test staircase with the detector attached, but the tester reads it before any detector is bonded.
+     - minor
+     - A second channel with no detector, on the same sequencer lines, gives the test staircase.
+     - Row ``detector_gain`` against the bare channel.
+   * - L9
+     - TEST_EN low for 3 us in mid-frame is never seen, since the mode is sampled only at a frame start, so the code does not restart.
+     - minor
+     - Belongs to the sequencer's own verification, which is not built yet.
+     - Pending (sequencer bench).
+   * - L10
+     - At fs, 1.62 V, 70 C with low passives, OUT at code 15 sat near 0.21 V, where the N follower's sink cascode kept 0.09 V of drain.
+     - minor
+     - @L10_FIX@
+     - Crossings table (``doc/crossings.rst``), corner fs_low_supply.
