@@ -39,8 +39,8 @@ Cw_ps PS VSS 10f ; wire estimate
 
 * n follower
 XMNF VDD PS OUT VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, and wide for a small vgs, keeps OUT above the sink at fs and 1.62 V
-XMNS OUT VBN NS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA in four stacks of two sink units, low gm and large area for flicker noise, uncascoded for headroom at full scale
-XMNSL NS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS OUT VBN NS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 uA in eight stacks of two sink units, so OUT slews 0.4 V/us into 9 pF; low gm and large area for flicker noise, uncascoded for headroom at full scale
+XMNSL NS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 m=2 mult=2 ; 8 pF sets the buffer noise bandwidth
 Cw_out OUT VSS 50f ; wire estimate
 .ends cds

@@ -142,6 +142,9 @@ Release residue read at the column
 Dark level follows slow supply changes
    The supply bench puts AC on VDD and refers the transfers of the three noise states to the input. For 1 mV rms of white noise on VDD from 1 Hz to 10 MHz it reads 42 to 50 e- over the five sign-off corners, mostly from the integrating state, against about 2000 e- when the clamp level followed VDD directly. Slow changes pass, though. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD, and a 1 mV rms sine at 1 Hz reads 420 to 1400 e- at tt, ss_hot, ff_cold and ff_hot (at ss_cold, where the filter corner lies lower, the worst is 129 e- at 181 kHz). This is a drift of the dark level between frames, not noise within one, and it is not fixed. The figures add the three states in quadrature, which holds for white noise over this band because almost none of its power lies below the 250 kHz or so at which the clamp and read instants stop being independent.
 
+Held output still slewing when the detector-mode flag rose
+   With 8 pF on OUT the N follower's 2 uA sink slewed OUT at about 0.22 V/us, while a frame at twice full scale moves the held level at about 0.21 V/us, so OUT lagged through the integration and was still falling when the flag rose. At ff_hot the held level of that frame sat 21 mV above its late level at the rise and settled about 0.5 us later, and detector_flag_settling read 1.03 LSB (0.54 LSB at ff_cold, detector bench, schematic). The sink is now eight stacks of two units (4 uA), so OUT slews at about 0.44 V/us. The row reads 0.27 LSB at ff_hot, 0.23 to 0.25 LSB at tt, ss_cold and ff_cold, and the noise estimate rises from 399 to 403 e- at ss_hot (buffer part 149 e-). The channel power at tt is 76.1 uW (channel bench).
+
 Noise spectra not found
    After a ``noise`` analysis the current plot holds the integrated totals. The deck steps back to the spectrum with ``setplot previous`` before writing it.
 
