@@ -113,7 +113,7 @@ Xoutsink outmid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 a
 
 * vref decoupling and filter
 Xvrefcap VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1 mult=1 ; 1 pF, holds vref against dump steering edges
-Xpseudoa pseudomid VREF VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt pair at zero vgs, 0.4 Gohm at ff and 70 C, so leakage offsets stay in microvolts
+Xpseudoa pseudomid VREF VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt pair at zero vgs, 0.4 Gohm at ff and 70 C and 6 Tohm at ss and 0 C, so leakage offsets stay in microvolts
 Xpseudob pseudomid VREF_F VREF_F VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfiltcap VREF_F VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=9 mult=9 ; 13 pF, 11.7 pF on the low cap corner, corner far below 1 kHz
 
