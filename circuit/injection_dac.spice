@@ -82,30 +82,4 @@ Xinvn4 inject4 INJ4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=
 Xbufp4 divert4 inject4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xbufn4 divert4 inject4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire estimates
-CwVBP VBP VSS 50f
-CwVBPC VBPC VSS 50f
-CwIREF IREF VSS 100f
-CwVNC VNC VSS 20f
-CwVBN VBN VSS 20f
-CwVBU VBU VSS 300f
-CwPrech prech VSS 20f
-CwOUT OUT VSS 50f
-CwDUMP DUMP VSS 50f
-CwSteer0 steer0 VSS 5f
-CwSteer1 steer1 VSS 5f
-CwSteer2 steer2 VSS 5f
-CwSteer3 steer3 VSS 5f
-CwSteer4 steer4 VSS 10f
-CwInject0 inject0 VSS 3f
-CwInject1 inject1 VSS 3f
-CwInject2 inject2 VSS 3f
-CwInject3 inject3 VSS 3f
-CwInject4 inject4 VSS 3f
-CwDivert0 divert0 VSS 3f
-CwDivert1 divert1 VSS 3f
-CwDivert2 divert2 VSS 3f
-CwDivert3 divert3 VSS 3f
-CwDivert4 divert4 VSS 3f
-
 .ends injection_dac
