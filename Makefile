@@ -4,12 +4,14 @@ CORNER ?= tt
 PYTHON ?= python3
 VVP_DIR := build/rtl
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
 
-.PHONY: all build rtl deps channel test bench plots signoff clean
+.PHONY: all build rtl layout picture deps channel test bench plots signoff clean
 
 all: build
 
-build: rtl
+build: rtl layout
 
 rtl: $(VVP_DIR)/sequencer_cosim.vvp $(VVP_DIR)/sequencer_cosim_bench.vvp
 
@@ -22,6 +24,18 @@ $(VVP_DIR)/sequencer_cosim.vvp: $(RTL)
 $(VVP_DIR)/sequencer_cosim_bench.vvp: $(RTL)
 	mkdir -p $(VVP_DIR)
 	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.STARTUP_FRAMES=1 -P sequencer_cosim.PRECHARGE_FRAMES=0 -o $@ $(RTL)
+
+layout: $(LAYOUT_DIR)/injection_dac.gds
+
+$(LAYOUT_DIR)/injection_dac.gds: layout/injection_dac.tcl
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/injection_dac.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || (tail -20 $(LAYOUT_DIR)/magic.log; exit 1)
+	test -s $@
+
+# layout picture for the documentation, from the built gds
+picture: layout
+	klayout -zz -rd gds=$(LAYOUT_DIR)/injection_dac.gds -rd png=doc/injection_dac_layout.png -r doc/layout_picture.py
 
 channel: deps build
 	signoff sim $(CONFIG) channel --corner tt

@@ -8,6 +8,9 @@
 set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $build
 cd $build
+
+# cells left from an earlier run would be read back in place of new ones
+foreach file [glob -nocomplain *.mag] {file delete $file}
 load injection_dac -silent
 box values 0 0 0 0
 
@@ -310,6 +313,19 @@ foreach middle {dummy dummy divider dummy dummy} {
 }
 lappend rows [list [list pmos $finger $dummy] [list pmos $half $dummy] [list pmos $finger $dummy] [list pmos $half $dummy] [list pmos $finger $dummy]]
 
+# the switching nets keep to the bottom of each channel and the left of the trunks, with the
+# supplies between them and the analog nets, because a driver edge coupled onto a steered
+# node reaches the ctia input
+proc group {net} {
+    if {[regexp {^(INJ|inject|divert|PRECHARGE)} $net]} {return 0}
+    if {$net in {VDD VSS}} {return 1}
+    return 2
+}
+
+proc by_group {a b} {
+    return [expr {[group $a] - [group $b]}]
+}
+
 # trunks: one per net that reaches more than one row, left of the rows
 
 set row_nets {}
@@ -320,7 +336,7 @@ foreach row $rows {
 }
 set count [dict create]
 foreach nets $row_nets {foreach net $nets {dict incr count $net}}
-set trunk_nets [lsort [dict keys [dict filter $count script {net n} {expr {$n > 1}}]]]
+set trunk_nets [lsort -command by_group [lsort [dict keys [dict filter $count script {net n} {expr {$n > 1}}]]]]
 set trunk_x [dict create]
 set x 200
 foreach net $trunk_nets {
@@ -339,7 +355,7 @@ foreach row $rows nets $row_nets {
     # bus y for every net of this row, then the device line above the channel
     set channel [dict create]
     set bus_y [expr {$y + 200}]
-    foreach net [lreverse $nets] {
+    foreach net [lsort -command by_group $nets] {
         dict set channel $net $bus_y
         incr bus_y $pitch_bus
     }
