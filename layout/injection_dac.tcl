@@ -215,7 +215,8 @@ proc place {row x y strap kind parameters nets {drain_drawn 1}} {
 }
 
 # rows, bottom first
-# each entry: kind, generator parameters, nets (drain source gate body, or top bottom body)
+# each entry: kind, generator parameters, nets (drain source gate body, or top bottom body),
+# and a 0 after them for a device whose drain contacts are left out
 
 proc pair {kind parameters nets count} {
     set list {}
@@ -375,8 +376,9 @@ foreach row $rows nets $row_nets {
 
     set x $left
     foreach entry $row {
-        lassign $entry kind parameters nets_entry
-        set x [place $index $x $centre [list $strap_source $strap_drain] $kind $parameters $nets_entry]
+        lassign $entry kind parameters nets_entry drain
+        if {$drain eq ""} {set drain 1}
+        set x [place $index $x $centre [list $strap_source $strap_drain] $kind $parameters $nets_entry $drain]
     }
     set right $x
 
