@@ -5,7 +5,7 @@
 * device keeps about 0.15 V of drain swing although both gates sit one vgs below vdd
 Xrefmain refmid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 m=100 mult=100 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; finger shared with the bias block
 Xrefcasc VBP VBPC refmid VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=100 mult=100 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; l=2 sits 0.08 V below the l=10 main in vsg
-Xrshift VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=80 m=1 mult=1 ; 80 kohm, 80 mV at 1 uA
+Xrshift VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=80 m=1 mult=1 ; 80 kohm, 80 mV at 1 uA, drawn as four pieces in series
 Xrpad VBPC IREF VSS sky130_fd_pr__res_high_po w=0.35 l=1 m=1 mult=1 ; pad series resistor, 2 kohm
 
 * one finger out, 10 nA
@@ -13,6 +13,7 @@ Xdivmain divmid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 m=1 mult=1 ad=2.32 
 Xdivcasc VNC VBPC divmid VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the reference cascode
 
 * nmos turnaround
+* each device is drawn as two halves of w=5, in and out placed in common centroid
 Xturnin VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 200 um2, 0.6% sigma
 Xturnincasc VNC VNC VBN VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; stacked diode, input near 1 V at ss
 Xturnout turnmid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 200 um2, 0.6% sigma
