@@ -105,6 +105,32 @@ Detector-mode gain 3.7% below test-mode gain at ff
 Noise spectra not found
    After a ``noise`` analysis the current plot holds the integrated totals. The deck steps back to the spectrum with ``setplot previous`` before writing it.
 
+Layout
+------
+
+The injection DAC and its bias mirror are drawn by ``layout/injection_dac.tcl`` (``make layout``), which places the kit's device generators in rows and wires them with its own straight runs. Every device has its own guard ring, and each of its terminals rises in metal3 beside it to a metal4 bus in the channel under its row. Nets that reach more than one row share a metal3 trunk left of the rows. The 26 live unit pairs sit in a point-symmetric array of 4 by 7 inside a ring of dummy units. The divider finger sits at the centre of the 100 reference fingers, which are drawn as five rows of twenty with dummy fingers at the row ends and dummy rows above and below. The NMOS turnaround is drawn as halves of W=5 in common centroid. The figures below come from one ``signoff run signoff/injection_dac.toml`` (SIGNOFF PASS) and from the commands named.
+
+============================================================ ===========================
+Figure                                                       Value
+============================================================ ===========================
+Area (``injection_dac.area_um2``)                            109,700 um2 (299 by 367 um)
+Wiring capacitance (``injection_dac.wiring_fF``)             12,068 fF
+DRC errors, Magic full rules and KLayout deck                0 and 0
+dac_full_scale at tt, ss_cold and ff_hot                     32.27, 32.17 and 32.39 nA
+``make layout``                                              13 s
+``signoff extract signoff/injection_dac.toml injection_dac`` 8 s
+``signoff run signoff/injection_dac.toml -j 1``              62 s
+============================================================ ===========================
+
+Driver edges coupled onto the steered nodes
+   The first extracted layout read +30.8% on ctia_step at tt (0.633 V against 0.484 V, channel configuration). The buses of each channel were ordered by name, so divert4 ran beside steer4 for about 150 um (15 fF) and inject4 beside steer3 (11 fF). The rising divert edge at the start of the injection kicked IN up by 44 mV, and the CTIA integrated about 30 fC too much. The switching nets (INJ, inject, divert, PRECHARGE) now take the bottom of every channel and the left of the trunks, with the supply buses between them and the analog nets. Every coupling from a switching net to OUT or a steered node is now below 1 fF, and ctia_step reads -1.42% at tt.
+
+Stale cells read back
+   A second run of the script read the top cell and the generator cells of the first run from ``build/layout`` and drew over them, so LVS found every port shorted to VDD. The script deletes the .mag files it finds before drawing, and ``make layout`` starts from an empty folder.
+
+Extracted step further from the ideal at ss_cold
+   With the extracted DAC, ctia_step reads -1.42% at tt, -2.78% at ss_hot, -3.54% at ss_cold, +0.39% at ff_cold and +1.46% at ff_hot (``signoff sim signoff/channel.toml ctia_step``). The schematic DAC without wire estimates reads -2.07% at both tt and ss_cold. The steered nodes carry 37 fF (steer0) to 196 fF (steer4) of wiring that the schematic does not have, and each moves by several millivolts when its cell switches. No run has separated that from the other wiring, and the row keeps 1.46% of margin.
+
 Run times
 ---------
 
