@@ -15,9 +15,9 @@ load injection_dac -silent
 box values 0 0 0 0
 
 # unit array, top row first
-# 0 to 4 steered cells, d unit diode, p precharge replica, x dummy unit. the 26 live
-# units are point-symmetric about the centre, the pairs 0 and 1, and the fifth diode and
-# fifth precharge unit, sitting on mirrored positions
+# 0 to 4 steered cells, d unit diode, p precharge replica, x dummy unit. the 26 live units
+# are placed point-symmetric about the centre. cells 0 and 1 take one mirrored pair of
+# positions, and the fifth diode and fifth precharge unit another
 set unit_map {
     x x x x x x x x x
     x 4 p 3 2 3 d 4 x
@@ -26,7 +26,6 @@ set unit_map {
     x 4 d 3 2 3 p 4 x
     x x x x x x x x x
 }
-set unit_columns 9
 
 set pitch_riser 160
 set pitch_bus 180
@@ -170,6 +169,8 @@ proc place {row x y strap kind parameters nets {drain_drawn 1}} {
             terminal $row $net $rx $ey
             incr index
         }
+        set body_x [expr {$zone + 2 * $pitch_riser}]
+        set last $body_x
     } else {
         lassign $nets drain_net source_net gate_net body_net
         set drains {}
@@ -189,8 +190,13 @@ proc place {row x y strap kind parameters nets {drain_drawn 1}} {
             }
             incr index
         }
-        set drain_x $zone
-        set source_x [expr {$zone + $pitch_riser}]
+        # gate, body, drain, source from the left, so the body riser shields the gate riser
+        # from the drain and source risers
+        set gate_x $zone
+        set body_x [expr {$zone + $pitch_riser}]
+        set drain_x [expr {$zone + 2 * $pitch_riser}]
+        set source_x [expr {$zone + 3 * $pitch_riser}]
+        set last $source_x
         paint_rect metal2 [expr {[lindex $drains 0] - 38}] [expr {$drain_y - 38}] [expr {$drain_x + 38}] [expr {$drain_y + 38}]
         paint_rect metal2 [expr {[lindex $sources 0] - 38}] [expr {$source_y - 38}] [expr {$source_x + 38}] [expr {$source_y + 38}]
         stack_m2 $drain_x $drain_y
@@ -198,20 +204,17 @@ proc place {row x y strap kind parameters nets {drain_drawn 1}} {
         terminal $row $drain_net $drain_x $drain_y
         terminal $row $source_net $source_x $source_y
 
-        set gate_x [expr {$zone + 2 * $pitch_riser}]
         set gy [expr {$y + [dict get $shape gate_y]}]
         paint_rect metal1 [expr {$ox + [dict get $shape gate_x] - 12}] [expr {$gy - 23}] $gate_x [expr {$gy + 23}]
         stack_m1 $gate_x $gy
         terminal $row $gate_net $gate_x $gy
-        set index 3
     }
 
-    set body_x [expr {$zone + $index * $pitch_riser}]
     set ry [expr {$y + [dict get $shape ring_y]}]
     paint_rect metal1 [expr {$ox + [lindex [dict get $shape ring_x] 1]}] [expr {$ry - 23}] $body_x [expr {$ry + 23}]
     stack_m1 $body_x $ry
     terminal $row $body_net $body_x $ry
-    return [expr {$body_x + 40 + 200}]
+    return [expr {$last + 40 + 200}]
 }
 
 # rows, bottom first
