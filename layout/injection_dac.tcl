@@ -247,15 +247,11 @@ lappend rows [list \
     [list nmos $cascode {VNC VBN VNC VSS}] \
     [list nmos $cascode {VSS VSS VSS VSS}]]
 
-# precharge sink and switches, nmos drivers, resistors
+# precharge sink and switches, resistors
 set row [list \
     [list nmos {w 10 l 2 nf 2} {prechtail VSS VBN VSS}] \
     [list nmos {w 1 l 0.5 nf 1} {prech prechtail PRECHARGE VSS}] \
     [list nmos {w 1 l 0.5 nf 1} {prech VBU PRECHARGE VSS}]]
-for {set i 0} {$i < 5} {incr i} {
-    lappend row [list nmos {w 0.42 l 0.15 nf 1} [list inject$i VSS INJ$i VSS]]
-    lappend row [list nmos {w 0.42 l 0.15 nf 1} [list divert$i VSS inject$i VSS]]
-}
 # the 80 um shift resistor is drawn as four series pieces of 20 um
 lappend row [list res {w 0.35 l 20} {VBP shift1 VSS}]
 lappend row [list res {w 0.35 l 20} {shift1 shift2 VSS}]
@@ -263,17 +259,22 @@ lappend row [list res {w 0.35 l 20} {shift2 shift3 VSS}]
 lappend row [list res {w 0.35 l 20} {shift3 VBPC VSS}]
 lappend row [list res {w 0.35 l 1} {VBPC IREF VSS}]
 lappend rows $row
-set nmos_rows [llength $rows]
 
-# pmos drivers and steering pairs
+# drivers and steering pair of each cell side by side, the pmos in their generators' own
+# wells, so the driver nets stay within one cell's width. the edges of the minimum drivers
+# set how the switch charge splits between OUT and DUMP, and a long driver net showed up
+# as a fixed charge per steered cell in the channel's staircase
 set row {}
 for {set i 0} {$i < 5} {incr i} {
+    lappend row [list nmos {w 0.42 l 0.15 nf 1} [list inject$i VSS INJ$i VSS]]
     lappend row [list pmos {w 0.42 l 0.15 nf 1} [list inject$i VDD INJ$i VDD]]
+    lappend row [list nmos {w 0.42 l 0.15 nf 1} [list divert$i VSS inject$i VSS]]
     lappend row [list pmos {w 0.42 l 0.15 nf 1} [list divert$i VDD inject$i VDD]]
     lappend row [list pmos_lvt {w 1 l 0.35 nf 1} [list OUT steer$i inject$i VDD]]
     lappend row [list pmos_lvt {w 1 l 0.35 nf 1} [list DUMP steer$i divert$i VDD]]
 }
 lappend rows $row
+set well_rows [llength $rows]
 
 # unit array
 set unit_main {w 4 l 8 nf 1}
@@ -317,13 +318,12 @@ foreach middle {dummy dummy divider dummy dummy} {
 }
 lappend rows [list [list pmos $finger $dummy] [list pmos $half $dummy] [list pmos $finger $dummy] [list pmos $half $dummy] [list pmos $finger $dummy]]
 
-# the switching nets keep to the bottom of each channel and the left of the trunks, with the
-# supplies between them and the analog nets, because a driver edge coupled onto a steered
-# node reaches the ctia input
+# the switching nets take the top of each channel, next to their devices, and the
+# supplies lie between them and the analog nets
 proc group {net} {
-    if {[regexp {^(INJ|inject|divert|PRECHARGE)} $net]} {return 0}
+    if {[regexp {^(INJ|inject|divert|PRECHARGE)} $net]} {return 2}
     if {$net in {VDD VSS}} {return 1}
-    return 2
+    return 0
 }
 
 proc by_group {a b} {
@@ -385,7 +385,7 @@ foreach row $rows nets $row_nets {
     }
     set right $x
 
-    if {$index >= $nmos_rows} {
+    if {$index >= $well_rows} {
         if {$pmos_box eq ""} {
             set pmos_box [list $left [expr {$centre + $low}] $right [expr {$centre + $high}]]
         } else {
