@@ -261,16 +261,16 @@ lappend row [list res {w 0.35 l 1} {VBPC IREF VSS}]
 lappend rows $row
 
 # drivers and steering pair of each cell side by side, the pmos in their generators' own
-# wells, so the driver nets stay within one cell's width. the edges of the minimum drivers
-# set how the switch charge splits between OUT and DUMP, and a long driver net showed up
-# as a fixed charge per steered cell in the channel's staircase
+# wells, so the driver nets stay within one cell's width. the second inverter sits next
+# to the dump switch because load on divert delays the dump switch behind the out switch,
+# which showed up as a fixed charge per steered cell in the channel's staircase
 set row {}
 for {set i 0} {$i < 5} {incr i} {
     lappend row [list nmos {w 0.42 l 0.15 nf 1} [list inject$i VSS INJ$i VSS]]
     lappend row [list pmos {w 0.42 l 0.15 nf 1} [list inject$i VDD INJ$i VDD]]
+    lappend row [list pmos_lvt {w 1 l 0.35 nf 1} [list OUT steer$i inject$i VDD]]
     lappend row [list nmos {w 0.42 l 0.15 nf 1} [list divert$i VSS inject$i VSS]]
     lappend row [list pmos {w 0.42 l 0.15 nf 1} [list divert$i VDD inject$i VDD]]
-    lappend row [list pmos_lvt {w 1 l 0.35 nf 1} [list OUT steer$i inject$i VDD]]
     lappend row [list pmos_lvt {w 1 l 0.35 nf 1} [list DUMP steer$i divert$i VDD]]
 }
 lappend rows $row
