@@ -261,16 +261,17 @@ lappend row [list res {w 0.35 l 1} {VBPC IREF VSS}]
 lappend rows $row
 
 # drivers and steering pair of each cell side by side, the pmos in their generators' own
-# wells, so the driver nets stay within one cell's width. the second inverter sits next
-# to the dump switch because load on divert delays the dump switch behind the out switch,
-# which showed up as a fixed charge per steered cell in the channel's staircase
+# wells, so the driver nets stay within one cell's width. the steering pair sits between
+# the two inverters with the dump switch next to the second, because load on divert delays
+# the dump switch behind the out switch (a fixed charge per steered cell in the channel's
+# staircase) and load on a steered node takes charge from every injection
 set row {}
 for {set i 0} {$i < 5} {incr i} {
     lappend row [list nmos {w 0.42 l 0.15 nf 1} [list inject$i VSS INJ$i VSS]]
     lappend row [list pmos {w 0.42 l 0.15 nf 1} [list inject$i VDD INJ$i VDD]]
-    lappend row [list pmos_lvt {w 1 l 0.35 nf 1} [list OUT steer$i inject$i VDD]]
     lappend row [list nmos {w 0.42 l 0.15 nf 1} [list divert$i VSS inject$i VSS]]
     lappend row [list pmos {w 0.42 l 0.15 nf 1} [list divert$i VDD inject$i VDD]]
+    lappend row [list pmos_lvt {w 1 l 0.35 nf 1} [list OUT steer$i inject$i VDD]]
     lappend row [list pmos_lvt {w 1 l 0.35 nf 1} [list DUMP steer$i divert$i VDD]]
 }
 lappend rows $row
@@ -318,12 +319,22 @@ foreach middle {dummy dummy divider dummy dummy} {
 }
 lappend rows [list [list pmos $finger $dummy] [list pmos $half $dummy] [list pmos $finger $dummy] [list pmos $half $dummy] [list pmos $finger $dummy]]
 
-# the switching nets take the top of each channel, next to their devices, and the
-# supplies lie between them and the analog nets
+# channel order from the top: switching nets next to their devices, then the supplies as
+# a shield, then the analog nets. a channel without switching nets keeps its analog nets
+# on top, so the risers of the steered nodes stay short
+set shield 0
+
 proc group {net} {
+    global shield
     if {[regexp {^(INJ|inject|divert|PRECHARGE)} $net]} {return 2}
-    if {$net in {VDD VSS}} {return 1}
+    if {$net in {VDD VSS}} {return [expr {$shield ? 1 : -1}]}
     return 0
+}
+
+# a steered node is charged from the unit current each time its cell moves between DUMP
+# and OUT, so its buses and trunk keep an empty track on either side
+proc spaced {net} {
+    return [regexp {^steer} $net]
 }
 
 proc by_group {a b} {
@@ -344,8 +355,10 @@ set trunk_nets [lsort -command by_group [lsort [dict keys [dict filter $count sc
 set trunk_x [dict create]
 set x 200
 foreach net $trunk_nets {
+    if {[spaced $net]} {incr x $pitch_trunk}
     dict set trunk_x $net $x
     incr x $pitch_trunk
+    if {[spaced $net]} {incr x $pitch_trunk}
 }
 set left [expr {$x + 400}]
 
@@ -359,9 +372,12 @@ foreach row $rows nets $row_nets {
     # bus y for every net of this row, then the device line above the channel
     set channel [dict create]
     set bus_y [expr {$y + 200}]
+    set shield [expr {[llength [lsearch -all -regexp $nets {^(INJ|inject|divert|PRECHARGE)}]] > 0}]
     foreach net [lsort -command by_group $nets] {
+        if {[spaced $net]} {incr bus_y $pitch_bus}
         dict set channel $net $bus_y
         incr bus_y $pitch_bus
+        if {[spaced $net]} {incr bus_y $pitch_bus}
     }
     set strap_drain [expr {$bus_y + 100}]
     set strap_source [expr {$strap_drain + 140}]
