@@ -108,28 +108,38 @@ Noise spectra not found
 Layout
 ------
 
-The injection DAC and its bias mirror are drawn by ``layout/injection_dac.tcl`` (``make layout``), which places the kit's device generators in rows and wires them with its own straight runs. Every device has its own guard ring, and each of its terminals rises in metal3 beside it to a metal4 bus in the channel under its row. Nets that reach more than one row share a metal3 trunk left of the rows. The 26 live unit pairs sit in a point-symmetric array of 4 by 7 inside a ring of dummy units. The divider finger sits at the centre of the 100 reference fingers, which are drawn as five rows of twenty with dummy fingers at the row ends and dummy rows above and below. The NMOS turnaround is drawn as halves of W=5 in common centroid. The figures below come from one ``signoff run signoff/injection_dac.toml`` (SIGNOFF PASS) and from the commands named.
+The injection DAC and its bias mirror are drawn by ``layout/injection_dac.tcl`` (``make layout``), which places the kit's device generators in rows and wires them with its own straight runs. Every device has its own guard ring, and each of its terminals rises in metal3 beside it to a metal4 bus in the channel under its row. Nets that reach more than one row share a metal3 trunk left of the rows. The 26 live unit pairs sit in a point-symmetric array of 4 by 7 inside a ring of dummy units. The divider finger sits at the centre of the 100 reference fingers, which are drawn as five rows of twenty with dummy fingers at the row ends and dummy rows above and below. The NMOS turnaround is drawn as halves of W=5 in common centroid. Each cell's two inverters and its steering pair sit side by side in one row.
 
-============================================================ ===========================
+The area, the wiring capacitance and the DRC counts come from ``signoff run signoff/injection_dac.toml --only drc,lvs,pex,spec,faults`` on the final layout, which passed every check it ran. The one whole run (SIGNOFF PASS, 62 s) was made on an earlier version of the layout with the same devices and a different driver row, which read 109,700 um2 and 12,068 fF.
+
+============================================================ ===========
 Figure                                                       Value
-============================================================ ===========================
-Area (``injection_dac.area_um2``)                            109,700 um2 (299 by 367 um)
-Wiring capacitance (``injection_dac.wiring_fF``)             12,068 fF
+============================================================ ===========
+Area (``injection_dac.area_um2``)                            112,470 um2
+Wiring capacitance (``injection_dac.wiring_fF``)             12,111 fF
 DRC errors, Magic full rules and KLayout deck                0 and 0
-dac_full_scale at tt, ss_cold and ff_hot                     32.27, 32.17 and 32.39 nA
 ``make layout``                                              13 s
-``signoff extract signoff/injection_dac.toml injection_dac`` 8 s
+``signoff extract signoff/injection_dac.toml injection_dac`` 7 s
 ``signoff run signoff/injection_dac.toml -j 1``              62 s
-============================================================ ===========================
+============================================================ ===========
 
 Driver edges coupled onto the steered nodes
-   The first extracted layout read +30.8% on ctia_step at tt (0.633 V against 0.484 V, channel configuration). The buses of each channel were ordered by name, so divert4 ran beside steer4 for about 150 um (15 fF) and inject4 beside steer3 (11 fF). The rising divert edge at the start of the injection kicked IN up by 44 mV, and the CTIA integrated about 30 fC too much. The switching nets (INJ, inject, divert, PRECHARGE) now take the bottom of every channel and the left of the trunks, with the supply buses between them and the analog nets. Every coupling from a switching net to OUT or a steered node is now below 1 fF, and ctia_step reads -1.42% at tt.
+   The first extracted layout read +30.8% on ctia_step at tt (0.633 V against 0.484 V, channel configuration). The buses of each channel were ordered by name, so divert4 ran beside steer4 for about 150 um (15 fF) and inject4 beside steer3 (11 fF). The rising divert edge at the start of the injection kicked IN up by 44 mV, and the CTIA integrated about 30 fC too much. The switching nets were moved to their own part of every channel with the supply buses between them and the analog nets, after which ctia_step read -1.42% at tt.
 
 Stale cells read back
    A second run of the script read the top cell and the generator cells of the first run from ``build/layout`` and drew over them, so LVS found every port shorted to VDD. The script deletes the .mag files it finds before drawing, and ``make layout`` starts from an empty folder.
 
-Extracted step further from the ideal at ss_cold
-   With the extracted DAC, ctia_step reads -1.42% at tt, -2.78% at ss_hot, -3.54% at ss_cold, +0.39% at ff_cold and +1.46% at ff_hot (``signoff sim signoff/channel.toml ctia_step``). The schematic DAC without wire estimates reads -2.07% at both tt and ss_cold. The steered nodes carry 37 fF (steer0) to 196 fF (steer4) of wiring that the schematic does not have, and each moves by several millivolts when its cell switches. No run has separated that from the other wiring, and the row keeps 1.46% of margin.
+Fixed charge per steered cell in the channel staircase
+   With the first layout the channel bench read 0.25 LSB of INL at tt against 0.070 LSB on the schematic. Each step of the staircase that switched one more cell on was about 2.3 mV longer than one that kept the count, and code 7 to 8 was 7 mV short, so every steered cell added a fixed charge. Removing every extracted capacitor of the inject and divert nets from the DAC's netlist brought the channel bench at ff_hot from 0.363 to 0.098 LSB, removing those of divert alone gave 0.077 LSB, and removing those of inject alone gave 0.326 LSB. The load on divert delays the dump switch behind the out switch. The NMOS drivers first sat in their own row, so every driver net ran a trunk and two buses of up to 150 um. The changes, each read on the channel bench and on ctia_step with the extracted DAC:
+
+   1. Gate, body, drain and source risers in that order, so the body riser shields the gate: channel INL 0.18 LSB at tt and 0.336 LSB at ff_hot, ctia_step -2.25% at tt and -3.47% at ss_cold.
+   2. An empty track on either side of the steered buses and trunks: 0.363 LSB at ff_hot. The same for the switching nets as well: 0.320 LSB, with 65 fF on inject1.
+   3. Each cell's inverters and steering pair side by side in one row, with the PMOS in their generators' own wells and no empty tracks, which brings inject1 to 19 fF and divert1 to 11 fF: 0.264 LSB at ff_hot.
+   4. The out switch between the two inverters: 0.091 LSB at ff_hot, but ctia_step -5.81% at tt, which misses the specification's 5%. The same fixed charge that bends the staircase had been making up for charge that the steered nodes take from every injection.
+   5. The steering pair between the inverters with the dump switch next to the second: 0.179 LSB at ff_hot, ctia_step -4.54% at tt and -4.89% at ss_cold.
+   6. Back to the order of step 3, with analog buses on top of every channel that carries no switching net and an empty track on either side of the steered buses and trunks (steer4 from 224 to 168 fF): 0.251 LSB at ff_hot, ctia_step between -1.09% (ff_hot) and -1.89% (ss_hot) at the five corners. This is the layout as built, chosen because it keeps margin on both rows.
+
+   The steered nodes still carry 50 fF (steer1) to 168 fF (steer4) of wiring that the schematic does not have, mostly to the unit gate line, the supplies and the mid nodes inside the unit array, and each moves by several millivolts when its cell switches.
 
 Run times
 ---------
