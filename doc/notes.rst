@@ -126,6 +126,9 @@ DRC errors, Magic full rules and KLayout deck                0 and 0
 Driver edges coupled onto the steered nodes
    The first extracted layout read +30.8% on ctia_step at tt (0.633 V against 0.484 V, channel configuration). The buses of each channel were ordered by name, so divert4 ran beside steer4 for about 150 um (15 fF) and inject4 beside steer3 (11 fF). The rising divert edge at the start of the injection kicked IN up by 44 mV, and the CTIA integrated about 30 fC too much. The switching nets were moved to their own part of every channel with the supply buses between them and the analog nets, after which ctia_step read -1.42% at tt.
 
+Slower channel runs
+   The extracted DAC has 423 transistors where the schematic has 70 instances, because every reference finger and unit is its own device and 122 dummies are simulated too. One channel run at tt took 256 s of wall time on one core (``signoff sim signoff/channel.toml channel --corner tt``, with other runs on the machine) against 78 s on the schematic, within the bench's 10 minutes.
+
 Stale cells read back
    A second run of the script read the top cell and the generator cells of the first run from ``build/layout`` and drew over them, so LVS found every port shorted to VDD. The script deletes the .mag files it finds before drawing, and ``make layout`` starts from an empty folder.
 
@@ -137,9 +140,9 @@ Fixed charge per steered cell in the channel staircase
    3. Each cell's inverters and steering pair side by side in one row, with the PMOS in their generators' own wells and no empty tracks, which brings inject1 to 19 fF and divert1 to 11 fF: 0.264 LSB at ff_hot.
    4. The out switch between the two inverters: 0.091 LSB at ff_hot, but ctia_step -5.81% at tt, which misses the specification's 5%. The same fixed charge that bends the staircase had been making up for charge that the steered nodes take from every injection.
    5. The steering pair between the inverters with the dump switch next to the second: 0.179 LSB at ff_hot, ctia_step -4.54% at tt and -4.89% at ss_cold.
-   6. Back to the order of step 3, with analog buses on top of every channel that carries no switching net and an empty track on either side of the steered buses and trunks (steer4 from 224 to 168 fF): 0.251 LSB at ff_hot, ctia_step between -1.09% (ff_hot) and -1.89% (ss_hot) at the five corners. This is the layout as built, chosen because it keeps margin on both rows.
+   6. Back to the order of step 3, with analog buses on top of every channel that carries no switching net and an empty track on either side of the steered buses and trunks (steer4 from 224 to 168 fF): 0.198 LSB at tt and 0.251 LSB at ff_hot, ctia_step between -1.09% (ff_hot) and -1.89% (ss_hot) at the five corners. This is the layout as built, chosen because it keeps margin on both rows.
 
-   The steered nodes still carry 50 fF (steer1) to 168 fF (steer4) of wiring that the schematic does not have, mostly to the unit gate line, the supplies and the mid nodes inside the unit array, and each moves by several millivolts when its cell switches.
+   The channel INL stays above the schematic's 0.070 LSB at tt. The steered nodes still carry 50 fF (steer1) to 168 fF (steer4) of wiring that the schematic does not have, mostly to the unit gate line, the supplies and the mid nodes inside the unit array, and each moves by several millivolts when its cell switches.
 
 Run times
 ---------
