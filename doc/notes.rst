@@ -127,7 +127,7 @@ Driver edges coupled onto the steered nodes
    The first extracted layout read +30.8% on ctia_step at tt (0.633 V against 0.484 V, channel configuration). The buses of each channel were ordered by name, so divert4 ran beside steer4 for about 150 um (15 fF) and inject4 beside steer3 (11 fF). The rising divert edge at the start of the injection kicked IN up by 44 mV, and the CTIA integrated about 30 fC too much. The switching nets were moved to their own part of every channel with the supply buses between them and the analog nets, after which ctia_step read -1.42% at tt.
 
 Slower channel runs
-   The extracted DAC has 418 transistors where the schematic has 55 transistor instances, because every reference finger and unit is its own device and 122 dummies are simulated too. One channel run at tt took 256 s of wall time on one core (``signoff sim signoff/channel.toml channel --corner tt``, with other runs on the machine) against 78 s on the schematic, within the bench's 10 minutes.
+   The extracted DAC has 418 transistors where the schematic has 55 transistor instances, because every reference finger and unit is its own device and 122 dummies are simulated too. One channel run at tt took 256 s of wall time on one core (``signoff sim signoff/channel.toml channel --corner tt``, with other runs on the machine) against 78 s on the schematic, within the bench's 10 minutes. The detector bench holds the DAC three times (the channel's and two copies for its reference currents), and one run at ss_cold did not finish within its 10 minutes, so detector_gain and detector_recovery were not read on the extracted DAC. This stands on the pending list.
 
 Stale cells read back
    A second run of the script read the top cell and the generator cells of the first run from ``build/layout`` and drew over them, so LVS found every port shorted to VDD. The script deletes the .mag files it finds before drawing, and ``make layout`` starts from an empty folder.
