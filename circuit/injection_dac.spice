@@ -5,7 +5,7 @@
 * device keeps about 0.15 V of drain swing although both gates sit one vgs below vdd
 Xrefmain refmid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 m=100 mult=100 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; finger shared with the bias block
 Xrefcasc VBP VBPC refmid VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=100 mult=100 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; l=2 sits 0.08 V below the l=10 main in vsg
-Xrshift VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=80 m=1 mult=1 ; 80 kohm, 80 mV at 1 uA
+Xrshift VBP VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=80 m=1 mult=1 ; 80 kohm, 80 mV at 1 uA, drawn as four pieces in series
 Xrpad VBPC IREF VSS sky130_fd_pr__res_high_po w=0.35 l=1 m=1 mult=1 ; pad series resistor, 2 kohm
 
 * one finger out, 10 nA
@@ -13,6 +13,7 @@ Xdivmain divmid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 m=1 mult=1 ad=2.32 
 Xdivcasc VNC VBPC divmid VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the reference cascode
 
 * nmos turnaround
+* each device is drawn as two halves of w=5, in and out placed in common centroid
 Xturnin VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 200 um2, 0.6% sigma
 Xturnincasc VNC VNC VBN VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; stacked diode, input near 1 V at ss
 Xturnout turnmid VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 200 um2, 0.6% sigma
@@ -81,31 +82,5 @@ Xinvp4 inject4 INJ4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=
 Xinvn4 inject4 INJ4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xbufp4 divert4 inject4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xbufn4 divert4 inject4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire estimates
-CwVBP VBP VSS 50f
-CwVBPC VBPC VSS 50f
-CwIREF IREF VSS 100f
-CwVNC VNC VSS 20f
-CwVBN VBN VSS 20f
-CwVBU VBU VSS 300f
-CwPrech prech VSS 20f
-CwOUT OUT VSS 50f
-CwDUMP DUMP VSS 50f
-CwSteer0 steer0 VSS 5f
-CwSteer1 steer1 VSS 5f
-CwSteer2 steer2 VSS 5f
-CwSteer3 steer3 VSS 5f
-CwSteer4 steer4 VSS 10f
-CwInject0 inject0 VSS 3f
-CwInject1 inject1 VSS 3f
-CwInject2 inject2 VSS 3f
-CwInject3 inject3 VSS 3f
-CwInject4 inject4 VSS 3f
-CwDivert0 divert0 VSS 3f
-CwDivert1 divert1 VSS 3f
-CwDivert2 divert2 VSS 3f
-CwDivert3 divert3 VSS 3f
-CwDivert4 divert4 VSS 3f
 
 .ends injection_dac
