@@ -25,13 +25,18 @@ $(VVP_DIR)/sequencer_cosim_bench.vvp: $(RTL)
 	mkdir -p $(VVP_DIR)
 	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.STARTUP_FRAMES=1 -P sequencer_cosim.PRECHARGE_FRAMES=0 -o $@ $(RTL)
 
-layout: $(LAYOUT_DIR)/injection_dac.gds
+layout: $(LAYOUT_DIR)/injection_dac.gds $(LAYOUT_DIR)/injection_dac_pex.spice
 
 $(LAYOUT_DIR)/injection_dac.gds: layout/injection_dac.tcl
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/injection_dac.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || (tail -20 $(LAYOUT_DIR)/magic.log; exit 1)
 	test -s $@
+
+# extracted netlist that the sign-off simulates, with parallel fingers merged
+$(LAYOUT_DIR)/injection_dac_pex.spice: $(LAYOUT_DIR)/injection_dac.gds layout/extract.tcl
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_DIR)/extract.log 2>&1 || (tail -20 $(LAYOUT_DIR)/extract.log; exit 1)
+	grep -q '^.subckt injection_dac VDD VSS IREF' $@
 
 # layout picture for the documentation, from the built gds
 picture: layout
