@@ -74,7 +74,7 @@ First review
      - The clamp level followed VDD one to one, so supply noise at the clamp instant reached OUT.
      - minor
      - The clamp takes a buffered copy of VREF_F.
-     - The supply case of the noise bench is not built yet (pending).
+     - Supply bench: AC on VDD through the three noise states with the CDS transfer, row ``supply_noise`` (100 e- per mV rms or less). Slow supply drift through VREF_F stays pending as supply_drift.
 
 Second review
 -------------
@@ -121,17 +121,17 @@ The channel as first built on transistors was read again against the specificati
    * - L1
      - When the clamp opens, the noise of the clamp-level buffer and of the bias lines it passes on is frozen on X and H with the clamp switch's kT/C, and the CDS does not remove it. The estimate counted kT/C alone (about 86 e- at ss_hot) where a ``.noise`` run of the clamp state gives about 280 e-.
      - serious
-     - @L1_FIX@
+     - The noise bench runs ``.noise`` in the clamp state and counts the noise that the clamp freezes on X and H (``clamp_e_rms``), and the bias lines that the clamp level and the output buffer share as a cross term (``shared_e_rms``). The clamp level was then quieted: 8 pF on BP and VCB in the cds cell, 8 pF on VPB in the bias cell, and Csmp from 2 pF to 2.5 pF. The estimate reads 407 e- at ss_hot in the last whole CI run before this table, 19% below the 500 e- limit (noise bench; the attempts are in the design notes).
      - Noise bench, which prints the clamp-frozen part (``clamp_e_rms``); tests of its post script with a known spectrum.
    * - L2
      - The CTIA settles with a time constant near 0.3 us after the reset release at cycle 10, so about a fifth of the release transient falls inside the CDS window, which opens at cycle 15. That part of the reset sample is not cancelled (about 100 e-).
      - serious
-     - @L2_FIX@
+     - The noise bench reads the share of the release step still settling when the clamp opens from the deck's own release transient, and counts the frozen residue (``residue_e_rms``). More settling needs an earlier release or a later clamp in the sequencer, which stands on the pending list as release_settling.
      - Noise bench, which prints the reset residue (``residue_e_rms``).
    * - L3
      - The noise bench held X and H with 1 GOhm to VREF_F, which pulled VREF_F about 30 mV off its level and closed a loop through the clamp buffer in the clamp state. The sample switch opening between X and H was counted as kT/C_H.
      - minor
-     - @L3_FIX@
+     - X and H are held from a bench source at the level that the DC bench reads, so VREF_F keeps its level and no loop closes in the clamp state. The sample switch opening is counted as kT C_X/(C_H C_total) on H (``sample_e_rms``).
      - Noise bench operating point against the channel transient's VREF_F.
    * - L4
      - A large photocurrent moves the CTIA while X is clamped (cycles 10 to 14), so above about twice full scale the held level folds back into the valid range. At ten and sixty times full scale a glint reads inside the range and cannot be flagged.
@@ -166,5 +166,5 @@ The channel as first built on transistors was read again against the specificati
    * - L10
      - At fs, 1.62 V, 70 C with low passives, OUT at code 15 sat near 0.21 V, where the N follower's sink cascode kept 0.09 V of drain.
      - minor
-     - @L10_FIX@
+     - The output cascode of the N follower's sink (XMNC) is removed, XMNF is four times wider and the sink is eight stacks (4 uA). At the crossing fs_low_supply OUT at code 15 reads 0.195 V and the channel INL 0.294 LSB, and every row of the sign-off set is met at all eight crossings (``make crossings``).
      - Crossings table (``doc/crossings.rst``), corner fs_low_supply.

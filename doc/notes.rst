@@ -170,7 +170,10 @@ Driver edges coupled onto the steered nodes
    The first extracted layout read +30.8% on ctia_step at tt (0.633 V against 0.484 V, channel configuration). The buses of each channel were ordered by name, so divert4 ran beside steer4 for about 150 um (15 fF) and inject4 beside steer3 (11 fF). The rising divert edge at the start of the injection kicked IN up by 44 mV, and the CTIA integrated about 30 fC too much. The switching nets were moved to their own part of every channel with the supply buses between them and the analog nets, after which ctia_step read -1.42% at tt.
 
 Slower channel runs
-   The extracted DAC has 418 transistors where the schematic has 55 transistor instances, because every reference finger and unit is its own device and 122 dummies are simulated too. One channel run at tt took 256 s of wall time on one core (``signoff sim signoff/channel.toml channel --corner tt``, with other runs on the machine) against 78 s on the schematic, within the bench's 10 minutes. The detector bench holds the DAC three times (the channel's and two copies for its reference currents), and one run at ss_cold did not finish within its 10 minutes, so detector_gain and detector_recovery were not read on the extracted DAC. This stands on the pending list.
+   Magic's flat extraction gives the DAC 418 transistors where the schematic has 55 transistor instances, because every reference finger and unit is its own device and 122 dummies are simulated too. One channel run at tt took 256 s of wall time on one core (``signoff sim signoff/channel.toml channel --corner tt``) against 78 s on the schematic. The detector bench holds the DAC four times (both channels' and two copies for its reference currents), and in a whole ``.ci/run`` the detector bench at every corner and the power-up bench at ss_cold ran out of their 10 and 20 minutes, so CI failed after 29 minutes. ``layout/extract.tcl`` now extracts the flattened layout with Magic's aggressive merge of parallel devices that share all four terminals, and with every coupling capacitance kept, and the sign-off simulates that netlist (``extracted`` in both configurations). It holds 66 devices and 12,128 fF of wiring against 12,111 fF in the sign-off's own extraction, and ``signoff run signoff/injection_dac.toml`` passed every check with it (SIGNOFF PASS, 38 s). A merged device takes the diffusion areas of one finger, so fingers that share a diffusion with a neighbour are given a little more junction area than drawn. One detector run at tt now takes 4 min 19 s (as on the schematic), a channel run at ff_hot 1 min 44 s and the power-up run at ss_cold 8 min 5 s, each alone on the machine.
+
+Injection current still settling after power-up on the extracted DAC
+   With the merged extraction the power-up bench at ss_cold reads the copy's current 1.17% below its settled value over the first frame after STARTUP falls, against 0.56% on the schematic (``signoff sim signoff/channel.toml powerup --corner ss_cold``, with and without ``--schematic``). Attempt 1: the settled value is the same on both (32.18 nA), so the extracted DAC settles more slowly after PRECHARGE falls, 128 us before that frame. The extraction adds 0.48 pF to the unit gate line, 1.09 pF to VBP and 0.76 pF to the reference's mid node, about 6% on the gate line, too little alone for the difference. The cause is not yet found, and the row stands on the pending list with its figure.
 
 Stale cells read back
    A second run of the script read the top cell and the generator cells of the first run from ``build/layout`` and drew over them, so LVS found every port shorted to VDD. The script deletes the .mag files it finds before drawing, and ``make layout`` starts from an empty folder.
