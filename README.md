@@ -14,8 +14,8 @@ sylinj is a column readout channel for the photodiode array of a line-scan infra
           [row_follower]  lvt PMOS follower, lvt row switch
              | COL
              v
-          [cds]  Csmp 2 pF, clamp to a buffered copy of VREF_F, sample gate, Ch 1 pF,
-                 P then N follower, 4 pF --> OUT
+          [cds]  Csmp 2.5 pF, clamp to a buffered copy of VREF_F, sample gate, Ch 1 pF,
+                 P then N follower, 8 pF --> OUT
  rtl/sequencer.sv --> kit drivers --> RST_N CLAMP_N SAMPLE ROW_N STARTUP PRECHARGE INJ[4:0]; frame --> FRAME
 ```
 
@@ -71,7 +71,7 @@ Both plots show the schematic. `doc/plots.py` writes them (`make plots`) from a 
 
 ## Set-up
 
-The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation bridge, Icarus Verilog 13, GNU make, Python 3 with numpy and pytest, and the SKY130 kit (sky130A) under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
+The project needs the sign-off command `signoff`, Magic (with the kit's magicrc) for the DAC's layout and extraction, ngspice 45 with its XSPICE code models and the Icarus co-simulation bridge, Icarus Verilog 13, GNU make, Python 3 with numpy and pytest, and the SKY130 kit (sky130A) under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 
 On a fresh machine two commands do all the set-up. The first runs the main job, the whole channel at tt with the sequencer acting, and prints the staircase of the 16 sampled levels and its INL:
 
@@ -87,3 +87,10 @@ The second installs the Python packages and passes the tests:
 
 - `doc/design_review.rst`: the failing cases found in the plan, their fixes and the runs that cover them.
 - `doc/notes.rst`: the failures met while designing, with cause and fix, and the run times.
+- `doc/crossings.rst`: every figure of the block benches at the eight crossing corners, written by `crossings/run.py` (`make crossings`, outside CI, about 10 minutes on 8 cores).
+
+## Layout
+
+The injection DAC and its bias mirror are drawn by `layout/injection_dac.tcl` (`make layout`, into `build/layout/`), which places the kit's device generators: the 16 units, the 5-unit diode and the precharge replica in one common-centroid array inside a ring of dummies, the divider finger at the centre of the 100 reference fingers, and the NMOS turnaround in common centroid. `layout/extract.tcl` extracts it flat, with parallel fingers merged and every coupling capacitance kept, and the sign-off simulates that netlist wherever a bench holds the DAC. `signoff run signoff/injection_dac.toml` passed DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction, the dac bench at tt, ss_cold and ff_hot, and its planted layout fault (SIGNOFF PASS). Its area is 112,470 um2 (`injection_dac.area_um2`, from LVS) with 12,128 fF of wiring. `make picture` draws the picture below with KLayout.
+
+![Layout of the injection DAC](doc/injection_dac_layout.png)
