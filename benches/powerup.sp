@@ -54,16 +54,19 @@ VREFDUMP refdump vrref 0
 .control
 tran 20n 312u
 
-* the steering edges and the moving VREF put charge currents on the copy, so the
-* currents are averaged over the first whole frame after STARTUP falls
+* the steering edges and the moving VREF and VREF_F put charge currents on the copy, so the
+* currents are averaged over one whole frame period, from 20 ns before the first frame after
+* STARTUP falls (305.02 us) to 20 ns before the next. both ends lie in a quiet part of the
+* frame, so the charge that the steered nodes take when VREF and VREF_F step at the frame's
+* start counts together with the charge that they give back later in the frame
 let copy_current = i(VCOPYOUT) + i(VCOPYDUMP)
 let settled_current = i(VREFOUT) + i(VREFDUMP)
 meas tran startup_fall_s when v(xc.startup_d)=0.8 fall=last
 meas tran precharge_fall_s when v(xc.precharge_d)=0.8 fall=last
-meas tran copy_a avg copy_current from=305.1u to=311.4u
-meas tran settled_a avg settled_current from=305.1u to=311.4u
-meas tran vref_f_v avg v(xc.vref_f) from=305.1u to=311.4u
-meas tran settled_vref_f_v avg v(vreffref) from=305.1u to=311.4u
+meas tran copy_a avg copy_current from=305.0u to=311.4u
+meas tran settled_a avg settled_current from=305.0u to=311.4u
+meas tran vref_f_v avg v(xc.vref_f) from=305.0u to=311.4u
+meas tran settled_vref_f_v avg v(vreffref) from=305.0u to=311.4u
 let current_error_pct = abs(copy_a / settled_a - 1) * 100
 let vref_f_error_pct = abs(vref_f_v / settled_vref_f_v - 1) * 100
 print current_error_pct vref_f_error_pct

@@ -172,8 +172,12 @@ Driver edges coupled onto the steered nodes
 Slower channel runs
    Magic's flat extraction gives the DAC 418 transistors where the schematic has 55 transistor instances, because every reference finger and unit is its own device and 122 dummies are simulated too. One channel run at tt took 256 s of wall time on one core (``signoff sim signoff/channel.toml channel --corner tt``) against 78 s on the schematic. The detector bench holds the DAC four times (both channels' and two copies for its reference currents), and in a whole ``.ci/run`` the detector bench at every corner and the power-up bench at ss_cold ran out of their 10 and 20 minutes, so CI failed after 29 minutes. ``layout/extract.tcl`` now extracts the flattened layout with Magic's aggressive merge of parallel devices that share all four terminals, and with every coupling capacitance kept, and the sign-off simulates that netlist (``extracted`` in both configurations). It holds 66 devices and 12,128 fF of wiring against 12,111 fF in the sign-off's own extraction, and ``signoff run signoff/injection_dac.toml`` passed every check with it (SIGNOFF PASS, 38 s). A merged device takes the diffusion areas of one finger, so fingers that share a diffusion with a neighbour are given a little more junction area than drawn. One detector run at tt now takes 4 min 19 s (as on the schematic), a channel run at ff_hot 1 min 44 s and the power-up run at ss_cold 8 min 5 s, each alone on the machine.
 
-Injection current still settling after power-up on the extracted DAC
-   With the merged extraction the power-up bench at ss_cold reads the copy's current 1.17% below its settled value over the first frame after STARTUP falls, against 0.56% on the schematic (``signoff sim signoff/channel.toml powerup --corner ss_cold``, with and without ``--schematic``). Attempt 1: the settled value is the same on both (32.18 nA), so the extracted DAC settles more slowly after PRECHARGE falls, 128 us before that frame. The extraction adds 0.48 pF to the unit gate line, 1.09 pF to VBP and 0.76 pF to the reference's mid node, about 6% on the gate line, too little alone for the difference. The cause is not yet found, and the row stands on the pending list with its figure.
+Injection current read over part of a frame after power-up
+   With the merged extraction the power-up bench at ss_cold read the copy's current 1.17% below its settled value over the first frame after STARTUP falls, against 0.56% on the schematic (``signoff sim signoff/channel.toml powerup --corner ss_cold``, with and without ``--schematic``).
+
+   Attempt 1: the settled value is the same on both (32.18 nA), which suggested that the extracted DAC settles more slowly after PRECHARGE falls, 128 us before that frame. The extraction adds 0.48 pF to the unit gate line, 1.09 pF to VBP and 0.76 pF to the reference's mid node, about 6% on the gate line, too little alone for the difference.
+
+   Attempt 2: a copy of the same bench deck that writes the copy's current and its unit gate line VBU showed the cause. VBU is within 0.4 mV of its final level from about 250 us on, so the DAC has settled, and the current averaged over whole frames from 241 us to 311 us stays within 0.06% (extracted) and 0.33% (schematic) of the settled value. At the start of every frame the channel's reset and clamp step VREF and VREF_F, which the copy's dump and output nodes follow; the steered nodes behind the switches follow them within 1 to 2 us through switches that carry 2 to 16 nA, and their charge shows as a spike at the edge and a dip after it (25 nA against 32 nA, 0.5 us after the edge, extracted). The measuring window started 80 ns after the frame's edge, so it held the dip without the spike. The extraction puts 50 to 168 fF of wiring on the steered nodes, so the half-counted charge doubled. Fix: the window is one whole frame period from 20 ns before the edge at 305.02 us to 20 ns before the next, both ends in a quiet part of the frame. The same run then reads 0.04% on the extracted DAC and 0.33% on the schematic (from the written waveforms), and the row is met.
 
 Stale cells read back
    A second run of the script read the top cell and the generator cells of the first run from ``build/layout`` and drew over them, so LVS found every port shorted to VDD. The script deletes the .mag files it finds before drawing, and ``make layout`` starts from an empty folder.
@@ -193,4 +197,4 @@ Fixed charge per steered cell in the channel staircase
 Run times
 ---------
 
-One channel run at tt (``make channel``, 116.5 us of transient with the sequencer in Icarus) took 78 s of user time on one core and 80 s of wall time on an idle machine with 8 cores, against a budget of 3 minutes. A whole ``signoff run signoff/channel.toml`` took 9 minutes 22 s of wall time (29 minutes 46 s of CPU) on the same 8-core machine, and the whole of ``.ci/run`` on a clean clone with an empty HOME took 9 minutes 1 s (29 minutes 17 s of CPU), against a budget of 30 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient), about 5 minutes on one core.
+One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. A whole ``signoff run signoff/channel.toml`` took 10 minutes 15 s of wall time on the same machine (567 s for the specification's rows, 46 s for the planted faults), and ``signoff run signoff/injection_dac.toml`` 55 s. The whole of ``.ci/run`` on a clean clone with an empty HOME took 11 minutes 28 s of wall time (47 minutes 14 s of CPU) on 22 December 2026, against a budget of 30 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), about 5 minutes on one core.

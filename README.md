@@ -35,39 +35,48 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is rese
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and was made by one run of `signoff run signoff/channel.toml` (SIGNOFF OPEN, the open items being those on the pending list). Each figure is the worst over the corners its row is judged at. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff.
+Every figure below was made by one run of `signoff run signoff/channel.toml` on 22 December 2026, after `make build` (SIGNOFF OPEN, the open items being those on the pending list). Every bench holds the injection DAC, and simulates the netlist extracted from its layout (`make layout`, merged extraction); the bias, CTIA, row follower, CDS and kit drivers are schematics, with junction areas and estimated wire loads. Each figure is the worst over the corners its row is judged at. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples at tt with the run's fixed seed.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| DAC INL after end-point fit (dac_inl) | 0.5 LSB or less | 0.001 LSB | ss_hot | schematic, every corner |
-| DAC INL, stretch (dac_inl_stretch) | 0.25 LSB or less | 0.001 LSB | ss_hot | schematic, every corner |
-| DAC DNL, mean less 3 sigma (dac_dnl_mismatch) | -0.5 LSB or more | -0.19 LSB | tt, 30 samples | schematic |
-| Full-scale current (dac_full_scale) | 28.8 to 35.2 nA | 32.17 to 32.38 nA | ss_cold, ff_hot | schematic, every corner |
-| Full-scale error, mean and 3 sigma (full_scale_mismatch) | within 10% | -5.1 to +6.2% | tt, 30 samples | schematic |
-| Full-code CTIA step against I*Tint/Cint (ctia_step) | within 5% | -2.6% | ff_cold | schematic DAC, every corner |
-| Input-referred noise (noise) | 500 e- or less | 387 e- | ss_hot | schematic, estimate |
-| Input-referred noise, stretch (noise_stretch) | 300 e- or less | 387 e-, missed | ss_hot | schematic, estimate |
-| Phase margin in reset (ctia_pm_reset) | 60 deg or more | 67.2 deg | ff_cold | schematic, every corner |
-| Phase margin in integration (ctia_pm_integrate) | 60 deg or more | 74.9 deg | ff_cold | schematic, every corner |
-| Channel power (power) | 90 uW or less | 72.0 uW | tt | schematic |
-| Channel INL of 16 sampled levels (channel_tt) | 0.5 LSB or less | 0.070 LSB | tt | schematic |
-| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.138 LSB | ff_hot | schematic, every corner |
-| Detector-mode against test-mode gain (detector_gain) | within 2% | +0.90% | ss_cold | schematic, every corner |
-| Dark frame after ten times full scale (detector_recovery) | 0.5 LSB or less | 0.10 LSB | ss_hot | schematic, every corner |
-| Injection current after power-up (powerup_current) | within 1% | 0.45% | ss_cold | schematic |
-| VREF_F after power-up (powerup_vref_f) | within 1% | 0.17% | ss_cold | schematic |
+| DAC INL after end-point fit (dac_inl) | 0.5 LSB or less | 0.001 LSB | ss_hot | extracted DAC, every corner |
+| DAC INL, stretch (dac_inl_stretch) | 0.25 LSB or less | 0.001 LSB | ss_hot | extracted DAC, every corner |
+| DAC INL, mean plus 3 sigma (dac_inl_mismatch) | 0.5 LSB or less | 0.18 LSB | tt, 30 samples | extracted DAC |
+| DAC DNL, mean less 3 sigma (dac_dnl_mismatch) | -0.5 LSB or more | -0.30 LSB | tt, 30 samples | extracted DAC |
+| Full-scale current (dac_full_scale) | 28.8 to 35.2 nA | 32.17 to 32.38 nA | ss_cold, ff_hot | extracted DAC, every corner |
+| Full-scale error, mean and 3 sigma (full_scale_mismatch) | within 10% | -6.9 to +9.5% | tt, 30 samples | extracted DAC |
+| Full-code CTIA step against I*Tint/Cint (ctia_step) | within 5% | -1.87% | ss_hot | extracted DAC, every corner |
+| Input-referred noise (noise) | 500 e- or less | 407 e- | ss_hot | estimate from .noise, extracted DAC |
+| Input-referred noise, stretch (noise_stretch) | 300 e- or less | 407 e-, missed | ss_hot | estimate from .noise, extracted DAC |
+| Supply noise at the input, CDS applied (supply_noise) | 100 e- per mV rms or less | 96 e- per mV | ss_cold | extracted DAC, every corner |
+| Phase margin in reset (ctia_pm_reset) | 60 deg or more | 67.5 deg | ff_cold | extracted DAC, every corner |
+| Phase margin in integration (ctia_pm_integrate) | 60 deg or more | 78.0 deg | ff_cold | extracted DAC, every corner |
+| Channel power (power) | 90 uW or less | 76.1 uW | tt | extracted DAC |
+| Channel INL of 16 sampled levels (channel_tt) | 0.5 LSB or less | 0.218 LSB | tt | extracted DAC |
+| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.275 LSB | ss_cold | extracted DAC, every corner |
+| Detector-mode against test-mode gain (detector_gain) | within 2% | -1.09% | ff_hot | extracted DAC, every corner |
+| Dark frame after ten times full scale (detector_recovery) | 0.5 LSB or less | 0.12 LSB | ss_hot | extracted DAC, every corner |
+| Held level at the flag's rise against late in the flag (detector_flag_settling) | 0.5 LSB or less | 0.27 LSB | ff_hot | extracted DAC, every corner |
+| VREF_F filter corner (vref_filter_corner) | 1000 Hz or less | 34.9 Hz | ff_hot | extracted DAC, every corner |
+| VREF_F offset from VREF (vref_f_offset) | within 100 uV | 20.5 uV | ss_cold | extracted DAC, every corner |
+| Injection current after power-up (powerup_current) | within 1% | 0.04% | ss_cold | extracted DAC |
+| VREF_F after power-up (powerup_vref_f) | within 1% | 0.24% | ss_cold | extracted DAC |
 | Model against transistors (model_agreement) | within 3% | not built | | pending |
 | Sequencer bench, reset test and flow (sequencer_failures, sequencer_frames, reset_unknowns, flow_route_violations, flow_setup_slack, flow_hold_slack) | as the specification | not built | | pending |
 
-The conversion gain in test mode, the end-point slope of the staircase, is -8.22 MOhm at tt, -7.05 to -7.06 MOhm at ss and -9.58 to -9.61 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows full_scale_mismatch, detector_gain, detector_recovery, powerup_current and powerup_vref_f are the project's own, beside the specification's.
+The planted faults `reset_switch_tenth` and `dac_cell_three_units` were caught by the same run, and `unit_drain_contact` by `signoff run signoff/injection_dac.toml` (SIGNOFF PASS, the same day).
 
-Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their best figure or reason.
+The conversion gain in test mode, the end-point slope of the staircase, is -8.89 MOhm at tt, -7.60 to -7.66 MOhm at ss and -10.28 to -10.39 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows dac_inl_mismatch, full_scale_mismatch, supply_noise, detector_gain, detector_recovery, detector_flag_settling, vref_filter_corner, vref_f_offset, powerup_current and powerup_vref_f are the project's own, beside the specification's.
+
+The detector bench also prints the held level of frames far beyond full scale (same run). Above about twice full scale the held level folds back towards the valid range: at tt, full scale holds 0.586 V, twice full scale 0.354 V, ten times 0.405 V and sixty times 0.557 V, against 0.867 V dark; at ff_hot sixty times full scale holds 0.499 V against 0.636 V at full scale. The linear range is dark to full scale; a frame above twice full scale can read as a level inside it until the overrange detector is built.
+
+Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their best figure or reason. `make crossings` runs each block's shortest bench at eight crossing corners outside CI and writes `doc/crossings.rst`.
 
 ![Test-mode staircase and its INL at tt](doc/staircase_tt.png)
 
 ![Noise spectra at ss_hot with the detector attached](doc/noise_ss_hot.png)
 
-Both plots show the schematic. `doc/plots.py` writes them (`make plots`) from a channel run at tt and a noise run at ss_hot. The noise figure is an estimate in three parts added in quadrature: the spectrum at the CDS node X in the integrating state weighted by the CDS transfer 4 sin^2(pi f T) with T = 3 us (293 e-), kT/C of the clamp and the sample gate (171 e-), and the buffer's noise at OUT in the hold state, unweighted (186 e-). ngspice has no periodic noise analysis, so no part comes from a transient.
+Both plots come from the schematic with the DAC extracted. `doc/plots.py` writes them (`make plots`) from a channel run at tt and a noise run at ss_hot. The noise figure is an estimate from `.noise` runs in three states, its parts added once each in quadrature (ss_hot, same run): the spectrum at the CDS node X in the integrating state weighted by the CDS transfer 4 sin^2(pi f T) with T = 3 us (295 e-), the noise of the clamp level and its bias lines that the clamp opening freezes on X and H (148 e-), the sample gate's kT C_X/(C_H C_total) on H (116 e-), the part of the reset sample still settling when the clamp opens (99 e-), the buffer's noise at OUT in the hold state, unweighted (149 e-), and the cross term of the bias lines shared by the clamp level and the buffer (106 e-), 407 e- in all. ngspice has no periodic noise analysis, so no part comes from a transient.
 
 ## Set-up
 
