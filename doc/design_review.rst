@@ -121,7 +121,7 @@ The channel as first built on transistors was read again against the specificati
    * - L1
      - When the clamp opens, the noise of the clamp-level buffer and of the bias lines it passes on is frozen on X and H with the clamp switch's kT/C, and the CDS does not remove it. The estimate counted kT/C alone (about 86 e- at ss_hot) where a ``.noise`` run of the clamp state gives about 280 e-.
      - serious
-     - The noise bench runs ``.noise`` in the clamp state and counts the noise that the clamp freezes on X and H (``clamp_e_rms``), and the bias lines that the clamp level and the output buffer share as a cross term (``shared_e_rms``). The clamp level was then quieted: 8 pF on BP and VCB in the cds cell, 8 pF on VPB in the bias cell, and Csmp from 2 pF to 2.5 pF. The estimate reads 407 e- at ss_hot in the last whole CI run before this table, 19% below the 500 e- limit (noise bench; the attempts are in the design notes).
+     - The noise bench runs ``.noise`` in the clamp state and counts the noise that the clamp freezes on X and H (``clamp_e_rms``), and the bias lines that the clamp level and the output buffer share as a cross term (``shared_e_rms``). The clamp level was then quieted: 8 pF on BP and VCB in the cds cell, 8 pF on VPB in the bias cell, and Csmp from 2 pF to 2.5 pF. The estimate reads 407 e- at ss_hot in ``signoff run signoff/channel.toml`` of 22 December 2026, with the DAC extracted, 19% below the 500 e- limit (noise bench; the attempts are in the design notes).
      - Noise bench, which prints the clamp-frozen part (``clamp_e_rms``); tests of its post script with a known spectrum.
    * - L2
      - The CTIA settles with a time constant near 0.3 us after the reset release at cycle 10, so about a fifth of the release transient falls inside the CDS window, which opens at cycle 15. That part of the reset sample is not cancelled (about 100 e-).

@@ -197,4 +197,4 @@ Fixed charge per steered cell in the channel staircase
 Run times
 ---------
 
-One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. A whole ``signoff run signoff/channel.toml`` took 10 minutes 15 s of wall time on the same machine (567 s for the specification's rows, 46 s for the planted faults), and ``signoff run signoff/injection_dac.toml`` 55 s. The whole of ``.ci/run`` on a clean clone with an empty HOME took 11 minutes 22 s of wall time (45 minutes 4 s of CPU) on 22 December 2026, against a budget of 30 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), about 5 minutes on one core.
+One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. A whole ``signoff run signoff/channel.toml`` took 10 minutes 15 s of wall time on the same machine (567 s for the specification's rows, 46 s for the planted faults), and ``signoff run signoff/injection_dac.toml`` 55 s. The whole of ``.ci/run`` on a clean clone with an empty HOME took 11 minutes 22 s of wall time (45 minutes 4 s of CPU) on 22 December 2026, against a budget of 30 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``, 22 December 2026).
