@@ -6,8 +6,10 @@ VVP_DIR := build/rtl
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
+FLOW_DIR := build/flow
+FLOW_SOURCES := rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/sta.tcl
 
-.PHONY: all build rtl layout picture deps channel test bench plots crossings signoff clean
+.PHONY: all build rtl layout flow picture deps channel test bench plots datasheet crossings signoff clean
 
 all: build
 
@@ -38,6 +40,12 @@ $(LAYOUT_DIR)/injection_dac_pex.spice: $(LAYOUT_DIR)/injection_dac.gds layout/ex
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_DIR)/extract.log 2>&1 || (tail -20 $(LAYOUT_DIR)/extract.log; exit 1)
 	grep -q '^.subckt injection_dac VDD VSS IREF' $@
 
+flow: $(FLOW_DIR)/sources.sha256
+
+# sequencer place and route with the OpenROAD flow, timing at ss and ff and power at typical
+$(FLOW_DIR)/sources.sha256: $(FLOW_SOURCES)
+	flow/run.sh
+
 # layout picture for the documentation, from the built gds
 picture: layout
 	klayout -zz -rd gds=$(LAYOUT_DIR)/injection_dac.gds -rd png=doc/injection_dac_layout.png -r doc/layout_picture.py
@@ -65,7 +73,7 @@ crossings: deps build
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: build
+signoff: build flow
 	signoff run $(CONFIG)
 
 clean:

@@ -1,4 +1,5 @@
-"""Writes the datasheet plots from the runs of `make channel` and `make bench BENCH=noise CORNER=ss_hot`."""
+"""Writes the datasheet plots from the runs of `make channel` and `make bench BENCH=noise CORNER=ss_hot`, and
+the detector bench's levels from the last `signoff run signoff/channel.toml`."""
 
 import os
 import sys
@@ -13,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benches import channel_post, linearity, noise_post  # noqa: E402
+from doc import datasheet  # noqa: E402
 
 CHANNEL_RUN = "build/signoff/channel.sim.channel/spec/channel/tt"
 NOISE_RUN = "build/signoff/channel.sim.noise/spec/noise/ss_hot"
@@ -61,6 +63,26 @@ def spectrum(path):
     figure.savefig(path, dpi=90)
 
 
+def transfer(path):
+    run = os.path.join(ROOT, "build", "signoff", "channel")
+    names = [name for name, _ in datasheet.FOLDBACK]
+    currents = [0.5, 32, 64, 320, 1920]
+
+    figure, axis = plt.subplots(figsize=(5, 3.4))
+    for corner in datasheet.CORNERS:
+        figures = datasheet.bench_figures(run, "detector", corner, names)
+        axis.semilogx(currents, [figures[name] for name in names], "o-", markersize=4, label=corner)
+    axis.axvspan(0.5, 32, color="green", alpha=0.08)
+    axis.set_xlabel("photocurrent (nA), dark plotted at 0.5 nA")
+    axis.set_ylabel("OUT held level (V)")
+    axis.set_title("Detector mode, DAC extracted, rest schematic (signoff run)", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 if __name__ == "__main__":
     staircase(os.path.join(ROOT, "doc", "staircase_tt.png"))
     spectrum(os.path.join(ROOT, "doc", "noise_ss_hot.png"))
+    transfer(os.path.join(ROOT, "doc", "transfer.png"))

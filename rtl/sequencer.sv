@@ -36,7 +36,7 @@ module sequencer #(
 
     // test_en synchroniser
     logic [1:0] test_pipe;
-    logic       test_sync;
+    logic       test_sync, test_rise;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) test_pipe <= 2'b00;
@@ -44,26 +44,34 @@ module sequencer #(
     end
 
     assign test_sync = test_pipe[1];
+    assign test_rise = test_pipe[0] && !test_pipe[1];
 
     // frame state
     logic [5:0]               cycle, next_cycle;
     logic                     test_mode, next_test_mode;
     logic [3:0]               code, next_code;
     logic [STARTUP_WIDTH-1:0] startup_count, next_startup_count;
+    logic                     restart, next_restart;
     logic                     frame_start;
 
     assign next_cycle  = cycle + 6'd1;
     assign frame_start = next_cycle == 6'd0;
 
     // The mode, the code and the start-up count change only at a frame
-    // start, so a frame never mixes the timing of the two modes.
+    // start, so a frame never mixes the timing of the two modes. A rise of
+    // test_sync anywhere in a frame is held in restart until the next frame
+    // start, so a low of test_en shorter than a frame still restarts the code
+    // at 0. The low must be caught at one clock edge, which a low of one clock
+    // period plus the flop's setup and hold always is.
     always_comb begin
         next_test_mode     = test_mode;
         next_code          = code;
         next_startup_count = startup_count;
+        next_restart       = restart || test_rise;
         if (frame_start) begin
             next_test_mode = test_sync;
-            if (test_sync) next_code = test_mode ? code + 4'd1 : 4'd0;
+            next_restart   = 1'b0;
+            if (test_sync) next_code = test_mode && !restart ? code + 4'd1 : 4'd0;
             if (startup_count != STARTUP_DONE) next_startup_count = startup_count + 1'b1;
         end
     end
@@ -76,11 +84,13 @@ module sequencer #(
             test_mode     <= 1'b0;
             code          <= 4'd0;
             startup_count <= '0;
+            restart       <= 1'b0;
         end else begin
             cycle         <= next_cycle;
             test_mode     <= next_test_mode;
             code          <= next_code;
             startup_count <= next_startup_count;
+            restart       <= next_restart;
         end
     end
 

@@ -1,0 +1,188 @@
+"""Model parameters and figures from the records of the model bench's runs."""
+
+import dataclasses
+import math
+import re
+
+import numpy as np
+
+from benches import linearity, records
+
+ModelError = records.RecordError
+
+CELLS = 5
+CODES = 16
+
+
+@dataclasses.dataclass(frozen=True)
+class FrameTiming:
+    """Test-frame phases in clock cycles, each the cycle at which the condition starts or ends."""
+
+    cycle_s: float = 100e-9
+    frame_cycles: int = 64
+    clamp_start: int = 8
+    release_cycle: int = 10
+    clamp_end: int = 15
+    inject_start: int = 16
+    inject_end: int = 46
+    sample_end: int = 54
+    flag_start: int = 56
+
+    def time(self, frame, cycle):
+        return (frame * self.frame_cycles + cycle) * self.cycle_s
+
+    @property
+    def inject_s(self):
+        return (self.inject_end - self.inject_start) * self.cycle_s
+
+
+TEST_FRAME = FrameTiming()
+
+
+def read_waves(path, names):
+    """Time and the named vectors of a wrdata file written with wr_singlescale."""
+    table = np.array(records.read_table(path, 1 + len(names), least_rows=2))
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise ModelError(f"{path}: time does not increase")
+    waves = {name: table[:, index + 1] for index, name in enumerate(names)}
+    waves["time"] = time
+    return waves
+
+
+def _inside(time, *instants):
+    for instant in instants:
+        if not time[0] <= instant <= time[-1]:
+            raise ModelError(f"{instant:.4g} s lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+
+def value_at(time, wave, instant):
+    _inside(time, instant)
+    return float(np.interp(instant, time, wave))
+
+
+def mean_over(time, wave, start, stop):
+    """Time average over [start, stop], the ends interpolated."""
+    return charge(time, wave, start, stop) / (stop - start)
+
+
+def charge(time, wave, start, stop):
+    """Trapezoidal integral over [start, stop], the ends interpolated."""
+    if stop <= start:
+        raise ModelError(f"the window {start:.4g} to {stop:.4g} s is empty")
+    _inside(time, start, stop)
+    inner = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inner], [stop]))
+    values = np.interp(points, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
+
+
+def cell_currents(rows):
+    """The five cell currents (A) from the DAC run's sweep, one cell selected at each point."""
+    if len(rows) != CELLS:
+        raise ModelError(f"{len(rows)} cell currents, expected {CELLS}")
+    selects = [round(select) for select, _ in rows]
+    if selects != list(range(CELLS)):
+        raise ModelError(f"the sweep selected cells {selects}, expected 0 to {CELLS - 1} in order")
+    currents = [current for _, current in rows]
+    if min(currents) <= 0:
+        raise ModelError(f"cell currents {currents}: each cell must source current into OUT")
+    return currents
+
+
+def ctia_parameters(waves, current_a, dark_frame, lit_frame, timing=TEST_FRAME):
+    """Reset level, release step and effective Cint from a dark and a lit frame of the CTIA run.
+
+    The effective Cint is the charge into IN over the move of the CTIA output from the clamp
+    opening to the sample opening, both taken against the dark frame.
+    """
+    time, output, into = waves["time"], waves["ctia_out"], waves["current"]
+    reset_level = mean_over(time, output, timing.time(dark_frame, timing.release_cycle - 1),
+                            timing.time(dark_frame, timing.release_cycle - 0.1))
+    release_step = value_at(time, output, timing.time(dark_frame, timing.clamp_end)) - reset_level
+
+    def window(frame):
+        start, stop = timing.time(frame, timing.clamp_end), timing.time(frame, timing.sample_end)
+        fall = value_at(time, output, start) - value_at(time, output, stop)
+        return fall, charge(time, into, start, stop)
+
+    dark_fall, dark_charge = window(dark_frame)
+    lit_fall, lit_charge = window(lit_frame)
+    signal = lit_charge - dark_charge
+    if not 0.5 < signal / (current_a * timing.inject_s) < 1.5:
+        raise ModelError(f"the lit frame took {signal:.4g} C against {current_a * timing.inject_s:.4g} C from the bench")
+    if lit_fall - dark_fall <= 0:
+        raise ModelError("the CTIA output did not fall with the bench current")
+    return {
+        "reset_level": reset_level,
+        "release_step": release_step,
+        "cint_eff": signal / (lit_fall - dark_fall),
+    }
+
+
+def held_level(waves, frame, timing=TEST_FRAME):
+    """OUT averaged over the late half of the frame flag, short of its end."""
+    width = timing.frame_cycles - timing.flag_start
+    start = timing.time(frame, timing.frame_cycles - 0.5 * width)
+    stop = timing.time(frame, timing.frame_cycles - 0.05 * width)
+    return mean_over(waves["time"], waves["out"], start, stop)
+
+
+def chain_parameters(moves, levels):
+    """Gain and offset of the line through the held levels against the CTIA output moves."""
+    if len(moves) != len(levels) or len(set(moves)) < 2:
+        raise ModelError("the chain fit needs held levels at two or more distinct moves")
+    gain, offset = np.polyfit(np.array(moves, dtype=float), np.array(levels, dtype=float), 1)
+    if gain <= 0:
+        raise ModelError(f"the chain gain is {gain:.4g}, and the followers cannot invert")
+    return {"chain_gain": float(gain), "chain_offset": float(offset)}
+
+
+def ctia_step(waves, dark_frame, full_frame, timing=TEST_FRAME):
+    """Move of the CTIA output from the clamp opening to the sample opening, full code less dark."""
+
+    def move(frame):
+        return (value_at(waves["time"], waves["ctia_out"], timing.time(frame, timing.sample_end))
+                - value_at(waves["time"], waves["ctia_out"], timing.time(frame, timing.clamp_end)))
+
+    return move(full_frame) - move(dark_frame)
+
+
+def full_step(waves, dark_frame, full_frame, timing=TEST_FRAME):
+    return held_level(waves, full_frame, timing) - held_level(waves, dark_frame, timing)
+
+
+def error_pct(model, transistors):
+    if transistors == 0 or not math.isfinite(transistors) or not math.isfinite(model):
+        raise ModelError(f"a step of {transistors} V on transistors gives no relative error")
+    return 100 * (model - transistors) / transistors
+
+
+MODEL_LINE = re.compile(r"level (\d+) (\S+)$")
+
+
+def model_levels(text, count):
+    """Held model outputs by frame from the lines `level FRAME VALUE` that the model bench prints."""
+    levels = {}
+    for line in text.splitlines():
+        match = MODEL_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError as error:
+            raise ModelError(f"unparsed model line {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise ModelError(f"model line {line.strip()!r} is not finite")
+        if int(match[1]) in levels:
+            raise ModelError(f"the model printed frame {match[1]} twice")
+        levels[int(match[1])] = value
+    if sorted(levels) != list(range(count)):
+        raise ModelError(f"the model printed frames {sorted(levels)}, expected 0 to {count - 1}")
+    return [levels[frame] for frame in range(count)]
+
+
+def staircase_inl(levels):
+    if len(levels) != CODES:
+        raise ModelError(f"{len(levels)} staircase levels, expected {CODES}")
+    return linearity.worst_inl(levels)

@@ -1,0 +1,38 @@
+project := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+cells := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sequencer
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(project)/rtl/sequencer.sv
+export SDC_FILE = $(project)/flow/constraint.sdc
+
+# timing corners
+# The specification's range is 1.62 to 1.98 V and 0 to 70 C. Cell delays in sky130 do not all
+# move the same way with temperature (at either voltage some cells are faster hot and others
+# faster cold), so each process end is timed at both temperature ends. The kit has no Liberty
+# above 1.95 V; the missing 30 mV is worth at most 2% of delay, within the 5% early derate.
+export CORNERS = ss_hot ss_cold ff_cold ff_hot
+export SS_HOT_LIB_FILES = $(cells)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SS_COLD_LIB_FILES = $(cells)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FF_COLD_LIB_FILES = $(cells)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FF_HOT_LIB_FILES = $(cells)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# clock tree
+# Small buffers and no dummy loads. At 10 MHz the default tree, of clkbuf_8 with dummy loads,
+# took almost half of the block's power; this one takes under a third.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+  -root_buf sky130_fd_sc_hd__clkbuf_4 -buf_list sky130_fd_sc_hd__clkbuf_4
+
+export HOLD_SLACK_MARGIN = 0.1
+export OR_SEED = 7
+
+# timing, power and routing checks of the final layout, in the flow's environment
+.PHONY: sequencer_reports
+sequencer_reports:
+	mkdir -p $(WORK_HOME)/sta
+	cd $(project) && POWER_LIBERTY=$(cells)/sky130_fd_sc_hd__tt_025C_1v80.lib \
+	  $(OPENROAD_CMD) -no_splash flow/sta.tcl > $(WORK_HOME)/sta/sta.log 2>&1

@@ -1,0 +1,65 @@
+set results $::env(WORK_HOME)/results/sky130hd/sequencer/base
+set reports $::env(WORK_HOME)/sta
+set corners $::env(CORNERS)
+
+# final layout at the timing corners and at typical
+define_corners {*}$corners tt
+foreach corner $corners {
+  read_liberty -corner $corner $::env([string toupper $corner]_LIB_FILES)
+}
+read_liberty -corner tt $::env(POWER_LIBERTY)
+read_db $results/6_final.odb
+
+# Read the project's SDC rather than the flow's rewritten copy, so the derates and exceptions
+# timed are exactly the committed ones.
+read_sdc flow/constraint.sdc
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+
+# worst slack of each check at each corner
+set timing [open $reports/timing.rpt w]
+puts $timing [format "%-8s %-6s %10s  %s" corner check slack_ns endpoint]
+foreach corner $corners {
+  foreach {check delay} {setup max hold min} {
+    set path [lindex [find_timing_paths -path_delay $delay -scenes $corner -sort_by_slack] 0]
+    if { $path eq "" } {
+      error "no constrained $check path at $corner"
+    }
+    puts $timing [format "%-8s %-6s %10s  %s" $corner $check \
+      [sta::format_time [$path slack] 4] [get_full_name [$path pin]]]
+  }
+}
+close $timing
+
+# power at typical, clock at its SDC period, OpenSTA's default activity (0.1 per clock) on inputs
+report_power -scene tt -digits 4 > $reports/power.rpt
+
+# design rules of the final layout, fill included
+drt::check_drc -output_file $reports/drc.rpt
+
+# area and cell count, taps and fill apart
+set block [ord::get_db_block]
+set units [$block getDbUnitsPerMicron]
+set logic 0
+set logic_area 0.0
+set taps 0
+set fill 0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  switch [$master getType] {
+    CORE_WELLTAP { incr taps }
+    CORE_SPACER { incr fill }
+    default {
+      incr logic
+      set logic_area [expr {$logic_area + double([$master getWidth]) * [$master getHeight] / $units / $units}]
+    }
+  }
+}
+lassign [ord::get_die_area] x0 y0 x1 y1
+set area [open $reports/area.rpt w]
+puts $area [format "%-10s %.3f x %.3f um" die [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+puts $area [format "%-10s %d" cells $logic]
+puts $area [format "%-10s %.2f um2" cell_area $logic_area]
+puts $area [format "%-10s %d" taps $taps]
+puts $area [format "%-10s %d" fill $fill]
+close $area

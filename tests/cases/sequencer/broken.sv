@@ -1,0 +1,3 @@
+module broken_top;
+    initial $display("failures = 0")
+endmodule

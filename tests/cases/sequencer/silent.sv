@@ -1,0 +1,3 @@
+module silent_top;
+    initial $finish;
+endmodule

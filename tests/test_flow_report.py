@@ -1,0 +1,74 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from benches import flow_report
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def run_report(folder):
+    return subprocess.run(
+        [sys.executable, "benches/flow_report.py", str(folder)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+
+def test_clean_run_prints_every_figure():
+    done = run_report(CASES / "clean")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == [
+        "route_violations = 0",
+        "setup_slack_ns = 9.2854",
+        "hold_slack_ns = 0.1312",
+        "power_uw = 20.372",
+        "die_area_um2 = 3731.38",
+        "cells = 126",
+        "cell_area_um2 = 1597.78",
+    ]
+
+
+def test_worst_slack_is_taken_from_the_slow_corner():
+    assert flow_report.worst_slacks(case("timing_slow_worst.rpt")) == (2.5, 0.04)
+
+
+def test_worst_slack_is_taken_from_the_fast_corner_with_its_sign():
+    assert flow_report.worst_slacks(case("timing_fast_worst.rpt")) == (-0.62, -0.015)
+
+
+@pytest.mark.parametrize("name", ["timing_no_fast.rpt", "timing_no_hold.rpt", "timing_garbled.rpt"])
+def test_incomplete_timing_fails(name):
+    with pytest.raises(flow_report.ReportError):
+        flow_report.worst_slacks(case(name))
+
+
+def test_violations_are_counted():
+    assert flow_report.route_violations(case("drc_three.rpt")) == 3
+
+
+def test_cut_violation_fails():
+    with pytest.raises(flow_report.ReportError):
+        flow_report.route_violations(case("drc_cut.rpt"))
+
+
+def test_power_without_total_fails():
+    with pytest.raises(flow_report.ReportError):
+        flow_report.total_power_uw(case("power_no_total.rpt"))
+
+
+@pytest.mark.parametrize("name", ["timing.rpt", "power.rpt", "drc.rpt", "area.rpt"])
+def test_missing_report_fails(tmp_path, name):
+    shutil.copytree(CASES / "clean", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "sta" / name).unlink()
+    done = run_report(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert name in done.stderr
