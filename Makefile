@@ -7,9 +7,9 @@ RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 FLOW_DIR := build/flow
-FLOW_SOURCES := rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/sta.tcl
+FLOW_SOURCES := rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/cts.tcl flow/run.sh flow/sta.tcl
 
-.PHONY: all build rtl layout flow picture deps channel test bench plots datasheet crossings signoff clean
+.PHONY: all build rtl layout flow picture deps channel test bench datasheet crossings signoff clean
 
 all: build
 
@@ -59,11 +59,10 @@ deps:
 test: deps build
 	$(PYTHON) -m pytest -q tests
 
-# datasheet plots, from the tt channel run and the ss_hot noise run
-plots: deps build
+# datasheet tables and plots, from the last sign-off run (make signoff)
+datasheet: deps
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	signoff sim $(CONFIG) channel --corner tt
-	signoff sim $(CONFIG) noise --corner ss_hot
+	$(PYTHON) doc/datasheet.py
 	$(PYTHON) doc/plots.py
 
 # every block bench at the crossing corners, outside CI, into doc/crossings.rst

@@ -1,6 +1,7 @@
 """Figure tables of the datasheet, from the last sign-off runs in build/signoff.
 
-python3 doc/datasheet.py writes doc/generated/*.rst, which doc/datasheet.rst includes.
+python3 doc/datasheet.py [RUN] writes doc/generated/*.rst, which doc/datasheet.rst includes. RUN is the
+folder of the channel's sign-off run, build/signoff/channel by default.
 """
 
 import csv
@@ -28,6 +29,7 @@ SOURCES = {
     "flow": "routed sequencer",
 }
 DEFAULT_SOURCE = "schematic, DAC extracted"
+GOALS = {"power_with_sequencer_uw": ("channel power with the sequencer's, at typical", "uW")}
 MODEL_ROWS = {"model_inl": "model, parameters from schematic blocks"}
 
 
@@ -74,13 +76,17 @@ def bench_figures(run, bench, corner, names):
 
 
 # rows and their limits
-def read_rows(config):
+def read_config(config, table):
     with open(os.path.join(ROOT, config), "rb") as handle:
         data = tomllib.load(handle)
-    rows = list(data.get("spec", []))
+    rows = list(data.get(table, []))
     if "include" in data:
-        rows = read_rows(data["include"]) + rows
+        rows = read_config(data["include"], table) + rows
     return rows
+
+
+def read_rows(config):
+    return read_config(config, "spec")
 
 
 def limit_text(row):
@@ -90,7 +96,9 @@ def limit_text(row):
         return f"{low:g} to {high:g}{unit}"
     if high is not None:
         return f"{high:g}{unit} or less"
-    return f"{low:g}{unit} or more"
+    if low is not None:
+        return f"{low:g}{unit} or more"
+    return "none, recorded"
 
 
 def number_text(value):
@@ -188,6 +196,22 @@ def rows_table(run, configs, date):
             f"     - {where}",
             f"     - {source}",
         ]
+    for goal in sum((read_config(config, "goal") for config in configs), []):
+        name = goal["figure"]
+        value = report["figures"].get(name)
+        about, unit = GOALS.get(name, (f"formula {goal.get('value', name)}", ""))
+        goal = dict(goal, unit=unit)
+        figure = "not measured" if value is None else f"{number_text(value)} {unit}".strip()
+        if value is not None and not within(goal, value):
+            figure += ", missed"
+        lines += [
+            f"   * - ``{name}``",
+            f"     - {about}",
+            f"     - {limit_text(goal)}",
+            f"     - {figure}",
+            "     - tt",
+            "     - sum of the rows above",
+        ]
     lines += ["", f"All figures come from ``signoff run {configs[-1]}`` on {date}.", ""]
     return "\n".join(lines)
 
@@ -259,6 +283,51 @@ def noise_table(run):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Part", "     - Input-referred (e- rms)"]
     for name, label in NOISE_PARTS:
         lines += [f"   * - {label}", f"     - {figures[name]:.0f}"]
+    return "\n".join(lines) + "\n"
+
+
+# power and the sequencer's layout
+def power_table(run):
+    channel = bench_figures(run, "channel", "tt", ["power_uw"])["power_uw"]
+    sequencer = bench_figures(run, "flow", "tt", ["power_uw"])["power_uw"]
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Part",
+        "     - Power at tt (uW)",
+        "     - Source",
+        "   * - channel transistors, averaged over the test frames",
+        f"     - {channel:.1f}",
+        "     - channel bench, schematic with the DAC extracted",
+        "   * - sequencer",
+        f"     - {sequencer:.1f}",
+        "     - routed layout, tt_025C_1v80 Liberty, OpenSTA",
+        "   * - channel with its sequencer",
+        f"     - {channel + sequencer:.1f}",
+        "     - sum",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def flow_figures(run):
+    return bench_figures(run, "flow", "tt", ["route_violations", "setup_slack_ns", "hold_slack_ns",
+                                             "power_uw", "die_area_um2", "cells", "cell_area_um2"])
+
+
+def flow_table(run):
+    figures = flow_figures(run)
+    rows = (
+        ("Standard cells, taps and fill apart", f"{figures['cells']:.0f}"),
+        ("Cell area", f"{figures['cell_area_um2']:,.0f} um2"),
+        ("Die", f"{figures['die_area_um2']:,.0f} um2"),
+        ("Routing violations", f"{figures['route_violations']:.0f}"),
+        ("Worst setup slack, ss and ff, hot and cold, 5% derate", f"{figures['setup_slack_ns']:.2f} ns"),
+        ("Worst hold slack, same corners", f"{figures['hold_slack_ns']:.3f} ns"),
+    )
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Quantity", "     - Figure"]
+    for label, value in rows:
+        lines += [f"   * - {label}", f"     - {value}"]
     return "\n".join(lines) + "\n"
 
 
@@ -360,8 +429,8 @@ def run_date(run):
     return f"{stamp.day} {stamp:%B %Y}"
 
 
-def main():
-    run = os.path.join(ROOT, "build", "signoff", "channel")
+def main(arguments):
+    run = arguments[0] if arguments else os.path.join(ROOT, "build", "signoff", "channel")
     dac_run = os.path.join(ROOT, "build", "signoff", "injection_dac", "report.json")
     date = run_date(run)
     with open(dac_run) as handle:
@@ -371,7 +440,9 @@ def main():
         "tester": tester_table(run),
         "foldback": foldback_table(run),
         "noise": noise_table(run),
-        "area": area_table(dac_area, None),
+        "area": area_table(dac_area, flow_figures(run)["die_area_um2"]),
+        "power": power_table(run),
+        "flow": flow_table(run),
         "model": model_table(run),
     }
     folder = os.path.join(ROOT, "doc", "generated")
@@ -384,7 +455,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (DatasheetError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)

@@ -29,7 +29,7 @@ First review
      - A regular PMOS reset switch does not conduct at the reset level at ss, 0 C, and a high Ron puts a pole below the loop crossover in reset with the detector. The clamp and sample switches sit in the same dead band.
      - serious
      - lvt PMOS reset switch with its well at IN, lvt PMOS clamp, lvt transmission gate for the sample.
-     - ``ctia_pm_reset`` at every corner, with and without the detector. The planted narrow reset switch is still to come.
+     - ``ctia_pm_reset`` at every corner, with and without the detector. The planted fault ``reset_switch_tenth`` fails it.
    * - R4
      - The buffer after the hold into 1 pF added about 300 electrons, the planned estimate counted the sample kT/C twice and weighted the buffer by the CDS transfer, and X and H floated in the noise operating point.
      - serious
@@ -39,7 +39,7 @@ First review
      - The model agreement compared the model with a step built from the same block figures that set its parameters, so an error in taking them could not show.
      - serious
      - The model bench makes its own transistor run of the whole chain.
-     - Not built yet (pending).
+     - Model bench (``model_agreement`` at every corner): the block runs set the model's parameters, and the whole channel with bench-driven phases gives the step it is compared with.
    * - R6
      - After power-up the DAC unit gate line slews for about 150 us and the VREF_F filter takes milliseconds, so a tester that starts at once reads a wrong staircase.
      - serious
@@ -49,7 +49,7 @@ First review
      - A planted fault of 7 units in the 8-unit cell reads exactly 0.5 LSB of INL, on the limit.
      - serious
      - The planted fault takes 3 units in the 4-unit cell.
-     - Not built yet (pending).
+     - Faults ``dac_cell_three_units`` (fails ``dac_inl``) and ``dac_cell_model`` (fails ``model_inl``, the model's staircase from the DAC's own cell currents).
    * - R8
      - The full-scale sigma along the chain came to about 3.5% with a small NMOS turnaround.
      - minor
@@ -69,7 +69,7 @@ First review
      - The channel bench's power leaves out the sequencer.
      - minor
      - The flow reports the sequencer's power and the datasheet adds it.
-     - Not built yet (pending).
+     - Flow bench (``sequencer_power``) and the goal ``power_with_sequencer_uw``, which holds the sum at 90 uW or less.
    * - R12
      - The clamp level followed VDD one to one, so supply noise at the clamp instant reached OUT.
      - minor
@@ -161,8 +161,8 @@ The channel as first built on transistors was read again against the specificati
    * - L9
      - TEST_EN low for 3 us in mid-frame is never seen, since the mode is sampled only at a frame start, so the code does not restart.
      - minor
-     - Belongs to the sequencer's own verification, which is not built yet.
-     - Pending (sequencer bench).
+     - A rise of the synchronised TEST_EN is held in a flip-flop until the next frame start, where it restarts the code at 0. A low of one clock period is always seen.
+     - Sequencer bench (``sequencer_failures``): the 3 us low from cycle 20 of the code-7 frame, a 100 ns low and a 20 ns low across one edge each restart the code. The planted fault ``code_restart`` removes the held rise and is caught.
    * - L10
      - At fs, 1.62 V, 70 C with low passives, OUT at code 15 sat near 0.21 V, where the N follower's sink cascode kept 0.09 V of drain.
      - minor

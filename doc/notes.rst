@@ -103,8 +103,17 @@ Kit transistors as M devices
 Outputs unknown before the first clock in Icarus
    A testbench that declares ``rst_n`` low from time zero makes no falling edge, so the asynchronous reset never acts. The reset test must drive ``rst_n`` from high or unknown to low. In d_cosim the inputs start unknown and fall to zero, so reset takes hold at once.
 
+A short low of TEST_EN was not seen
+   With TEST_EN low for 3 us from cycle 20 of the code-7 frame, the codes went on 8, 9, 10, because the mode was sampled only at a frame start and the code restarted only when that sample changed. A rise of the synchronised TEST_EN anywhere in a frame is now held in its own flip-flop until the next frame start, where it restarts the code at 0. A low that is caught at one clock edge is seen, which a low of one clock period plus the flip-flop's setup and hold always is. An 80 ns low between two edges is not seen (sequencer bench). Compared in Icarus with the sequencer as it was, the outputs are the same in every one of 97,357 samples with TEST_EN steady, through resets, and through 200 changes of TEST_EN each held at least 67 cycles.
+
+Flow timed at two Liberty corners did not cover the temperature range
+   The slow corner at 100 C and the fast one at -40 C were the first pair. In the kit's tables some cells are faster hot and others faster cold at either supply, so each process end is timed at both temperature ends (ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95). The kit has no Liberty above 1.95 V. OpenROAD's ``check_setup`` here prints nothing and returns 1, so unconstrained end points are not counted by the flow bench.
+
 Benches
 -------
+
+Model bench
+   The model's full-code step agreed with the whole channel within 0.64% at every corner on the first run, so no attempt on the figure failed. The remaining difference is the charge of the steering edges, which the model does not carry: the CTIA-only steps of model and transistors differ by -0.70% to +0.38%, and the chain gains by 0.07% or less. A 2 ns time step moves the transistor step by 0.03% at tt, and a dark frame after a full-code frame sits 0.38 mV higher (0.13% of the step), a memory the model does not have. The first tests of the parameter arithmetic compared Cint and currents in farads and amperes with ``pytest.approx``, whose default absolute tolerance of 1e-12 let a planted 3% error in Cint pass. They now compare in fF and nA, and each of seven planted errors in the arithmetic fails at least one test.
 
 The channel deck ran its transient twice
    A ``.tran`` line together with ``run`` in the control block made ngspice run the analysis twice, and the second start of the Icarus process fails (``This VVP simulation has already run and can not be reused``). Measures placed as ``.meas`` lines were also evaluated again on the plot that ``linearize`` makes and failed there. Every co-simulated deck runs one ``tran`` from its control block and measures there.

@@ -1,5 +1,4 @@
-"""Writes the datasheet plots from the runs of `make channel` and `make bench BENCH=noise CORNER=ss_hot`, and
-the detector bench's levels from the last `signoff run signoff/channel.toml`."""
+"""Writes the datasheet plots from the channel, noise and detector runs of the last `signoff run signoff/channel.toml`."""
 
 import os
 import sys
@@ -16,8 +15,9 @@ sys.path.insert(0, ROOT)
 from benches import channel_post, linearity, noise_post  # noqa: E402
 from doc import datasheet  # noqa: E402
 
-CHANNEL_RUN = "build/signoff/channel.sim.channel/spec/channel/tt"
-NOISE_RUN = "build/signoff/channel.sim.noise/spec/noise/ss_hot"
+RUN = "build/signoff/channel"
+CHANNEL_RUN = os.path.join(RUN, "spec", "channel", "tt")
+NOISE_RUN = os.path.join(RUN, "spec", "noise", "ss_hot")
 
 
 def staircase(path):
@@ -30,7 +30,7 @@ def staircase(path):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     top.plot(currents, levels, "o-", markersize=4)
     top.set_ylabel("OUT held level (V)")
-    top.set_title("Staircase, DAC extracted, rest schematic, tt (make plots)", fontsize=9)
+    top.set_title("Staircase, DAC extracted, rest schematic, tt (signoff run)", fontsize=9)
     top.grid(True, alpha=0.3)
     bottom.bar(currents, errors, width=1.2)
     bottom.set_ylabel("INL (LSB)")
@@ -54,7 +54,7 @@ def spectrum(path):
     axis.loglog(out_frequency, buffer * 1e9, label="OUT, hold")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise density (nV/rtHz)")
-    axis.set_title("Noise spectra, DAC extracted, rest schematic, ss_hot (make plots)", fontsize=9)
+    axis.set_title("Noise spectra, DAC extracted, rest schematic, ss_hot (signoff run)", fontsize=9)
     axis.set_xlim(10, 1e9)
     axis.set_ylim(0.1, 1e5)
     axis.grid(True, which="both", alpha=0.3)
@@ -64,7 +64,7 @@ def spectrum(path):
 
 
 def transfer(path):
-    run = os.path.join(ROOT, "build", "signoff", "channel")
+    run = os.path.join(ROOT, RUN)
     names = [name for name, _ in datasheet.FOLDBACK]
     currents = [0.5, 32, 64, 320, 1920]
 

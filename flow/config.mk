@@ -22,10 +22,9 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 # clock tree
-# Small buffers and no dummy loads. At 10 MHz the default tree, of clkbuf_8 with dummy loads,
-# took almost half of the block's power; this one takes under a third.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-  -root_buf sky130_fd_sc_hd__clkbuf_4 -buf_list sky130_fd_sc_hd__clkbuf_4
+# One root buffer and no tree below it, set up by flow/cts.tcl. At 10 MHz the default tree, of
+# clkbuf_8 with dummy loads, took almost half of the block's power.
+export PRE_CTS_TCL = $(project)/flow/cts.tcl
 
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED = 7

@@ -31,6 +31,31 @@ foreach corner $corners {
 }
 close $timing
 
+# clock gates
+# OpenSTA times each enable against the rising edge at the gate's clock pin, so these checks
+# already take part in the worst slacks above. They are listed apart so that a gate left
+# untimed stops the run.
+set gates [get_cells -filter "ref_name =~ *dlclkp_*" *]
+if { [llength $gates] == 0 } {
+  error "no clock gate in the layout"
+}
+set gating [open $reports/gating.rpt w]
+puts $gating [format "%-8s %-6s %10s  %s" corner check slack_ns endpoint]
+foreach corner $corners {
+  foreach gate $gates {
+    set enable [get_pins -of_objects $gate -filter "direction == input && name != CLK"]
+    foreach {check delay} {setup max hold min} {
+      set path [lindex [find_timing_paths -to $enable -path_delay $delay -scenes $corner] 0]
+      if { $path eq "" || ![$path is_check] } {
+        error "clock gate [get_full_name $gate] has no $check check at $corner"
+      }
+      puts $gating [format "%-8s %-6s %10s  %s" $corner $check \
+        [sta::format_time [$path slack] 4] [get_full_name [$path pin]]]
+    }
+  }
+}
+close $gating
+
 # power at typical, clock at its SDC period, OpenSTA's default activity (0.1 per clock) on inputs
 report_power -scene tt -digits 4 > $reports/power.rpt
 

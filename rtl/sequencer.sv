@@ -46,16 +46,25 @@ module sequencer #(
     assign test_sync = test_pipe[1];
     assign test_rise = test_pipe[0] && !test_pipe[1];
 
+    // cycle counter
+    // The counter rests at the last cycle in reset, so the first clock
+    // edge after release starts frame 0 at cycle 0.
+    logic [5:0] cycle, next_cycle;
+    logic       frame_start;
+
+    assign next_cycle  = cycle + 6'd1;
+    assign frame_start = next_cycle == 6'd0;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) cycle <= 6'(LAST_CYCLE);
+        else          cycle <= next_cycle;
+    end
+
     // frame state
-    logic [5:0]               cycle, next_cycle;
     logic                     test_mode, next_test_mode;
     logic [3:0]               code, next_code;
     logic [STARTUP_WIDTH-1:0] startup_count, next_startup_count;
     logic                     restart, next_restart;
-    logic                     frame_start;
-
-    assign next_cycle  = cycle + 6'd1;
-    assign frame_start = next_cycle == 6'd0;
 
     // The mode, the code and the start-up count change only at a frame
     // start, so a frame never mixes the timing of the two modes. A rise of
@@ -76,21 +85,34 @@ module sequencer #(
         end
     end
 
-    // The counter rests at the last cycle in reset, so the first clock
-    // edge after release starts frame 0 at cycle 0.
-    always_ff @(posedge clk or negedge reset_n) begin
+    // Every register of this group loads a new value only at a frame start or
+    // a rise of test_sync, so its clock runs at those edges alone. The first
+    // edge after reset is a frame start.
+    logic frame_clk;
+
+    sequencer_clock_gate frame_gate (
+        .clk      (clk),
+        .enable   (frame_start || test_rise),
+        .gated_clk(frame_clk)
+    );
+
+    always_ff @(posedge frame_clk or negedge reset_n) begin
         if (!reset_n) begin
-            cycle         <= 6'(LAST_CYCLE);
             test_mode     <= 1'b0;
             code          <= 4'd0;
             startup_count <= '0;
             restart       <= 1'b0;
+            row           <= 1'b0;
+            startup       <= 1'b1;
+            precharge     <= PRECHARGE_FRAMES > 0;
         end else begin
-            cycle         <= next_cycle;
             test_mode     <= next_test_mode;
             code          <= next_code;
             startup_count <= next_startup_count;
             restart       <= next_restart;
+            row           <= 1'b1;
+            startup       <= (next_startup_count <= STARTUP_WIDTH'(STARTUP_FRAMES));
+            precharge     <= (next_startup_count <= STARTUP_WIDTH'(PRECHARGE_FRAMES));
         end
     end
 
@@ -113,27 +135,58 @@ module sequencer #(
         end
     end
 
-    // output registers
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            ctia_reset_n <= 1'b0;
-            clamp        <= 1'b0;
-            sample       <= 1'b0;
-            row          <= 1'b0;
-            startup      <= 1'b1;
-            precharge    <= PRECHARGE_FRAMES > 0;
-            inject       <= 5'd0;
-            frame        <= 1'b0;
-        end else begin
-            ctia_reset_n <= !in_reset_window;
-            clamp        <= in_clamp_window;
-            sample       <= in_sample_window;
-            row          <= 1'b1;
-            startup      <= (next_startup_count <= STARTUP_WIDTH'(STARTUP_FRAMES));
-            precharge    <= (next_startup_count <= STARTUP_WIDTH'(PRECHARGE_FRAMES));
-            inject       <= in_inject_window ? {next_code, 1'b1} : 5'd0;
-            frame        <= in_frame_window;
-        end
+    // phase outputs
+    // Their clock runs only at an edge that changes one of them, about eight
+    // edges in a frame.
+    logic [4:0] phase, next_phase;
+    logic       phase_clk, inject_window;
+
+    assign next_phase = {!in_reset_window, in_clamp_window, in_sample_window, in_inject_window, in_frame_window};
+
+    sequencer_clock_gate phase_gate (
+        .clk      (clk),
+        .enable   (next_phase != phase),
+        .gated_clk(phase_clk)
+    );
+
+    always_ff @(posedge phase_clk or negedge reset_n) begin
+        if (!reset_n) phase <= 5'b00000;
+        else          phase <= next_phase;
     end
+
+    assign {ctia_reset_n, clamp, sample, inject_window, frame} = phase;
+
+    // The code bits of inject are gated by the registered window rather than
+    // registered themselves. The code changes only at a frame start, where the
+    // window is low before and after the edge, and the window changes only at
+    // cycles 16 and 46, where the code is steady. Reset clears both, so each
+    // bit can only fall. The AND therefore never glitches.
+    assign inject = {code & {4{inject_window}}, inject_window};
+
+endmodule
+
+
+// The kit's latch-based clock gate in the flow, and its behaviour in simulation.
+module sequencer_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 cell (
+        .CLK (clk),
+        .GATE(enable),
+        .GCLK(gated_clk)
+    );
+`else
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk) enable_latched <= enable;
+    end
+
+    assign gated_clk = clk && enable_latched;
+`endif
 
 endmodule
