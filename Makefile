@@ -7,7 +7,7 @@ RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 FLOW_DIR := build/flow
-FLOW_SOURCES := rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/cts.tcl flow/run.sh flow/sta.tcl
+FLOW_SOURCES := rtl/sequencer.sv flow/activity_tb.sv flow/config.mk flow/constraint.sdc flow/cts.tcl flow/run.sh flow/sta.tcl
 
 .PHONY: all build rtl layout flow picture deps channel test bench datasheet crossings signoff clean
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 REPORTS = "sta"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MODES = ("test", "detector")
 
 
 class ReportError(Exception):
@@ -67,17 +68,41 @@ def worst_slacks(text):
     return tuple(min(value for (_, kind), value in slacks.items() if kind == check) for check in ("setup", "hold"))
 
 
-def total_power_uw(text):
+def total_power_uw(text, where="power report"):
     """Total of OpenSTA's report_power, in uW."""
     if not re.search(r"Power \(Watts\)", text):
-        raise ReportError("power report: no column heading in Watts")
+        raise ReportError(f"{where}: no column heading in Watts")
     totals = re.findall(rf"(?m)^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$", text)
     if len(totals) != 1:
-        raise ReportError(f"power report: {len(totals)} readable Total rows, not one")
-    internal, switching, leakage, total = (number(value, "power report, Total") for value in totals[0])
+        raise ReportError(f"{where}: {len(totals)} readable Total rows, not one")
+    internal, switching, leakage, total = (number(value, f"{where}, Total") for value in totals[0])
     if total <= 0 or not math.isclose(internal + switching + leakage, total, rel_tol=1e-3):
-        raise ReportError(f"power report: a Total of {total} W does not add up")
+        raise ReportError(f"{where}: a Total of {total} W does not add up")
     return total * 1e6
+
+
+def check_activity(text):
+    """Every simulated mode must have annotated every pin of the netlist."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != ["mode", "pins", "annotated"]:
+        raise ReportError("activity report: no header 'mode pins annotated'")
+    counts = {}
+    for row in lines[1:]:
+        if len(row) != 3 or not row[1].isdigit() or not row[2].isdigit():
+            raise ReportError(f"activity report: unreadable row '{' '.join(row)}'")
+        counts[row[0]] = int(row[1]), int(row[2])
+    for mode in MODES:
+        if mode not in counts:
+            raise ReportError(f"activity report: no {mode} mode")
+        pins, annotated = counts[mode]
+        if pins == 0 or annotated != pins:
+            raise ReportError(f"activity report: {mode} mode annotates {annotated} of {pins} pins")
+
+
+def simulated_power_uw(folder):
+    """Power in uW with the simulated activity of each mode, after the annotation is checked."""
+    check_activity(read(folder, "activity.rpt"))
+    return {mode: total_power_uw(read(folder, f"power_{mode}.rpt"), f"{mode} power report") for mode in MODES}
 
 
 def area(text):
@@ -96,11 +121,15 @@ def area(text):
 def figures(folder):
     setup, hold = worst_slacks(read(folder, "timing.rpt"))
     die_area, cells, cell_area = area(read(folder, "area.rpt"))
+    power = simulated_power_uw(folder)
     return {
         "route_violations": route_violations(read(folder, "drc.rpt")),
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
-        "power_uw": total_power_uw(read(folder, "power.rpt")),
+        "power_uw": max(power.values()),
+        "power_test_uw": power["test"],
+        "power_detector_uw": power["detector"],
+        "power_default_activity_uw": total_power_uw(read(folder, "power_default.rpt"), "default activity power report"),
         "die_area_um2": die_area,
         "cells": cells,
         "cell_area_um2": cell_area,

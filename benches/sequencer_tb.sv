@@ -80,6 +80,43 @@ package sequencer_bench;
 endpackage
 
 
+// the default build, and the build that the channel bench runs in d_cosim
+module sequencer_builds #(
+    parameter int BENCH_STARTUP_FRAMES   = 1,
+    parameter int BENCH_PRECHARGE_FRAMES = 0
+) (
+    input  logic                       clk,
+    input  logic                       rst_n,
+    input  logic                       test_en,
+    output sequencer_bench::outputs_t  full,
+    output sequencer_bench::outputs_t  short
+);
+
+    sequencer dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .test_en     (test_en),
+        .ctia_reset_n(full.ctia_reset_n),
+        .clamp       (full.clamp),
+        .sample      (full.sample),
+        .row         (full.row),
+        .startup     (full.startup),
+        .precharge   (full.precharge),
+        .inject      (full.inject),
+        .frame       (full.frame)
+    );
+
+    sequencer_cosim #(
+        .STARTUP_FRAMES  (BENCH_STARTUP_FRAMES),
+        .PRECHARGE_FRAMES(BENCH_PRECHARGE_FRAMES)
+    ) bench_dut (
+        .inputs ({clk, rst_n, test_en}),
+        .outputs(short)
+    );
+
+endmodule
+
+
 module sequencer_tb;
 
     import sequencer_bench::*;
@@ -112,30 +149,16 @@ module sequencer_tb;
     outputs_t   full, short;
     real        out_level;
     logic       frame_flag;
-    logic [2:0] cosim_inputs;
 
-    sequencer dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .test_en     (test_en),
-        .ctia_reset_n(full.ctia_reset_n),
-        .clamp       (full.clamp),
-        .sample      (full.sample),
-        .row         (full.row),
-        .startup     (full.startup),
-        .precharge   (full.precharge),
-        .inject      (full.inject),
-        .frame       (full.frame)
-    );
-
-    assign cosim_inputs = {clk, rst_n, test_en};
-
-    sequencer_cosim #(
-        .STARTUP_FRAMES  (BENCH_STARTUP_FRAMES),
-        .PRECHARGE_FRAMES(BENCH_PRECHARGE_FRAMES)
-    ) bench_dut (
-        .inputs (cosim_inputs),
-        .outputs(short)
+    sequencer_builds #(
+        .BENCH_STARTUP_FRAMES  (BENCH_STARTUP_FRAMES),
+        .BENCH_PRECHARGE_FRAMES(BENCH_PRECHARGE_FRAMES)
+    ) builds (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .test_en(test_en),
+        .full   (full),
+        .short  (short)
     );
 
     channel_model channel (
@@ -490,30 +513,16 @@ module sequencer_reset_tb;
     always #(CLOCK_PERIOD / 2) clk = !clk;
 
     outputs_t   full, short;
-    logic [2:0] cosim_inputs;
 
-    sequencer dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .test_en     (test_en),
-        .ctia_reset_n(full.ctia_reset_n),
-        .clamp       (full.clamp),
-        .sample      (full.sample),
-        .row         (full.row),
-        .startup     (full.startup),
-        .precharge   (full.precharge),
-        .inject      (full.inject),
-        .frame       (full.frame)
-    );
-
-    assign cosim_inputs = {clk, rst_n, test_en};
-
-    sequencer_cosim #(
-        .STARTUP_FRAMES  (BENCH_STARTUP_FRAMES),
-        .PRECHARGE_FRAMES(BENCH_PRECHARGE_FRAMES)
-    ) bench_dut (
-        .inputs (cosim_inputs),
-        .outputs(short)
+    sequencer_builds #(
+        .BENCH_STARTUP_FRAMES  (BENCH_STARTUP_FRAMES),
+        .BENCH_PRECHARGE_FRAMES(BENCH_PRECHARGE_FRAMES)
+    ) builds (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .test_en(test_en),
+        .full   (full),
+        .short  (short)
     );
 
     int unknowns       = 0;

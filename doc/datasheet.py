@@ -302,7 +302,7 @@ def power_table(run):
         "     - channel bench, schematic with the DAC extracted",
         "   * - sequencer",
         f"     - {sequencer:.1f}",
-        "     - routed layout, tt_025C_1v80 Liberty, OpenSTA",
+        "     - routed layout, tt_025C_1v80 Liberty, activity simulated on the routed netlist",
         "   * - channel with its sequencer",
         f"     - {channel + sequencer:.1f}",
         "     - sum",

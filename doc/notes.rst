@@ -109,6 +109,15 @@ A short low of TEST_EN was not seen
 Flow timed at two Liberty corners did not cover the temperature range
    The slow corner at 100 C and the fast one at -40 C were the first pair. In the kit's tables some cells are faster hot and others faster cold at either supply, so each process end is timed at both temperature ends (ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95). The kit has no Liberty above 1.95 V. OpenROAD's ``check_setup`` here prints nothing and returns 1, so unconstrained end points are not counted by the flow bench.
 
+Sequencer power
+   The first routed sequencer took 20.4 uW at typical, so the channel with its sequencer came to 96.5 uW against the specification's 90 uW. Nearly all of it was clock energy: about 41 fJ a cycle on the clock pin of each of 34 flip-flops, whether data moves or not, and a clock tree of 6 uW. The attempts, each read on the routed layout with the tt Liberty:
+
+   1. The stock clock tree of clkbuf_8 with dummy loads: 25.6 uW. clkbuf_4 and no dummy loads: 20.4 uW (registers 14.0, clock 6.0, logic 0.4).
+   2. The registers that change only at a frame start or a rise of TEST_EN (mode, code, start-up count, restart, row, startup, precharge) run from the kit's clock gate dlclkp_1, enabled at those edges, and the five phase registers from a second gate, enabled when one of them is about to change. inject[4:1] is the AND of the code and the registered injection window, which cannot glitch because the code changes only at a frame start, where the window is low on both sides of the edge. 30 flip-flops and two gates: 13.8 uW, because the tree builder put 15 clkbuf_4 on the four clock nets to balance them.
+   3. One root buffer on the clock and no tree, since skew hardly matters against a 100 ns period: 8.9 uW with OpenSTA's default activity.
+
+   OpenSTA's default activity gave the frame gate an enable duty of 0.25 where it is 1/64, and the phase gate one of 0, so the phase registers counted as zero. The flow now simulates the routed netlist with the kit's cell models for 16 test frames and 16 detector frames and reads that activity back (every one of its 500 pins annotated): 9.33 uW in test mode and 9.16 uW in detector mode. The extraction had also been read into the first timing corner alone, which left tt with 11% less wire on the clock net. The outputs are the same as before the gating in every sample of 56 million over random TEST_EN and reset stimulus in Icarus, and on the routed netlist with unit delays over 20 million samples.
+
 Benches
 -------
 

@@ -29,9 +29,22 @@ export PRE_CTS_TCL = $(project)/flow/cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED = 7
 
+# switching activity of the routed netlist, one run in each mode
+cell_models := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: sequencer_activity
+sequencer_activity:
+	rm -rf $(WORK_HOME)/activity
+	mkdir -p $(WORK_HOME)/activity
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s activity_tb -o $(WORK_HOME)/activity/activity_tb.vvp \
+	  $(cell_models)/primitives.v $(cell_models)/sky130_fd_sc_hd.v $(RESULTS_DIR)/6_final.v $(project)/flow/activity_tb.sv
+	for mode in test detector; do \
+	  vvp -n $(WORK_HOME)/activity/activity_tb.vvp +mode=$$mode +vcd=$(WORK_HOME)/activity/$$mode.vcd || exit 1; \
+	done
+
 # timing, power and routing checks of the final layout, in the flow's environment
 .PHONY: sequencer_reports
-sequencer_reports:
+sequencer_reports: sequencer_activity
 	mkdir -p $(WORK_HOME)/sta
 	cd $(project) && POWER_LIBERTY=$(cells)/sky130_fd_sc_hd__tt_025C_1v80.lib \
 	  $(OPENROAD_CMD) -no_splash flow/sta.tcl > $(WORK_HOME)/sta/sta.log 2>&1

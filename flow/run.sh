@@ -3,7 +3,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
-sources=(rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/cts.tcl flow/run.sh flow/sta.tcl)
+sources=(rtl/sequencer.sv flow/activity_tb.sv flow/config.mk flow/constraint.sdc flow/cts.tcl flow/run.sh flow/sta.tcl)
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}"
 : "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
 

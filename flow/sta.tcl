@@ -14,7 +14,12 @@ read_db $results/6_final.odb
 # timed are exactly the committed ones.
 read_sdc flow/constraint.sdc
 set_propagated_clock [all_clocks]
-read_spef $results/6_final.spef
+
+# The extraction is read into each corner by name. A read_spef without -corner reaches the first
+# corner alone, and the others were left with about 10% less wire capacitance on the clock net.
+foreach corner [concat $corners tt] {
+  read_spef -corner $corner $results/6_final.spef
+}
 
 # worst slack of each check at each corner
 set timing [open $reports/timing.rpt w]
@@ -56,8 +61,47 @@ foreach corner $corners {
 }
 close $gating
 
-# power at typical, clock at its SDC period, OpenSTA's default activity (0.1 per clock) on inputs
-report_power -scene tt -digits 4 > $reports/power.rpt
+# power at typical, clock at its SDC period
+# The default activity (0.1 per clock on the inputs, propagated) is kept for comparison only. It
+# misses the enables of both clock gates, so the figures come from the simulated activity below.
+report_power -scene tt -digits 4 > $reports/power_default.rpt
+
+# A read_vcd whose scope or names miss the netlist annotates nothing and leaves the activity of
+# the previous file in place, so each file must annotate every pin on its own.
+proc read_activity { vcd } {
+  if { ![file readable $vcd] } {
+    error "no simulated activity in $vcd"
+  }
+  sta::redirect_string_begin
+  set failed [catch {
+    read_vcd -scope activity_tb/dut $vcd
+    report_activity_annotation
+  } message]
+  set text [sta::redirect_string_end]
+  if { $failed } {
+    error $message
+  }
+  if { ![regexp {Annotated (\d+) pin activities} $text -> annotated] } {
+    error "read_vcd of $vcd gave no annotation count"
+  }
+  set pins 0
+  foreach {line origin count} [regexp -all -inline -line {^(\S+)\s+(\d+)$} $text] {
+    incr pins $count
+  }
+  if { $pins == 0 || $annotated != $pins } {
+    error "$vcd annotates $annotated of $pins pins"
+  }
+  return [list $pins $annotated]
+}
+
+set activity [open $reports/activity.rpt w]
+puts $activity [format "%-10s %6s %10s" mode pins annotated]
+foreach mode {test detector} {
+  lassign [read_activity $::env(WORK_HOME)/activity/$mode.vcd] pins annotated
+  puts $activity [format "%-10s %6d %10d" $mode $pins $annotated]
+  report_power -scene tt -digits 4 > $reports/power_$mode.rpt
+}
+close $activity
 
 # design rules of the final layout, fill included
 drt::check_drc -output_file $reports/drc.rpt

@@ -29,7 +29,10 @@ def test_clean_run_prints_every_figure():
         "route_violations = 0",
         "setup_slack_ns = 9.2854",
         "hold_slack_ns = 0.1312",
-        "power_uw = 20.372",
+        "power_uw = 9.3271",
+        "power_test_uw = 9.3271",
+        "power_detector_uw = 9.1617",
+        "power_default_activity_uw = 8.945",
         "die_area_um2 = 3731.38",
         "cells = 126",
         "cell_area_um2 = 1597.78",
@@ -59,12 +62,56 @@ def test_cut_violation_fails():
         flow_report.route_violations(case("drc_cut.rpt"))
 
 
-def test_power_without_total_fails():
+def test_power_total_is_read_in_uw():
+    assert flow_report.total_power_uw(case("clean/sta/power_detector.rpt")) == pytest.approx(9.1617)
+
+
+@pytest.mark.parametrize("name", ["power_no_total.rpt", "power_garbled.rpt"])
+def test_power_without_readable_total_fails(name):
     with pytest.raises(flow_report.ReportError):
-        flow_report.total_power_uw(case("power_no_total.rpt"))
+        flow_report.total_power_uw(case(name))
 
 
-@pytest.mark.parametrize("name", ["timing.rpt", "power.rpt", "drc.rpt", "area.rpt"])
+def printed(stdout):
+    return dict(line.split(" = ") for line in stdout.splitlines())
+
+
+def test_detector_mode_is_taken_when_it_draws_more(tmp_path):
+    shutil.copytree(CASES / "clean", tmp_path, dirs_exist_ok=True)
+    reports = tmp_path / "sta"
+    test, detector = (reports / "power_test.rpt").read_text(), (reports / "power_detector.rpt").read_text()
+    (reports / "power_test.rpt").write_text(detector)
+    (reports / "power_detector.rpt").write_text(test)
+    done = run_report(tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert values["power_uw"] == "9.3271"
+    assert values["power_test_uw"] == "9.1617"
+    assert values["power_detector_uw"] == "9.3271"
+
+
+def test_test_mode_is_taken_when_it_draws_more():
+    values = printed(run_report(CASES / "clean").stdout)
+    assert values["power_uw"] == values["power_test_uw"] == "9.3271"
+
+
+@pytest.mark.parametrize("name", ["activity_partial.rpt", "activity_no_detector.rpt", "activity_garbled.rpt"])
+def test_incomplete_activity_fails(name):
+    with pytest.raises(flow_report.ReportError):
+        flow_report.check_activity(case(name))
+
+
+def test_garbled_mode_report_fails(tmp_path):
+    shutil.copytree(CASES / "clean", tmp_path, dirs_exist_ok=True)
+    shutil.copy(CASES / "power_garbled.rpt", tmp_path / "sta" / "power_detector.rpt")
+    done = run_report(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "detector power report" in done.stderr
+
+
+@pytest.mark.parametrize("name", ["timing.rpt", "power_test.rpt", "power_detector.rpt", "power_default.rpt",
+                                  "activity.rpt", "drc.rpt", "area.rpt"])
 def test_missing_report_fails(tmp_path, name):
     shutil.copytree(CASES / "clean", tmp_path, dirs_exist_ok=True)
     (tmp_path / "sta" / name).unlink()
