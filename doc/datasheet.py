@@ -29,6 +29,11 @@ SOURCES = {
     "flow": "routed sequencer",
 }
 DEFAULT_SOURCE = "schematic, DAC extracted"
+# benches with no process corner of their own
+NO_CORNER = {
+    "sequencer": {"*": "none, logic in Icarus"},
+    "flow": {"*": "ss and ff, hot and cold", "sequencer_power": "tt"},
+}
 GOALS = {"power_with_sequencer_uw": ("channel power with the sequencer's, at typical", "uW")}
 MODEL_ROWS = {"model_inl": "model, parameters from schematic blocks"}
 
@@ -85,6 +90,11 @@ def read_config(config, table):
     return rows
 
 
+def read_include(config):
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        return tomllib.load(handle)["include"]
+
+
 def read_rows(config):
     return read_config(config, "spec")
 
@@ -104,6 +114,8 @@ def limit_text(row):
 def number_text(value):
     if value == 0:
         return "0"
+    if value == int(value) and abs(value) < 1e6:
+        return f"{int(value):,d}"
     magnitude = abs(value)
     if magnitude >= 100:
         return f"{value:,.1f}"
@@ -156,7 +168,7 @@ def rows_table(run, configs, date):
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 16 30 12 12 12 18",
+        "   :widths: 16 28 12 12 12 14 8",
         "",
         "   * - Row",
         "     - Quantity",
@@ -164,7 +176,9 @@ def rows_table(run, configs, date):
         "     - Worst figure",
         "     - Corner",
         "     - Source",
+        "     - Row of",
     ]
+    specification = {row["name"] for config in configs for row in read_rows(read_include(config))}
     for row in sum((read_rows(config) for config in configs), []):
         name = row["name"]
         bench = row["figure"].split(".")[0]
@@ -175,7 +189,11 @@ def rows_table(run, configs, date):
         else:
             entries = values[name]
             if len(entries) == 2 and entries[0][0] == entries[1][0] and "sample" in entries[0][0]:
-                figure = f"{number_text(entries[0][1])} to {number_text(entries[1][1])} {unit}".strip()
+                low, high = sorted(value for _, value in entries)
+                if row.get("min") is not None and row.get("max") is not None:
+                    figure = f"{number_text(low)} to {number_text(high)} {unit}".strip()
+                else:
+                    figure = f"{number_text(high if row.get('max') is not None else low)} {unit}".strip()
                 where = entries[0][0]
             else:
                 figure = f"{number_text(worst)} {unit}".strip()
@@ -188,6 +206,7 @@ def rows_table(run, configs, date):
                 if status != "pass":
                     figure += f", {status}"
         source = MODEL_ROWS.get(name, SOURCES.get(bench, DEFAULT_SOURCE))
+        where = NO_CORNER.get(bench, {}).get(name, NO_CORNER.get(bench, {}).get("*", where))
         lines += [
             f"   * - ``{name}``",
             f"     - {row.get('about', '').rstrip('.')}",
@@ -195,6 +214,7 @@ def rows_table(run, configs, date):
             f"     - {figure}",
             f"     - {where}",
             f"     - {source}",
+            f"     - {'specification' if name in specification else 'project'}",
         ]
     for goal in sum((read_config(config, "goal") for config in configs), []):
         name = goal["figure"]
@@ -211,6 +231,7 @@ def rows_table(run, configs, date):
             f"     - {figure}",
             "     - tt",
             "     - sum of the rows above",
+            "     - project",
         ]
     lines += ["", f"All figures come from ``signoff run {configs[-1]}`` on {date}.", ""]
     return "\n".join(lines)

@@ -124,6 +124,9 @@ Benches
 Model bench
    The model's full-code step agreed with the whole channel within 0.64% at every corner on the first run, so no attempt on the figure failed. The remaining difference is the charge of the steering edges, which the model does not carry: the CTIA-only steps of model and transistors differ by -0.70% to +0.38%, and the chain gains by 0.07% or less. A 2 ns time step moves the transistor step by 0.03% at tt, and a dark frame after a full-code frame sits 0.38 mV higher (0.13% of the step), a memory the model does not have. The first tests of the parameter arithmetic compared Cint and currents in farads and amperes with ``pytest.approx``, whose default absolute tolerance of 1e-12 let a planted 3% error in Cint pass. They now compare in fF and nA, and each of seven planted errors in the arithmetic fails at least one test.
 
+Two planted faults missing from the configuration
+   A scripted edit of ``signoff/channel.toml`` that was to add the faults ``dac_cell_model`` and ``code_restart`` matched no text and changed nothing, and a whole sign-off run on a clean clone reported 2 of 2 faults caught. The entries were added, and the next run caught all four.
+
 The channel deck ran its transient twice
    A ``.tran`` line together with ``run`` in the control block made ngspice run the analysis twice, and the second start of the Icarus process fails (``This VVP simulation has already run and can not be reused``). Measures placed as ``.meas`` lines were also evaluated again on the plot that ``linearize`` makes and failed there. Every co-simulated deck runs one ``tran`` from its control block and measures there.
 

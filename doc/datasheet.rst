@@ -1,0 +1,244 @@
+sylinj column readout channel
+=============================
+
+The sylinj channel reads one photodiode of a line-scan infrared imager. A capacitive transimpedance amplifier (CTIA) integrates the detector current on a 200 fF capacitor for 3.0 us, and a row follower and a clamping correlated double sampler (CDS) hand the difference between the reset sample and the signal sample to the next stage as a held column voltage. A 4-bit current-steering DAC injects 2 to 32 nA into the CTIA input in test mode, so a production tester reads each channel's conversion gain and its spread before a detector is bonded. The full-scale test current is 32 nA within 10% at every corner with no trim.
+
+The channel is built in SKY130 with 1.8 V devices for 1.62 to 1.98 V and 0 to 70 C. The analog blocks are hand-written SPICE subcircuits at transistor level, the test sequencer is synthesisable SystemVerilog on sky130_fd_sc_hd cells, and a real-number SystemVerilog model stands in for the channel in the chip's simulations.
+
+Block diagram
+-------------
+
+::
+
+    IREF (1 uA sink)
+      |
+    [injection_dac]  self-cascode reference 1 uA / 100, NMOS turnaround,
+      |               16 units of 2 nA in 5 steered cells (1 always on, 1, 2, 4, 8)
+      | OUT       | DUMP <-- VREF        VBP, VBPC --> [bias] --> VREF  VREF_F  VPB VPC VBN VCN
+      v
+    IN o--+--[ctia]  folded-cascode OTA, Cint 200 fF, lvt reset switch, 6 pF load  <-- VREF_F
+    detector    | CTIA_OUT
+                v
+             [row_follower]  lvt PMOS follower, lvt row switch
+                | COL
+                v
+             [cds]  Csmp 2.5 pF, clamp to a buffered copy of VREF_F, sample gate, Ch 1 pF,
+                    P then N follower, 8 pF --> OUT
+    sequencer --> kit drivers --> RST_N CLAMP_N SAMPLE ROW_N STARTUP PRECHARGE INJ[4:0]
+              frame --> FRAME
+
+Every DAC unit runs all the time and is steered either into IN or into a dump node held at VREF, the DC level of the virtual ground, so the unit drains never move and the charges of the two steering edges cancel. The test charge is set by a count of clock cycles: the selected cells inject for exactly 30 cycles of the 10 MHz clock.
+
+Pins
+----
+
+The analog channel (``circuit/channel.spice``, subcircuit ``channel``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IREF
+     - in
+     - 1 uA reference, sunk by the chip's bias generator or the tester
+   * - IN
+     - in
+     - detector input, virtual ground at VREF_F (1.07 V at tt, 0.75 to 1.41 V over the corners)
+   * - OUT
+     - out
+     - held column voltage, drives 1 pF
+   * - RESET_N, CLAMP, SAMPLE, ROW, STARTUP, PRECHARGE, INJ0 to INJ4, FRAME_IN
+     - in
+     - sequencer outputs at CMOS levels
+   * - FRAME
+     - out
+     - frame flag, buffered
+
+The sequencer (``rtl/sequencer.sv``, module ``sequencer``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 10 MHz clock
+   * - rst_n
+     - in
+     - asynchronous reset, low active, released through two flip-flops
+   * - test_en
+     - in
+     - test mode, asynchronous, through a two-flop synchroniser, acting at the next frame start
+   * - ctia_reset_n, clamp, sample, row
+     - out
+     - CTIA reset (low active), CDS clamp, CDS sample and row select
+   * - startup, precharge
+     - out
+     - VREF_F filter short and DAC gate-line precharge after reset
+   * - inject[4:0]
+     - out
+     - DAC cells, inject[0] the always-on unit and inject[4:1] the code
+   * - frame
+     - out
+     - held output valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 70 C
+   * - Reference IREF
+     - 1 uA sunk, source impedance 100 MOhm or more
+   * - Clock
+     - 10 MHz
+   * - Detector
+     - photocurrent source with 1 pF and 1 GOhm shunt, current into IN
+   * - Load on OUT
+     - 1 pF
+
+Corners named in this datasheet are tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the kit's resistors and capacitors high on the slow corners and low on the fast ones.
+
+Frame timing
+------------
+
+A frame is 64 cycles of the 10 MHz clock (6.4 us). The sequencer's outputs are registered on the rising clock edge, and each entry gives the cycles in which the condition holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Test mode
+     - Detector mode
+   * - CTIA in reset (ctia_reset_n low)
+     - 0 to 9
+     - 46 to 63 and 0 to 9
+   * - clamp
+     - 8 to 14
+     - 8 to 14
+   * - inject (cells selected by the code)
+     - 16 to 45
+     - never
+   * - sample
+     - 0 to 53
+     - 0 to 44
+   * - frame
+     - 56 to 63
+     - 47 to 63
+   * - row
+     - every cycle out of reset
+     - every cycle out of reset
+
+The CDS window runs from the clamp opening (cycle 15) to the sample opening, cycle 45 in detector mode. In test mode the charge is set by the 30 injection cycles, and the sample opens at cycle 54, so the CTIA settles for 8 cycles after the injection ends. The held output is valid while the frame flag is high. The output falls as the input charge rises.
+
+Sequencer
+---------
+
+The sequencer counts the 64 cycles of each frame and decodes the phases of the coming cycle into registered outputs. The mode of each frame is TEST_EN, through its two-flop synchroniser, at the clock edge that starts cycle 62 of the frame before, so a frame never mixes the timing of the two modes. In test mode the code steps by one at every frame start and wraps from 15 to 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge, however short the low, so a low of one clock period plus the flip-flop's setup and hold is always seen. After reset the first frame is a detector frame, which starts 0.25 us after rst_n rises. The registers that change only at a frame start and the phase registers run from two of the kit's clock gates, each enabled only at the edges that change its registers, which more than halves the sequencer's power against free-running registers.
+
+The sequencer is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) and timed at the slow and fast Liberty corners, each hot and cold, with a 5% derate. The kit has no Liberty above 1.95 V, and the missing 30 mV costs at most 2% of delay, within the derate.
+
+.. include:: generated/flow.rst
+
+Characteristics
+---------------
+
+Each row below is a row of the specification or one of the project's own, with the worst figure over the corners at which it is judged. The mismatch rows give the mean less and plus three standard deviations of 30 samples at tt with fixed seeds. Figures marked schematic come from the SPICE subcircuits with junction areas and estimated wire loads, with the injection DAC simulated from the netlist extracted from its layout.
+
+.. include:: generated/rows.rst
+
+The noise stretch goal of 300 e- is not met. Rows that are still open stand in ``signoff/pending`` with their best figure and their reason.
+
+Test mode and the production test
+---------------------------------
+
+In test mode the code steps from 0 to 15, one code a frame, and wraps to 0. Code n injects (n + 1) times 2 nA for 3.0 us, so the 16 frames form a staircase from 2 to 32 nA. With no detector bonded the tester reads the conversion gain of each channel from this staircase:
+
+1. Power the chip with IREF at 1 uA and the clock running, hold rst_n low for 100 us, then release it with test_en high.
+2. Wait for the start-up frames to end (see Power-up below).
+3. Read OUT once in each of 16 consecutive test frames while FRAME is high, starting at a frame of code 0, which follows a rise of test_en or the wrap from code 15.
+4. Fit the line through the two end points (codes 0 and 15). The slope over the 30 nA between them is the channel's transimpedance, and the difference of each level from the line, in units of the mean step, is its INL.
+5. Compare the transimpedance of every channel with the mean of the die to read the spread, and hold each channel's INL at 0.5 LSB or less.
+
+The figures to expect, from the channel bench (schematic, DAC extracted):
+
+.. include:: generated/tester.rst
+
+.. image:: staircase_tt.png
+
+The transimpedance follows Cint, which moves with the kit's capacitor corner, and the test current, which is within 10% of 32 nA at every corner. A channel's gain read in this way is the product of its Cint and its own test current, so the spread that the tester reads contains the full-scale spread of the DAC under mismatch (row ``full_scale_mismatch``) as well as the spread of Cint. The test-mode gain read with no detector differs from the detector-mode gain by the settling of the CTIA with the detector attached, within 2% at every corner (row ``detector_gain``).
+
+Detector mode, linear range and overrange
+-----------------------------------------
+
+In detector mode the CTIA integrates from the reset release at cycle 10 to the sample at cycle 45, and the CDS takes the move from the clamp opening at cycle 15. The linear photocurrent range is dark to 32 nA: at 32 nA the detector-mode gain is within 2% of the test-mode gain at every corner (row ``detector_gain``), and at 64 nA every corner has already folded back. Above about twice full scale the held level folds back: a large photocurrent moves the CTIA while X is still clamped and drives it into its floor before the sample, so the CDS sees only what is left. A frame far above full scale then reads as a level inside the valid range, and nothing in this channel flags it. The held levels of the detector bench (schematic, DAC extracted, detector attached):
+
+.. include:: generated/foldback.rst
+
+.. image:: transfer.png
+
+An overrange detector (a comparator on CTIA_OUT latched at the clamp opening that forces the held level or flags the frame) is the first mode to add after this channel. The dark frame after a frame at ten times full scale reads within 0.5 LSB of the dark frame before it (row ``detector_recovery``).
+
+Power-up
+--------
+
+After reset the sequencer holds STARTUP high for 32 frames and PRECHARGE high for the first 12. STARTUP shorts the VREF_F filter's pseudo-resistor, and PRECHARGE pulls the DAC's unit gate line down from VDD, so that the line has settled for 20 frames when STARTUP falls. The power-up bench ramps VDD and IREF over 10 us at ss_cold with rst_n held low for 100 us, and reads the injection current and VREF_F over the first whole frame after STARTUP falls, 305 us after VDD starts to rise: the injection current is within 0.04% and VREF_F within 0.24% of their settled values (rows ``powerup_current`` and ``powerup_vref_f``).
+
+With TEST_EN high from reset, frame 0 is a detector frame and the code starts at 0 in frame 1, so frame 32, the first with STARTUP low, carries code 15. The first valid staircase starts with the code-0 frame 33, 211.5 us after rst_n rises (sequencer bench), which is 311.5 us after power-up when rst_n is held low for the first 100 us. Its 16 frames end 102.4 us later. A tester that raises TEST_EN after the start-up frames instead starts its staircase in the first test frame after the rise.
+
+Power
+-----
+
+.. include:: generated/power.rst
+
+The sequencer's figure is the larger of 16 test frames and 16 detector frames, with the activity of a simulation of its routed netlist. Most of it is the clock energy of the ten free-running flip-flops and the root clock buffer. A bank of columns that shares one sequencer shares its power too, but the kit drivers of every switch gate stay with each channel and are counted in the channel's figure.
+
+Noise
+-----
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs ``.noise`` in the three states of a detector-mode frame at ss_hot with the detector attached, refers each part to the input with the conversion gain in volts per electron from the same deck, and adds the parts once each in quadrature:
+
+.. include:: generated/noise.rst
+
+.. image:: noise_ss_hot.png
+
+The chain part is the spectrum at the CDS node in the integrating state weighted by the CDS transfer 4 sin^2(pi f T) with T = 3.0 us. The clamp part is the total noise at X and H in the clamp state, which the clamp opening freezes. The residue is the share of the reset sample that the CDS does not cancel because the CTIA is still settling when the clamp opens (18% of the release at ss_hot). The buffer part is read at OUT in the hold state, unweighted.
+
+Slow supply changes are not rejected. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD: a 1 mV rms sine at 1 Hz on VDD reads 420 to 1400 e- at the input (supply bench at tt, ss_hot, ff_cold and ff_hot, schematic). White noise of 1 mV rms on VDD from 1 Hz to 10 MHz reads 96 e- or less (row ``supply_noise``). A chip that uses this channel must hold VDD steady between frames or take the dark level from a reference column.
+
+Area
+----
+
+The injection DAC with its bias mirror is drawn and its area comes from its layout. The sequencer's area is its die from the flow. The other blocks are not drawn, and their area is estimated from their devices: the gate and resistor area of each block is scaled by the ratio of the drawn DAC's area to its own gate and resistor area, and each MIM plate is counted at 1.2 times its area beside the devices, though it can lie above them. The thirteen kit cells that drive the switch gates add about 50 um2.
+
+.. include:: generated/area.rst
+
+.. image:: injection_dac_layout.png
+
+Real-number model
+-----------------
+
+``model/channel_model.sv`` models the channel for the chip's simulations. It takes the sequencer's outputs, the code bits and a photocurrent as a ``real``, and gives CTIA_OUT and the held OUT level as ``real`` and the frame flag. The CTIA output falls by the input charge over the effective Cint from its level after the reset release, and is clipped at the OTA's output floor, so the model folds back above full scale, though not at the transistors' levels. The CDS takes the move from the clamp opening to the sample opening, and the follower chain carries it to OUT with its gain and offset.
+
+The model bench (``signoff run``, bench ``model``) measures the parameters at each corner from block runs: the current of each DAC cell from the DAC with its bias, the reset level, release step and effective Cint from the CTIA with its real load integrating a known bench current, and the chain gain and offset from the row follower and CDS driven from a bench source. The effective Cint is the charge over the output move from the clamp opening to the sample opening, so it holds the loss from finite loop gain and the settling left at the sample. The bench then runs the model in Icarus with those parameters and compares its full-code CDS output step with its own transistor run of the whole channel at full code, with bench-driven phases:
+
+.. include:: generated/model.rst
+
+The model carries no charge from the steering edges of the DAC cells, so its staircase is straighter than the channel's (row ``model_inl`` reads the model's INL, and the channel bench the transistors'). The output floor is the plan's 0.2 V, not a measured figure, so the model folds back above full scale in the right direction but not at the transistors' levels. It must not be used to judge overrange frames.
+
+The parameter defaults of ``model/channel_model.sv`` are nominal design values (2 nA a unit, Cint 200 fF, chain gain 0.6), which the sequencer's own testbench uses.

@@ -35,7 +35,7 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is rese
 
 ## Results
 
-Every figure below was made by one run of `signoff run signoff/channel.toml` on 22 December 2026, after `make build` (SIGNOFF OPEN, the open items being those on the pending list). Every bench holds the injection DAC, and simulates the netlist extracted from its layout (`make layout`, merged extraction); the bias, CTIA, row follower, CDS and kit drivers are schematics, with junction areas and estimated wire loads. Each figure is the worst over the corners its row is judged at. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples at tt with the run's fixed seed.
+Every figure below was made by one run of `signoff run signoff/channel.toml` on 22 December 2026, after `make build` and `make flow` (SIGNOFF PASS). Every bench holds the injection DAC, and simulates the netlist extracted from its layout (`make layout`, merged extraction); the bias, CTIA, row follower, CDS and kit drivers are schematics, with junction areas and estimated wire loads. Each figure is the worst over the corners its row is judged at. The corners are tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples at tt with the run's fixed seed.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure below was made by one run of `signoff run signoff/channel.toml` on 
 | Phase margin in integration (ctia_pm_integrate) | 60 deg or more | 78.0 deg | ff_cold | extracted DAC, every corner |
 | Channel power (power) | 90 uW or less | 76.1 uW | tt | extracted DAC |
 | Channel INL of 16 sampled levels (channel_tt) | 0.5 LSB or less | 0.218 LSB | tt | extracted DAC |
-| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.275 LSB | ss_cold | extracted DAC, every corner |
+| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.274 LSB | ss_cold | extracted DAC, every corner |
 | Detector-mode against test-mode gain (detector_gain) | within 2% | -1.09% | ff_hot | extracted DAC, every corner |
 | Dark frame after ten times full scale (detector_recovery) | 0.5 LSB or less | 0.12 LSB | ss_hot | extracted DAC, every corner |
 | Held level at the flag's rise against late in the flag (detector_flag_settling) | 0.5 LSB or less | 0.27 LSB | ff_hot | extracted DAC, every corner |
@@ -61,26 +61,45 @@ Every figure below was made by one run of `signoff run signoff/channel.toml` on 
 | VREF_F offset from VREF (vref_f_offset) | within 100 uV | 20.5 uV | ss_cold | extracted DAC, every corner |
 | Injection current after power-up (powerup_current) | within 1% | 0.04% | ss_cold | extracted DAC |
 | VREF_F after power-up (powerup_vref_f) | within 1% | 0.24% | ss_cold | extracted DAC |
-| Model against transistors (model_agreement) | within 3% | not built | | pending |
-| Sequencer bench, reset test and flow (sequencer_failures, sequencer_frames, reset_unknowns, flow_route_violations, flow_setup_slack, flow_hold_slack) | as the specification | not built | | pending |
+| Model against transistors, full-code CDS step (model_agreement) | within 3% | -0.64% | ff_cold | model against schematic, DAC extracted, every corner |
+| Model's staircase INL (model_inl) | 0.5 LSB or less | 0.0001 LSB | ss_hot | model, parameters from the block runs, every corner |
+| Sequencer bench failures (sequencer_failures) | 0 | 0 | | RTL in Icarus |
+| Test frames checked (sequencer_frames) | 16 or more | 76 | | RTL in Icarus |
+| Unknown outputs after reset (reset_unknowns) | 0 | 0 | | RTL in Icarus |
+| Outputs away from their reset values in reset (sequencer_reset_values) | 0 | 0 | | RTL in Icarus |
+| Routing violations (flow_route_violations) | 0 | 0 | | routed sequencer |
+| Setup slack with 5% derate (flow_setup_slack) | 0 ns or more | 9.37 ns | ss, 0 C | routed sequencer, ss and ff, hot and cold |
+| Hold slack with 5% derate (flow_hold_slack) | 0 ns or more | 0.110 ns | ff, 0 C | routed sequencer, ss and ff, hot and cold |
+| Sequencer power (sequencer_power) | recorded | 9.33 uW | tt | routed sequencer, simulated activity |
+| Channel power with the sequencer's (goal power_with_sequencer_uw) | 90 uW or less | 85.4 uW | tt | sum of the two rows |
 
-The planted faults `reset_switch_tenth` and `dac_cell_three_units` were caught by the same run, and `unit_drain_contact` by `signoff run signoff/injection_dac.toml` (SIGNOFF PASS, the same day).
+The same run caught the four planted faults of its configuration: `reset_switch_tenth` (ctia_pm_reset 45.5 deg at ss_cold), `dac_cell_three_units` (dac_inl 0.79 LSB), `dac_cell_model` (the same 3-unit cell, model_inl 0.79 LSB, so the circuit fault moves the model's staircase) and `code_restart` (sequencer_failures 555). `unit_drain_contact` was caught by `signoff run signoff/injection_dac.toml` (SIGNOFF PASS, the same day).
 
 The conversion gain in test mode, the end-point slope of the staircase, is -8.89 MOhm at tt, -7.60 to -7.66 MOhm at ss and -10.28 to -10.39 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows dac_inl_mismatch, full_scale_mismatch, supply_noise, detector_gain, detector_recovery, detector_flag_settling, vref_filter_corner, vref_f_offset, powerup_current and powerup_vref_f are the project's own, beside the specification's.
 
 The detector bench also prints the held level of frames far beyond full scale (same run). Above about twice full scale the held level folds back towards the valid range: at tt, full scale holds 0.586 V, twice full scale 0.354 V, ten times 0.405 V and sixty times 0.557 V, against 0.867 V dark; at ff_hot sixty times full scale holds 0.499 V against 0.636 V at full scale. The linear range is dark to full scale; a frame above twice full scale can read as a level inside it until the overrange detector is built.
 
-Rows not met, and parts of the specification not built yet, stand in `signoff/pending` with their best figure or reason. `make crossings` runs each block's shortest bench at eight crossing corners outside CI and writes `doc/crossings.rst`.
+Every part of the specification is built and every binding row is met. The noise stretch goal of 300 e- is missed. `signoff/pending` lists that goal and two items outside the specification, each with its best figure: the dark level's drift with slow supply changes, and the release transient still settling when the clamp opens. `make crossings` runs each block's shortest bench at eight crossing corners outside CI and writes `doc/crossings.rst`.
 
 ![Test-mode staircase and its INL at tt](doc/staircase_tt.png)
 
 ![Noise spectra at ss_hot with the detector attached](doc/noise_ss_hot.png)
 
-Both plots come from the schematic with the DAC extracted. `doc/plots.py` writes them (`make plots`) from a channel run at tt and a noise run at ss_hot. The noise figure is an estimate from `.noise` runs in three states, its parts added once each in quadrature (ss_hot, same run): the spectrum at the CDS node X in the integrating state weighted by the CDS transfer 4 sin^2(pi f T) with T = 3 us (295 e-), the noise of the clamp level and its bias lines that the clamp opening freezes on X and H (148 e-), the sample gate's kT C_X/(C_H C_total) on H (116 e-), the part of the reset sample still settling when the clamp opens (99 e-), the buffer's noise at OUT in the hold state, unweighted (149 e-), and the cross term of the bias lines shared by the clamp level and the buffer (106 e-), 407 e- in all. ngspice has no periodic noise analysis, so no part comes from a transient.
+Both plots come from the schematic with the DAC extracted, from the same run. `make datasheet` writes them and the datasheet's tables (`doc/plots.py` and `doc/datasheet.py`, into `doc/` and `doc/generated/`) from the last `signoff run`. The noise figure is an estimate from `.noise` runs in three states, its parts added once each in quadrature (ss_hot, same run): the spectrum at the CDS node X in the integrating state weighted by the CDS transfer 4 sin^2(pi f T) with T = 3 us (295 e-), the noise of the clamp level and its bias lines that the clamp opening freezes on X and H (148 e-), the sample gate's kT C_X/(C_H C_total) on H (116 e-), the part of the reset sample still settling when the clamp opens (99 e-), the buffer's noise at OUT in the hold state, unweighted (149 e-), and the cross term of the bias lines shared by the clamp level and the buffer (106 e-), 407 e- in all. ngspice has no periodic noise analysis, so no part comes from a transient.
+
+## Model, sequencer and flow
+
+`model/channel_model.sv` is the real-number model that the chip's simulations use. It takes the sequencer's outputs and a photocurrent and gives CTIA_OUT and the held OUT level as `real`, with the DAC cell currents, the effective Cint, the reset level and release step, and the follower chain's gain and offset as parameters. The model bench (`benches/model.py`) measures those parameters at each corner from block runs of the DAC, of the CTIA with its real load, and of the row follower with the CDS, runs the model in Icarus, and compares its full-code CDS step with its own transistor run of the whole channel with bench-driven phases.
+
+The sequencer's self-checking testbench (`benches/sequencer_tb.sv`, run by `benches/sequencer.py`) checks every output bit of both modes cycle by cycle against its own reading of the frame timing, the code order and its wraps, the restarts at TEST_EN including short lows, the start-up and precharge lengths, and the model's staircase as the tester fits it. Its reset test asserts rst_n from high and from unknown, mid-frame in both modes, and counts every unknown output. The frame-rate and phase registers run from two of the kit's clock gates.
+
+`make flow` places and routes the sequencer with the stock OpenROAD flow on sky130_fd_sc_hd (`flow/`, into `build/flow/`), timed at the slow and fast Liberty corners each hot and cold with a 5% derate, and reads its power at typical with the activity of a simulation of the routed netlist. It takes about 1.5 minutes on two cores. The flow bench reads its reports, and fails when they are missing or older than their sources.
+
+The datasheet, `doc/datasheet.rst`, gives the pins, the frame timing, every row with its source, the tester's procedure with the figures to expect at each corner, the linear range and the fold-back above it, power-up, power, noise, area and the model's parameters.
 
 ## Set-up
 
-The project needs the sign-off command `signoff`, Magic (with the kit's magicrc) for the DAC's layout and extraction, ngspice 45 with its XSPICE code models and the Icarus co-simulation bridge, Icarus Verilog 13, GNU make, Python 3 with numpy and pytest, and the SKY130 kit (sky130A) under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
+The project needs the sign-off command `signoff`, Magic (with the kit's magicrc) for the DAC's layout and extraction, ngspice 45 with its XSPICE code models and the Icarus co-simulation bridge, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, GNU make, Python 3 with numpy and pytest (matplotlib for the datasheet's plots), and the SKY130 kit (sky130A) under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 
 On a fresh machine two commands do all the set-up. The first runs the main job, the whole channel at tt with the sequencer acting, and prints the staircase of the 16 sampled levels and its INL:
 
@@ -90,10 +109,11 @@ The second installs the Python packages and passes the tests:
 
     make test
 
-`make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds everything, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing, and `make signoff` runs the whole sign-off, the flow included. CI (`.ci/run`) builds everything, runs the flow and the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Documents
 
+- `doc/datasheet.rst`: the channel's reference manual, with tables written by `doc/datasheet.py` from the last sign-off run.
 - `doc/design_review.rst`: the failing cases found in the plan, their fixes and the runs that cover them.
 - `doc/notes.rst`: the failures met while designing, with cause and fix, and the run times.
 - `doc/crossings.rst`: every figure of the block benches at the eight crossing corners, written by `crossings/run.py` (`make crossings`, outside CI, about 10 minutes on 8 cores).
