@@ -218,4 +218,6 @@ Fixed charge per steered cell in the channel staircase
 Run times
 ---------
 
-One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. A whole ``signoff run signoff/channel.toml`` took 10 minutes 15 s of wall time on the same machine (567 s for the specification's rows, 46 s for the planted faults), and ``signoff run signoff/injection_dac.toml`` 55 s. The whole of ``.ci/run`` on a clean clone with an empty HOME took 11 minutes 22 s of wall time (45 minutes 4 s of CPU) on 22 December 2026, against a budget of 30 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``, 22 December 2026).
+One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes about 21 s a corner (four decks of 2 to 4 s and the model in Icarus), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
+
+A whole ``signoff run signoff/channel.toml`` took 626 s for the rows and 76 s for the four planted faults, and ``signoff run signoff/injection_dac.toml`` under a minute. The whole of ``.ci/run`` on a clean clone with an empty HOME (build, flow, tests and both sign-off runs) took 15 minutes 0 s of wall time and 54 minutes 29 s of CPU on 8 cores on 22 December 2026, against a budget of 30 minutes. Both configurations ended in SIGNOFF PASS.
