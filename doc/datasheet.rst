@@ -117,7 +117,7 @@ Corners named in this datasheet are tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss
 Frame timing
 ------------
 
-A frame is 64 cycles of the 10 MHz clock (6.4 us). The sequencer's outputs are registered on the rising clock edge, and each entry gives the cycles in which the condition holds.
+A frame is 64 cycles of the 10 MHz clock (6.4 us). The sequencer's outputs change on the rising clock edge, and each entry gives the cycles in which the condition holds.
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +149,9 @@ The CDS window runs from the clamp opening (cycle 15) to the sample opening, cyc
 Sequencer
 ---------
 
-The sequencer counts the 64 cycles of each frame and decodes the phases of the coming cycle into registered outputs. The mode of each frame is TEST_EN, through its two-flop synchroniser, at the clock edge that starts cycle 62 of the frame before, so a frame never mixes the timing of the two modes. In test mode the code steps by one at every frame start and wraps from 15 to 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge, however short the low, so a low of one clock period plus the flip-flop's setup and hold is always seen. After reset the first frame is a detector frame, which starts 0.25 us after rst_n rises. The registers that change only at a frame start and the phase registers run from two of the kit's clock gates, each enabled only at the edges that change its registers, which more than halves the sequencer's power against free-running registers.
+The sequencer counts the 64 cycles of each frame and decodes the phases of the coming cycle into registered outputs. The code bits inject[4:1] are the AND of the registered code and the registered injection window, which cannot glitch because the code changes only at a frame start, where the window is low on both sides of the edge. The mode of each frame is TEST_EN, through its two-flop synchroniser, at the clock edge that starts cycle 62 of the frame before, so a frame never mixes the timing of the two modes. In test mode the code steps by one at every frame start and wraps from 15 to 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge. A low of one clock period plus the flip-flop's setup and hold is always seen, and a shorter low between two edges is not (an 80 ns low in the sequencer bench). After reset the first frame is a detector frame, which starts 0.25 us after rst_n rises. The registers that change only at a frame start and the phase registers run from two of the kit's clock gates, each enabled only at the edges that change its registers, which more than halves the sequencer's power against free-running registers.
 
-The sequencer is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) and timed at the slow and fast Liberty corners, each hot and cold, with a 5% derate. The kit has no Liberty above 1.95 V, and the missing 30 mV costs at most 2% of delay, within the derate.
+The sequencer is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) and timed at the slow and fast Liberty corners, each hot and cold, with a 5% derate. The kit has no Liberty above 1.95 V. Its fast tables at 1.76 V and 1.95 V differ by 10 to 16% in delay, so the missing 30 mV is worth about 2 to 2.5%, within the derate.
 
 .. include:: generated/flow.rst
 
@@ -186,7 +186,7 @@ The transimpedance follows Cint, which moves with the kit's capacitor corner, an
 Detector mode, linear range and overrange
 -----------------------------------------
 
-In detector mode the CTIA integrates from the reset release at cycle 10 to the sample at cycle 45, and the CDS takes the move from the clamp opening at cycle 15. The linear photocurrent range is dark to 32 nA: at 32 nA the detector-mode gain is within 2% of the test-mode gain at every corner (row ``detector_gain``), and at 64 nA every corner has already folded back. Above about twice full scale the held level folds back: a large photocurrent moves the CTIA while X is still clamped and drives it into its floor before the sample, so the CDS sees only what is left. A frame far above full scale then reads as a level inside the valid range, and nothing in this channel flags it. The held levels of the detector bench (schematic, DAC extracted, detector attached):
+In detector mode the CTIA integrates from the reset release at cycle 10 to the sample at cycle 45, and the CDS takes the move from the clamp opening at cycle 15. The linear photocurrent range is dark to 32 nA: at 32 nA the detector-mode gain is within 2% of the test-mode gain at every corner (row ``detector_gain``), and at 64 nA the step from dark is 3% (ff_hot) to 28% (ss_cold) short of twice the 32 nA step. Above about twice full scale the held level folds back: a large photocurrent moves the CTIA while X is still clamped and drives it into its floor before the sample, so the CDS sees only what is left. A frame far above full scale then reads as a level inside the valid range, and nothing in this channel flags it. The held levels of the detector bench (schematic, DAC extracted, detector attached):
 
 .. include:: generated/foldback.rst
 

@@ -104,7 +104,7 @@ Outputs unknown before the first clock in Icarus
    A testbench that declares ``rst_n`` low from time zero makes no falling edge, so the asynchronous reset never acts. The reset test must drive ``rst_n`` from high or unknown to low. In d_cosim the inputs start unknown and fall to zero, so reset takes hold at once.
 
 A short low of TEST_EN was not seen
-   With TEST_EN low for 3 us from cycle 20 of the code-7 frame, the codes went on 8, 9, 10, because the mode was sampled only at a frame start and the code restarted only when that sample changed. A rise of the synchronised TEST_EN anywhere in a frame is now held in its own flip-flop until the next frame start, where it restarts the code at 0. A low that is caught at one clock edge is seen, which a low of one clock period plus the flip-flop's setup and hold always is. An 80 ns low between two edges is not seen (sequencer bench). Compared in Icarus with the sequencer as it was, the outputs are the same in every one of 97,357 samples with TEST_EN steady, through resets, and through 200 changes of TEST_EN each held at least 67 cycles.
+   With TEST_EN low for 3 us from cycle 20 of the code-7 frame, the codes went on 8, 9, 10, because the mode was sampled only at a frame start and the code restarted only when that sample changed. A rise of the synchronised TEST_EN anywhere in a frame is now held in its own flip-flop until the next frame start, where it restarts the code at 0. A low that is caught at one clock edge is seen, which a low of one clock period plus the flip-flop's setup and hold always is. An 80 ns low between two edges is not seen (sequencer bench). Compared in Icarus with the sequencer as it was, the outputs are the same in every one of 97,357 samples with TEST_EN steady, through resets, and through 200 changes of TEST_EN each held at least 67 cycles. That comparison was run once and its testbench is not kept in the repository.
 
 Flow timed at two Liberty corners did not cover the temperature range
    The slow corner at 100 C and the fast one at -40 C were the first pair. In the kit's tables some cells are faster hot and others faster cold at either supply, so each process end is timed at both temperature ends (ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95). The kit has no Liberty above 1.95 V. OpenROAD's ``check_setup`` here prints nothing and returns 1, so unconstrained end points are not counted by the flow bench.
@@ -116,7 +116,7 @@ Sequencer power
    2. The registers that change only at a frame start or a rise of TEST_EN (mode, code, start-up count, restart, row, startup, precharge) run from the kit's clock gate dlclkp_1, enabled at those edges, and the five phase registers from a second gate, enabled when one of them is about to change. inject[4:1] is the AND of the code and the registered injection window, which cannot glitch because the code changes only at a frame start, where the window is low on both sides of the edge. 30 flip-flops and two gates: 13.8 uW, because the tree builder put 15 clkbuf_4 on the four clock nets to balance them.
    3. One root buffer on the clock and no tree, since skew hardly matters against a 100 ns period: 8.9 uW with OpenSTA's default activity.
 
-   OpenSTA's default activity gave the frame gate an enable duty of 0.25 where it is 1/64, and the phase gate one of 0, so the phase registers counted as zero. The flow now simulates the routed netlist with the kit's cell models for 16 test frames and 16 detector frames and reads that activity back (every one of its 500 pins annotated): 9.33 uW in test mode and 9.16 uW in detector mode. The extraction had also been read into the first timing corner alone, which left tt with 11% less wire on the clock net. The outputs are the same as before the gating in every sample of 56 million over random TEST_EN and reset stimulus in Icarus, and on the routed netlist with unit delays over 20 million samples.
+   OpenSTA's default activity gave the frame gate an enable duty of 0.25 where it is 1/64, and the phase gate one of 0, so the phase registers counted as zero. The flow now simulates the routed netlist with the kit's cell models for 16 test frames and 16 detector frames and reads that activity back (every one of its 500 pins annotated): 9.33 uW in test mode and 9.16 uW in detector mode. The extraction had also been read into the first timing corner alone, which left tt with 11% less wire on the clock net. The outputs are the same as before the gating in every sample of 56 million over random TEST_EN and reset stimulus in Icarus, and on the routed netlist with unit delays over 20 million samples. Those comparisons were run once and their testbenches are not kept in the repository. The sequencer bench, which is kept, checks every output bit cycle by cycle.
 
 Benches
 -------

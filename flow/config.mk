@@ -11,7 +11,8 @@ export SDC_FILE = $(project)/flow/constraint.sdc
 # The specification's range is 1.62 to 1.98 V and 0 to 70 C. Cell delays in sky130 do not all
 # move the same way with temperature (at either voltage some cells are faster hot and others
 # faster cold), so each process end is timed at both temperature ends. The kit has no Liberty
-# above 1.95 V; the missing 30 mV is worth at most 2% of delay, within the 5% early derate.
+# above 1.95 V. Its 1.76 V and 1.95 V fast tables differ by 10 to 16% in delay, so the missing
+# 30 mV is worth about 2 to 2.5%, within the 5% early derate.
 export CORNERS = ss_hot ss_cold ff_cold ff_hot
 export SS_HOT_LIB_FILES = $(cells)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export SS_COLD_LIB_FILES = $(cells)/sky130_fd_sc_hd__ss_n40C_1v60.lib

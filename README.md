@@ -45,22 +45,22 @@ Every figure below was made by one run of `signoff run signoff/channel.toml` on 
 | DAC DNL, mean less 3 sigma (dac_dnl_mismatch) | -0.5 LSB or more | -0.30 LSB | tt, 30 samples | extracted DAC |
 | Full-scale current (dac_full_scale) | 28.8 to 35.2 nA | 32.17 to 32.38 nA | ss_cold, ff_hot | extracted DAC, every corner |
 | Full-scale error, mean and 3 sigma (full_scale_mismatch) | within 10% | -6.9 to +9.5% | tt, 30 samples | extracted DAC |
-| Full-code CTIA step against I*Tint/Cint (ctia_step) | within 5% | -1.87% | ss_hot | extracted DAC, every corner |
-| Input-referred noise (noise) | 500 e- or less | 407 e- | ss_hot | estimate from .noise, extracted DAC |
-| Input-referred noise, stretch (noise_stretch) | 300 e- or less | 407 e-, missed | ss_hot | estimate from .noise, extracted DAC |
-| Supply noise at the input, CDS applied (supply_noise) | 100 e- per mV rms or less | 96 e- per mV | ss_cold | extracted DAC, every corner |
-| Phase margin in reset (ctia_pm_reset) | 60 deg or more | 67.5 deg | ff_cold | extracted DAC, every corner |
-| Phase margin in integration (ctia_pm_integrate) | 60 deg or more | 78.0 deg | ff_cold | extracted DAC, every corner |
-| Channel power (power) | 90 uW or less | 76.1 uW | tt | extracted DAC |
-| Channel INL of 16 sampled levels (channel_tt) | 0.5 LSB or less | 0.218 LSB | tt | extracted DAC |
-| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.274 LSB | ss_cold | extracted DAC, every corner |
-| Detector-mode against test-mode gain (detector_gain) | within 2% | -1.09% | ff_hot | extracted DAC, every corner |
-| Dark frame after ten times full scale (detector_recovery) | 0.5 LSB or less | 0.12 LSB | ss_hot | extracted DAC, every corner |
-| Held level at the flag's rise against late in the flag (detector_flag_settling) | 0.5 LSB or less | 0.27 LSB | ff_hot | extracted DAC, every corner |
-| VREF_F filter corner (vref_filter_corner) | 1000 Hz or less | 34.9 Hz | ff_hot | extracted DAC, every corner |
-| VREF_F offset from VREF (vref_f_offset) | within 100 uV | 20.5 uV | ss_cold | extracted DAC, every corner |
-| Injection current after power-up (powerup_current) | within 1% | 0.04% | ss_cold | extracted DAC |
-| VREF_F after power-up (powerup_vref_f) | within 1% | 0.24% | ss_cold | extracted DAC |
+| Full-code CTIA step against I*Tint/Cint (ctia_step) | within 5% | -1.87% | ss_hot | schematic, DAC extracted, every corner |
+| Input-referred noise (noise) | 500 e- or less | 407 e- | ss_hot | estimate from .noise, schematic, DAC extracted |
+| Input-referred noise, stretch (noise_stretch) | 300 e- or less | 407 e-, missed | ss_hot | estimate from .noise, schematic, DAC extracted |
+| Supply noise at the input, CDS applied (supply_noise) | 100 e- per mV rms or less | 96 e- per mV | ss_cold | schematic, DAC extracted, every corner |
+| Phase margin in reset (ctia_pm_reset) | 60 deg or more | 67.5 deg | ff_cold | schematic, DAC extracted, every corner |
+| Phase margin in integration (ctia_pm_integrate) | 60 deg or more | 78.0 deg | ff_cold | schematic, DAC extracted, every corner |
+| Channel power (power) | 90 uW or less | 76.1 uW | tt | schematic, DAC extracted |
+| Channel INL of 16 sampled levels (channel_tt) | 0.5 LSB or less | 0.218 LSB | tt | schematic, DAC extracted |
+| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.274 LSB | ss_cold | schematic, DAC extracted, every corner |
+| Detector-mode against test-mode gain (detector_gain) | within 2% | -1.09% | ff_hot | schematic, DAC extracted, every corner |
+| Dark frame after ten times full scale (detector_recovery) | 0.5 LSB or less | 0.12 LSB | ss_hot | schematic, DAC extracted, every corner |
+| Held level at the flag's rise against late in the flag (detector_flag_settling) | 0.5 LSB or less | 0.27 LSB | ff_hot | schematic, DAC extracted, every corner |
+| VREF_F filter corner (vref_filter_corner) | 1000 Hz or less | 34.9 Hz | ff_hot | schematic, DAC extracted, every corner |
+| VREF_F offset from VREF (vref_f_offset) | within 100 uV | 20.5 uV | ss_cold | schematic, DAC extracted, every corner |
+| Injection current after power-up (powerup_current) | within 1% | 0.04% | ss_cold | schematic, DAC extracted |
+| VREF_F after power-up (powerup_vref_f) | within 1% | 0.24% | ss_cold | schematic, DAC extracted |
 | Model against transistors, full-code CDS step (model_agreement) | within 3% | -0.64% | ff_cold | model against schematic, DAC extracted, every corner |
 | Model's staircase INL (model_inl) | 0.5 LSB or less | 0.0001 LSB | ss_hot | model, parameters from the block runs, every corner |
 | Sequencer bench failures (sequencer_failures) | 0 | 0 | | RTL in Icarus |
