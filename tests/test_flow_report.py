@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import flow_report
+from flow import report as flow_report
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
@@ -17,7 +17,7 @@ def case(name):
 
 def run_report(folder):
     return subprocess.run(
-        [sys.executable, "benches/flow_report.py", str(folder)],
+        [sys.executable, "flow/report.py", str(folder)],
         cwd=ROOT, capture_output=True, text=True,
     )
 

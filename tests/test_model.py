@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import model, model_figures as figures, records
+from benches import records
+from model import bench as model, figures
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 TIMING = figures.TEST_FRAME

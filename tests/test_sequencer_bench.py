@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import sequencer
+from rtl import bench as sequencer
 
 CASES = Path(__file__).parent / "cases" / "sequencer"
 BENCH = ("failures", "frames_checked")

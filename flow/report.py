@@ -138,7 +138,7 @@ def figures(folder):
 
 def main(arguments):
     if len(arguments) != 1:
-        print("usage: flow_report.py FLOW_FOLDER", file=sys.stderr)
+        print("usage: report.py FLOW_FOLDER", file=sys.stderr)
         return 2
     try:
         values = figures(arguments[0])

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("rtl/sequencer.sv", "rtl/sequencer_cosim.sv", "model/channel_model.sv", "benches/sequencer_tb.sv")
+SOURCES = ("rtl/sequencer.sv", "rtl/sequencer_cosim.sv", "model/channel_model.sv", "rtl/sequencer_tb.sv")
 TOPS = {
     "sequencer_tb": ("failures", "frames_checked"),
     "sequencer_reset_tb": ("reset_unknowns", "reset_value_failures"),

@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import model_figures as figures, records  # noqa: E402
+from benches import records  # noqa: E402
+from model import figures  # noqa: E402
 
 TIMING = figures.TEST_FRAME
 BENCH_CURRENT_A = 32e-9
@@ -47,7 +48,7 @@ def timing_params(frames, **more):
 
 def run_spice(folder, name, params):
     """Run benches/NAME.sp in the run folder with the corner's header and cells, and return its log."""
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().split("\n")
+    lines = (ROOT / "model" / f"{name}.sp").read_text().split("\n")
     includes = [
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
@@ -93,7 +94,7 @@ def run_model(folder, parameters):
     program.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-s", "model_frames", "-o", str(program)]
     command += [f"-Pmodel_frames.{name}={value!r}" for name, value in overrides.items()]
-    command += [str(ROOT / "benches" / "model_frames.sv"), str(ROOT / "model" / "channel_model.sv")]
+    command += [str(ROOT / "model" / "model_frames.sv"), str(ROOT / "model" / "channel_model.sv")]
     log = folder / "model_frames.log"
     try:
         built = subprocess.run(command, capture_output=True, text=True, timeout=120)

@@ -89,9 +89,9 @@ Both plots come from the schematic with the DAC extracted, from the same run. `m
 
 ## Model, sequencer and flow
 
-`model/channel_model.sv` is the real-number model that the chip's simulations use. It takes the sequencer's outputs and a photocurrent and gives CTIA_OUT and the held OUT level as `real`, with the DAC cell currents, the effective Cint, the reset level and release step, and the follower chain's gain and offset as parameters. The model bench (`benches/model.py`) measures those parameters at each corner from block runs of the DAC, of the CTIA with its real load, and of the row follower with the CDS, runs the model in Icarus, and compares its full-code CDS step with its own transistor run of the whole channel with bench-driven phases.
+`model/channel_model.sv` is the real-number model that the chip's simulations use. It takes the sequencer's outputs and a photocurrent and gives CTIA_OUT and the held OUT level as `real`, with the DAC cell currents, the effective Cint, the reset level and release step, and the follower chain's gain and offset as parameters. The model bench (`model/bench.py`, with its decks in `model/`) measures those parameters at each corner from block runs of the DAC, of the CTIA with its real load, and of the row follower with the CDS, runs the model in Icarus, and compares its full-code CDS step with its own transistor run of the whole channel with bench-driven phases.
 
-The sequencer's self-checking testbench (`benches/sequencer_tb.sv`, run by `benches/sequencer.py`) checks every output bit of both modes cycle by cycle against its own reading of the frame timing, the code order and its wraps, the restarts at TEST_EN including short lows, the start-up and precharge lengths, and the model's staircase as the tester fits it. Its reset test asserts rst_n from high and from unknown, mid-frame in both modes, and counts every unknown output. The frame-rate and phase registers run from two of the kit's clock gates.
+The sequencer's self-checking testbench (`rtl/sequencer_tb.sv`, run by `rtl/bench.py`) checks every output bit of both modes cycle by cycle against its own reading of the frame timing, the code order and its wraps, the restarts at TEST_EN including short lows, the start-up and precharge lengths, and the model's staircase as the tester fits it. Its reset test asserts rst_n from high and from unknown, mid-frame in both modes, and counts every unknown output. The frame-rate and phase registers run from two of the kit's clock gates.
 
 `make flow` places and routes the sequencer with the stock OpenROAD flow on sky130_fd_sc_hd (`flow/`, into `build/flow/`), timed at the slow and fast Liberty corners each hot and cold with a 5% derate, and reads its power at typical with the activity of a simulation of the routed netlist. It takes about 1.5 minutes on two cores. The flow bench reads its reports, and fails when they are missing or older than their sources.
 
