@@ -25,7 +25,8 @@ VSTART startup 0 0
 VPRECH precharge 0 0
 VFRAME frame_in 0 0
 
-XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame channel
+XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame strobe ovr channel
+VSTROBE strobe 0 0
 CNEXT out 0 1p
 
 * dac copy at full code into a source at the virtual-ground level

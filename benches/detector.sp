@@ -26,7 +26,8 @@ ABRIDGE_OUT [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 
 IREF iref 0 1u
 RREF iref 0 100meg
 CREF iref 0 2p
-XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame channel
+XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame strobe ovr channel
+VSTROBE strobe 0 0
 CNEXT out 0 1p
 CFRAME frame 0 20f
 
@@ -34,7 +35,7 @@ CFRAME frame 0 20f
 IREFB irefb 0 1u
 RREFB irefb 0 100meg
 CREFB irefb 0 2p
-XB vdd 0 irefb bare_in bare_out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in bare_frame channel
+XB vdd 0 irefb bare_in bare_out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in bare_frame strobe bare_ovr channel
 CNEXTB bare_out 0 1p
 CFRAMEB bare_frame 0 20f
 

@@ -24,7 +24,8 @@ ABRIDGE_IN [clk rst_n test_en] [dclk drst_n dtest_en] bridge_in
 ASEQ [dclk drst_n dtest_en] [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe] sequencer
 ABRIDGE_OUT [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe] [reset_n clamp sample row startup precharge inj4 inj3 inj2 inj1 inj0 frame_in] bridge_out
 
-XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame channel
+XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame strobe ovr channel
+VSTROBE strobe 0 0
 CNEXT out 0 1p
 CFRAME frame 0 20f
 
@@ -44,7 +45,7 @@ VDDREF vddref 0 {vdd}
 IREFREF irefref 0 1u
 RREFREF irefref 0 100meg
 CREFREF irefref 0 2p
-XBIASREF vddref 0 vbpref vbpcref 0 vrefref vreffref vpbref vpcref vbnref vcnref bias
+XBIASREF vddref 0 vbpref vbpcref 0 vrefref vreffref vpbref vpcref vbnref vcnref vovrref bias
 XDACREF vddref 0 irefref vbpref vbpcref 0 vddref 0 0 0 0 refout refdump injection_dac
 EVGREF vgref 0 vreffref 0 1
 EVRREF vrref 0 vrefref 0 1

@@ -3,10 +3,11 @@ ctia loop gain in reset and integration with its next stage, with and without th
 * the channel as circuit/channel.spice wires it, with the ctia feedback plate brought out as FB
 .subckt channel_loop VDD IREF IN OUT FB RESET_SOURCE CLAMP_SOURCE SAMPLE_SOURCE ROW_SOURCE LOW_SOURCE
 XDAC VDD 0 IREF VBP VBPC PRECHARGE_D INJ0_D INJ1_D INJ2_D INJ3_D INJ4_D IN VREF injection_dac
-XBIAS VDD 0 VBP VBPC STARTUP_D VREF VREF_F VPB VPC VBN VCN bias
+XBIAS VDD 0 VBP VBPC STARTUP_D VREF VREF_F VPB VPC VBN VCN VOVR bias
 XCTIA VDD 0 IN OUT FB VREF_F RST_N VPB VPC VBN VCN ctia
 XROW VDD 0 OUT COL ROW_N row_follower
-XCDS VDD 0 COL VREF_F CLAMP_N SAMPLE_D SAMPLE_N CDS_OUT VPB VPC VBN VCN cds
+XCDS VDD 0 COL VREF_F CLAMP_N SAMPLE_D SAMPLE_N CDS_OUT VPB VPC VBN VCN FORCE cds
+XOVR VDD 0 OUT VOVR LOW FORCE OVR overrange
 CNEXT CDS_OUT 0 1p
 
 * sequencer levels through 50 Ohm
@@ -18,7 +19,7 @@ RLOW LOW_SOURCE LOW 50
 
 * switch drivers
 XDRST RESET_N 0 0 VDD VDD RST_N sky130_fd_sc_hd__buf_1
-XDCLAMP CLAMP 0 0 VDD VDD CLAMP_N sky130_fd_sc_hd__inv_1
+XDCLAMP CLAMP FORCE 0 0 VDD VDD CLAMP_N sky130_fd_sc_hd__nor2_1
 XDSAMPN SAMPLE 0 0 VDD VDD SAMPLE_N sky130_fd_sc_hd__inv_1
 XDSAMP SAMPLE_N 0 0 VDD VDD SAMPLE_D sky130_fd_sc_hd__inv_1
 XDROW ROW 0 0 VDD VDD ROW_N sky130_fd_sc_hd__inv_1
@@ -39,6 +40,7 @@ Cw_bias_p VPB 0 30f
 Cw_bias_pc VPC 0 30f
 Cw_bias_n VBN 0 30f
 Cw_bias_nc VCN 0 30f
+Cw_vovr VOVR 0 20f
 Cw_rst RST_N 0 10f
 Cw_clamp CLAMP_N 0 10f
 Cw_samp SAMPLE_D 0 10f

@@ -22,7 +22,8 @@ VINJ2 inj2 0 0
 VINJ3 inj3 0 0
 VINJ4 inj4 0 0
 VFRAME frame_in 0 0
-XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame channel
+XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame strobe ovr channel
+VSTROBE strobe 0 0
 CNEXT out 0 1p
 
 * bench level at VREF_F, set from the first operating point

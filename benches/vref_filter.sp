@@ -6,7 +6,7 @@ CREF iref 0 2p
 
 * dac for the reference lines, every unit steered to the dump at VREF
 XDAC vdd 0 iref vbp vbpc low low low low low low vref vref injection_dac
-XBIAS vdd 0 vbp vbpc startup vref vref_f vpb vpc vbn vcn bias
+XBIAS vdd 0 vbp vbpc startup vref vref_f vpb vpc vbn vcn vovr bias
 VLOW low_source 0 0
 RLOW low_source low 50
 VSTART start_source 0 0

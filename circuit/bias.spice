@@ -1,4 +1,4 @@
-.subckt bias VDD VSS VBP VBPC STARTUP VREF VREF_F VPB VPC VBN VCN
+.subckt bias VDD VSS VBP VBPC STARTUP VREF VREF_F VPB VPC VBN VCN VOVR
 
 * reference copy, 100 nA
 Xcopymain copymid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ten reference fingers
@@ -130,11 +130,39 @@ Xstartn startn STARTUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 Xvpbcap VPB VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=4 mult=4 ; 8 pF, the clamp level and the cds buffer carry its noise alike
 Xvcncap VCN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=2 mult=2 ; 4 pF
 
+* overrange threshold
+* A follower and a sink, both on VBN and in weak inversion, set VOVR where the anti-blooming
+* clamp would carry 1/3000 of its current at VBN, a few thermal voltages above its level at full
+* scale, so the threshold tracks the clamp over process and temperature and loads nothing else.
+Xovrfollow VDD VBN VOVR VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; three times the clamp
+Xovrsink1 VOVR VBN ovrsink1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit of a tenth of the vbn unit, twenty in series carry 10 nA
+Xovrsink2 ovrsink1 VBN ovrsink2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink3 ovrsink2 VBN ovrsink3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink4 ovrsink3 VBN ovrsink4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink5 ovrsink4 VBN ovrsink5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink6 ovrsink5 VBN ovrsink6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink7 ovrsink6 VBN ovrsink7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink8 ovrsink7 VBN ovrsink8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink9 ovrsink8 VBN ovrsink9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink10 ovrsink9 VBN ovrsink10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink11 ovrsink10 VBN ovrsink11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink12 ovrsink11 VBN ovrsink12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink13 ovrsink12 VBN ovrsink13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink14 ovrsink13 VBN ovrsink14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink15 ovrsink14 VBN ovrsink15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink16 ovrsink15 VBN ovrsink16 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink17 ovrsink16 VBN ovrsink17 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink18 ovrsink17 VBN ovrsink18 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink19 ovrsink18 VBN ovrsink19 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrsink20 ovrsink19 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xovrcap VOVR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1 mult=1 ; 1 pF takes the comparator's kickback
+
 * wire estimates
 Cw_refset refset VSS 5f
 Cw_levelgate levelgate VSS 5f
 Cw_replsrc replsrc VSS 5f
 Cw_startn startn VSS 5f
 Cw_pseudomid pseudomid VSS 5f
+Cw_vovr VOVR VSS 5f
 
 .ends bias

@@ -1,5 +1,5 @@
 * clamping cds: column source, clamp to a buffered copy of VCLAMP, sample and hold, p then n follower
-.subckt cds VDD VSS COL VCLAMP CLAMP_N SAMPLE SAMPLE_N OUT VPB VPC VBN VCN
+.subckt cds VDD VSS COL VCLAMP CLAMP_N SAMPLE SAMPLE_N OUT VPB VPC VBN VCN FORCE
 
 * column source
 XMCS COL VPB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA, two bias units, no cascode for COL headroom
@@ -41,6 +41,14 @@ Cw_ps PS VSS 10f ; wire estimate
 XMNF VDD PS OUT VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, and wide for a small vgs, keeps OUT above the sink at fs and 1.62 V
 XMNS OUT VBN NS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 uA in eight stacks of two sink units, so OUT slews 0.4 V/us into 9 pF; low gm and large area for flicker noise, uncascoded for headroom at full scale
 XMNSL NS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overrange level
+* FORCE pulls the p follower's output and OUT to ground, so the n follower is off and OUT sits at
+* 0 V, beyond full scale at every corner, within tens of nanoseconds. H is left alone: the channel
+* closes the clamp while FORCE is high, so X and H already sit at the clamp level when the next
+* frame's clamp closes.
+XMFP PS FORCE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; takes the 4 uA of XMPS at a few mV
+XMFO OUT FORCE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges 9 pF in about 30 ns
+Cw_force FORCE VSS 10f ; wire estimate
 XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 m=2 mult=2 ; 8 pF sets the buffer noise bandwidth
 Cw_out OUT VSS 50f ; wire estimate
 .ends cds

@@ -2,9 +2,9 @@ row follower and clamping cds driven at the ctia output by known ramps, for the 
 
 * the channel's blocks less the ctia, wired as in the channel, with the idle dac output on vref
 XDAC vdd 0 iref vbp vbpc precharge_d inj0_d inj1_d inj2_d inj3_d inj4_d vref vref injection_dac
-XBIAS vdd 0 vbp vbpc startup_d vref vref_f vpb vpc vbn vcn bias
+XBIAS vdd 0 vbp vbpc startup_d vref vref_f vpb vpc vbn vcn vovr bias
 XROW vdd 0 ctia_out col row_n row_follower
-XCDS vdd 0 col vref_f clamp_n sample_d sample_n out vpb vpc vbn vcn cds
+XCDS vdd 0 col vref_f clamp_n sample_d sample_n out vpb vpc vbn vcn 0 cds
 CNEXT out 0 1p
 
 * switch drivers

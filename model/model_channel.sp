@@ -1,6 +1,7 @@
 whole channel on transistors, a frame with no injection and a frame at full code, for the model
 
-XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame channel
+XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame strobe ovr channel
+VSTROBE strobe 0 0
 CNEXT out 0 1p
 CFRAME frame 0 20f
 

@@ -1,7 +1,8 @@
 ctia with its row follower and cds load integrating a known bench current, for the model
 
 * the whole channel with every dac cell diverted, so the ctia sees its own bias, load and drivers
-XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame channel
+XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame strobe ovr channel
+VSTROBE strobe 0 0
 CNEXT out 0 1p
 CFRAME frame 0 20f
 

@@ -2,7 +2,7 @@ injection dac cells one at a time into a source at the virtual-ground level, for
 
 * dac and the bias block that sets the dump level, as in the channel
 XDAC vdd 0 iref vbp vbpc precharge inj0 inj1 inj2 inj3 inj4 out vref injection_dac
-XBIAS vdd 0 vbp vbpc startup vref vref_f vpb vpc vbn vcn bias
+XBIAS vdd 0 vbp vbpc startup vref vref_f vpb vpc vbn vcn vovr bias
 Cw_vref vref 0 20f
 Cw_vref_f vref_f 0 30f
 
