@@ -9,6 +9,8 @@ LAYOUT_DIR := build/layout
 FLOW_DIR := build/flow
 FLOW_SOURCES := rtl/sequencer.sv flow/activity_tb.sv flow/config.mk flow/constraint.sdc flow/cts.tcl flow/run.sh flow/sta.tcl
 
+.DELETE_ON_ERROR:
+
 .PHONY: all build rtl layout flow picture deps channel test bench datasheet crossings signoff clean
 
 all: build
@@ -35,10 +37,13 @@ $(LAYOUT_DIR)/injection_dac.gds: layout/injection_dac.tcl
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/injection_dac.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || (tail -20 $(LAYOUT_DIR)/magic.log; exit 1)
 	test -s $@
 
-# extracted netlist that the sign-off simulates, with parallel fingers merged
+# extracted netlist that the sign-off simulates, with parallel fingers merged. the last two
+# checks fail unless every merged device carries mult equal to its M
 $(LAYOUT_DIR)/injection_dac_pex.spice: $(LAYOUT_DIR)/injection_dac.gds layout/extract.tcl
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_DIR)/extract.log 2>&1 || (tail -20 $(LAYOUT_DIR)/extract.log; exit 1)
 	grep -q '^.subckt injection_dac VDD VSS IREF' $@
+	grep -q ' M=[0-9]* mult=' $@
+	! grep ' M=[0-9]' $@ | grep -vE ' M=([0-9]+) mult=\1( |$$)'
 
 flow: $(FLOW_DIR)/sources.sha256
 

@@ -29,9 +29,15 @@ ext2spice -o injection_dac_flat.spice
 
 # the flattened copy's name back to the schematic's
 set in [open injection_dac_flat.spice]
-set text [read $in]
+set text [string map {injection_dac_flat injection_dac} [read $in]]
 close $in
+
+# mult equal to M on every merged device, because the kit scales mismatch by the root of
+# l*w*mult and ngspice gives the M copies one draw. ad, as, pd and ps are already one
+# finger's, which ngspice multiplies by M
+regsub -all {( M=(\d+))(?=\s)} $text {\1 mult=\2} text
+
 set out [open injection_dac_pex.spice w]
-puts -nonewline $out [string map {injection_dac_flat injection_dac} $text]
+puts -nonewline $out $text
 close $out
 quit -noprompt
