@@ -191,7 +191,7 @@ Driver edges coupled onto the steered nodes
    The first extracted layout read +30.8% on ctia_step at tt (0.633 V against 0.484 V, channel configuration). The buses of each channel were ordered by name, so divert4 ran beside steer4 for about 150 um (15 fF) and inject4 beside steer3 (11 fF). The rising divert edge at the start of the injection kicked IN up by 44 mV, and the CTIA integrated about 30 fC too much. The switching nets were moved to their own part of every channel with the supply buses between them and the analog nets, after which ctia_step read -1.42% at tt.
 
 Slower channel runs
-   Magic's flat extraction gives the DAC 418 transistors where the schematic has 55 transistor instances, because every reference finger and unit is its own device and 122 dummies are simulated too. One channel run at tt took 256 s of wall time on one core (``signoff sim signoff/channel.toml channel --corner tt``) against 78 s on the schematic. The detector bench holds the DAC four times (both channels' and two copies for its reference currents), and in a whole ``.ci/run`` the detector bench at every corner and the power-up bench at ss_cold ran out of their 10 and 20 minutes, so CI failed after 29 minutes. ``layout/extract.tcl`` now extracts the flattened layout with Magic's aggressive merge of parallel devices that share all four terminals, and with every coupling capacitance kept, and the sign-off simulates that netlist (``extracted`` in both configurations). It holds 66 devices and 12,128 fF of wiring against 12,111 fF in the sign-off's own extraction, and ``signoff run signoff/injection_dac.toml`` passed every check with it (SIGNOFF PASS, 38 s). A merged device takes the diffusion areas of one finger, so fingers that share a diffusion with a neighbour are given a little more junction area than drawn. One detector run at tt now takes 4 min 19 s (as on the schematic), a channel run at ff_hot 1 min 44 s and the power-up run at ss_cold 8 min 5 s, each alone on the machine.
+   Magic's flat extraction gives the DAC 418 transistors where the schematic has 55 transistor instances, because every reference finger and unit is its own device and 122 dummies are simulated too. One channel run at tt took 256 s of wall time on one core (``signoff sim signoff/channel.toml channel --corner tt``) against 78 s on the schematic. The detector bench holds the DAC four times (both channels' and two copies for its reference currents), and in a whole ``.ci/run`` the detector bench at every corner and the power-up bench at ss_cold ran out of their 10 and 20 minutes, so CI failed after 29 minutes. ``layout/extract.tcl`` now extracts the flattened layout with Magic's aggressive merge of parallel devices that share all four terminals, and with every coupling capacitance kept, and the sign-off simulates that netlist (``extracted`` in both configurations). It holds 66 devices and 12,128 fF of wiring against 12,111 fF in the sign-off's own extraction, and ``signoff run signoff/injection_dac.toml`` passed every check with it (SIGNOFF PASS, 38 s). A merged device takes the diffusion areas and perimeters of one of its fingers, which ngspice multiplies by M. Against a one-off extraction of the same layout without merging, that gives the reference's mid node 232 um2 of junction where 255 um2 are drawn, and VBP 232 um2 where 121 um2 are drawn. The dummies, whose four terminals sit on one rail, carry the rail's whole diffusion on one finger, a junction with no voltage across it. One detector run at tt now takes 4 min 19 s (as on the schematic), a channel run at ff_hot 1 min 44 s and the power-up run at ss_cold 8 min 5 s, each alone on the machine.
 
 Injection current read over part of a frame after power-up
    With the merged extraction the power-up bench at ss_cold read the copy's current 1.17% below its settled value over the first frame after STARTUP falls, against 0.56% on the schematic (``signoff sim signoff/channel.toml powerup --corner ss_cold``, with and without ``--schematic``).
@@ -214,6 +214,41 @@ Fixed charge per steered cell in the channel staircase
    6. Back to the order of step 3, with analog buses on top of every channel that carries no switching net and an empty track on either side of the steered buses and trunks (steer4 from 224 to 168 fF): 0.198 LSB at tt and 0.251 LSB at ff_hot, ctia_step between -1.09% (ff_hot) and -1.89% (ss_hot) at the five corners. This is the layout as built, chosen because it keeps margin on both rows.
 
    The channel INL stays above the schematic's 0.070 LSB at tt. The steered nodes still carry 50 fF (steer1) to 168 fF (steer4) of wiring that the schematic does not have, mostly to the unit gate line, the supplies and the mid nodes inside the unit array, and each moves by several millivolts when its cell switches.
+
+Merged devices drew the mismatch of one finger
+   Magic's aggressive merge writes a merged device as ``M=n`` with no ``mult``. The kit scales every mismatch term by the root of ``l*w*mult``, and ngspice gives the M copies of an instance one draw, so each merged device drew the mismatch of a single finger: the 100 reference fingers ten times their own, the 8-unit cell the root of 8 times its own. On that netlist the whole sign-off run of 22 December 2026 read full_scale_mismatch at -6.9 to +9.5%, dac_dnl_mismatch at -0.30 LSB and dac_inl_mismatch at 0.18 LSB, all at tt. ``layout/extract.tcl`` now writes ``mult`` equal to ``M`` on every merged device, and ``make layout`` fails when a merged device lacks it.
+
+   The mismatch rows were then run on the new extraction and on the schematic, 30 samples (seeds 1 to 30) at every corner, with ``signoff sim signoff/channel.toml dac -j 3`` with and without ``--schematic``, and again with 300 samples at tt (``--corner tt --samples 300``). Both netlists take the same seeds but hold different devices in a different order, so their samples are independent draws of one distribution and can agree only within sampling error. The standard error (SE) of n samples is sigma/sqrt(n) on the mean and sigma/sqrt(2(n-1)) on sigma. Every corner reuses the same draws, so the corners make one comparison, and tt stands for them here.
+
+   ======================== ======= ================= ================= ==========
+   Figure at tt             Samples Extracted         Schematic         Difference
+   ======================== ======= ================= ================= ==========
+   Full-scale error, mean   30      1.08 +- 0.28%     0.56 +- 0.34%     +1.2 SE
+   Full-scale error, sigma  30      1.51 +- 0.20%     1.88 +- 0.25%     -1.2 SE
+   INL, mean                30      0.042 +- 0.003    0.044 +- 0.005    -0.2 SE
+   INL, sigma               30      0.018 +- 0.002    0.026 +- 0.003    -2.0 SE
+   Least DNL, mean          30      -0.048 +- 0.005   -0.060 +- 0.008   +1.3 SE
+   Least DNL, sigma         30      0.029 +- 0.004    0.045 +- 0.006    -2.3 SE
+   Full-scale error, mean   300     0.80 +- 0.10%     0.84 +- 0.10%     -0.3 SE
+   Full-scale error, sigma  300     1.67 +- 0.07%     1.65 +- 0.07%     +0.2 SE
+   INL, mean                300     0.0445 +- 0.0012  0.0437 +- 0.0012  +0.5 SE
+   INL, sigma               300     0.0208 +- 0.0008  0.0213 +- 0.0009  -0.4 SE
+   Least DNL, mean          300     -0.051 +- 0.002   -0.053 +- 0.002   +0.6 SE
+   Least DNL, sigma         300     0.036 +- 0.002    0.037 +- 0.002    -0.8 SE
+   ======================== ======= ================= ================= ==========
+
+   INL and DNL are in LSB, and each figure is given with its SE. At 30 samples the extracted DAC's spread is the narrower on all three figures, by 2.0 SE on INL and 2.3 SE on DNL. At 300 samples every mean and sigma agrees within 0.9 SE, so the difference at 30 samples lies in the draws and not in the extraction. The rows themselves (mean less or plus 3 sigma, worst over their corners) carry an SE of about 0.43 sigma at 30 samples, 0.7% on the full-scale bounds:
+
+   ====================== ============================ ============================ ================ ================
+   Row                    Extracted, 30                Schematic, 30                Extracted, 300   Schematic, 300
+   ====================== ============================ ============================ ================ ================
+   dac_dnl_mismatch (tt)  -0.133 LSB                   -0.194 LSB                   -0.158 LSB       -0.165 LSB
+   dac_inl_mismatch       0.098 LSB (ff_cold)          0.124 LSB (ff_cold)          0.107 LSB        0.108 LSB
+   full_scale_mismatch    -4.0% (ss_cold), +6.1%       -5.7% (ss_cold), +6.7%       -4.2 to +5.8%    -4.1 to +5.8%
+                          (ff_cold)                    (ff_cold)
+   ====================== ============================ ============================ ================ ================
+
+   The spread is largest at the cold corners (full-scale sigma 1.61% at ss_cold and ff_cold against 1.39 to 1.51% at the others, extracted) and the systematic error largest at ff (+1.00% at ff_cold and +1.20% at ff_hot against +0.53% at ss_cold), so the widest full-scale bound comes at ff_cold. dac_inl_mismatch and full_scale_mismatch are therefore judged at every corner.
 
 Run times
 ---------
