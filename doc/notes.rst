@@ -161,7 +161,7 @@ Release residue read at the column
    The share of the reset release that is still settling when the clamp opens read 36% at COL but 18.5% at CTIA_OUT (noise bench, ss_hot). COL carries a slower settling of the bias lines that the reset edge kicks, which repeats every frame and is an offset rather than noise. The residue of the frozen reset charge follows the CTIA's own settling, so the estimate takes the share at CTIA_OUT.
 
 Dark level follows slow supply changes
-   The supply bench puts AC on VDD and refers the transfers of the three noise states to the input. For 1 mV rms of white noise on VDD from 1 Hz to 10 MHz it reads 42 to 50 e- over the five sign-off corners, mostly from the integrating state, against about 2000 e- when the clamp level followed VDD directly. Slow changes pass, though. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD, and a 1 mV rms sine at 1 Hz reads 420 to 1400 e- at tt, ss_hot, ff_cold and ff_hot (at ss_cold, where the filter corner lies lower, the worst is 129 e- at 181 kHz). This is a drift of the dark level between frames, not noise within one, and it is not fixed. The figures add the three states in quadrature, which holds for white noise over this band because almost none of its power lies below the 250 kHz or so at which the clamp and read instants stop being independent.
+   The supply bench puts AC on VDD and refers the transfers of the three noise states to the input. For 1 mV rms of white noise on VDD from 1 Hz to 10 MHz it reads 83 to 96 e- over the five sign-off corners, 96 e- at ss_cold (``signoff sim signoff/channel.toml supply -j 3``, schematic with the DAC extracted), mostly from the integrating state, against about 2000 e- when the clamp level followed VDD directly. Slow changes pass, though. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD, and a 1 mV rms sine at 1 Hz reads 420 to 1400 e- at tt, ss_hot, ff_cold and ff_hot (at ss_cold, where the filter corner lies lower, the worst is 445 e- at 169 kHz). This is a drift of the dark level between frames, not noise within one, and it is not fixed. The figures add the three states in quadrature, which holds for white noise over this band because almost none of its power lies below the 250 kHz or so at which the clamp and read instants stop being independent.
 
 Held output still slewing when the detector-mode flag rose
    With 8 pF on OUT the N follower's 2 uA sink slewed OUT at about 0.22 V/us, while a frame at twice full scale moves the held level at about 0.21 V/us, so OUT lagged through the integration and was still falling when the flag rose. At ff_hot the held level of that frame sat 21 mV above its late level at the rise and settled about 0.5 us later, and detector_flag_settling read 1.03 LSB (0.54 LSB at ff_cold, detector bench, schematic). The sink is now eight stacks of two units (4 uA), so OUT slews at about 0.44 V/us. The row reads 0.27 LSB at ff_hot, 0.23 to 0.25 LSB at tt, ss_cold and ff_cold, and the noise estimate rises from 399 to 403 e- at ss_hot (buffer part 149 e-). The channel power at tt is 76.1 uW (channel bench).
@@ -249,6 +249,9 @@ Merged devices drew the mismatch of one finger
    ====================== ============================ ============================ ================ ================
 
    The spread is largest at the cold corners (full-scale sigma 1.61% at ss_cold and ff_cold against 1.39 to 1.51% at the others, extracted) and the systematic error largest at ff (+1.00% at ff_cold and +1.20% at ff_hot against +0.53% at ss_cold), so the widest full-scale bound comes at ff_cold. dac_inl_mismatch and full_scale_mismatch are therefore judged at every corner.
+
+Supply case doubled by the wiring on OUT
+   With the DAC's schematic the supply case reads 46 to 53 e- per mV over the five corners, and with its extraction 83 to 96 e- (``signoff sim signoff/channel.toml supply -j 3``, with and without ``--schematic``). Nearly all of the rise is in the integrating state, 37 against 83 e- at tt. The extraction puts 8.7 fF between OUT, which is the CTIA's input, and VDD, and about 20 fF between OUT and DUMP and the steered nodes, which sit at VREF and so follow VDD. On a copy of the extracted netlist without the OUT to VDD capacitor the case reads 71 e- at tt and 78 e- at ss_cold, and without every capacitor from OUT to a node other than VSS it reads 48 and 53 e-, as on the schematic. This is not fixed, and supply_noise keeps 4% of margin at ss_cold. The 42 to 50 e- that these notes gave before were read when the supply bench was added, on the DAC's schematic and before the output sink was doubled.
 
 Run times
 ---------
