@@ -253,6 +253,25 @@ Merged devices drew the mismatch of one finger
 Supply case doubled by the wiring on OUT
    With the DAC's schematic the supply case reads 46 to 53 e- per mV over the five corners, and with its extraction 83 to 96 e- (``signoff sim signoff/channel.toml supply -j 3``, with and without ``--schematic``). Nearly all of the rise is in the integrating state, 37 against 83 e- at tt. The extraction puts 8.7 fF between OUT, which is the CTIA's input, and VDD, and about 20 fF between OUT and DUMP and the steered nodes, which sit at VREF and so follow VDD. On a copy of the extracted netlist without the OUT to VDD capacitor the case reads 71 e- at tt and 78 e- at ss_cold, and without every capacitor from OUT to a node other than VSS it reads 48 and 53 e-, as on the schematic. This is not fixed, and supply_noise keeps 4% of margin at ss_cold. The 42 to 50 e- that these notes gave before were read when the supply bench was added, on the DAC's schematic and before the output sink was doubled.
 
+Centroids of the unit array
+   The channel under each row of the unit array holds one bus for each net of that row, so the rows are not evenly spaced. The live rows' centre lines sit at 146.22, 172.08, 197.94 and 227.40 um and the columns at a pitch of 21.02 um (row centres printed by a one-off run of the script, device positions from a one-off extraction without merging). The top two live rows are 29.46 um apart and the others 25.86 um, so the top live row sits 3.6 um further from the middle of the array than the bottom one. The offsets of each group from the centroid of the 16 units are:
+
+   ================================================ ============= ================
+   Group                                            Across rows   Along columns
+   ================================================ ============= ================
+   Unit diode, 5 units                              -4.20 um      -2.99 um
+   Cell 0                                           0             -14.06 um
+   Cell 1                                           0             +11.81 um
+   Cells 2 and 3                                    0             +0.68 um
+   Cell 4                                           0             -0.23 um
+   Divider finger, from the 100 reference fingers   0             +0.36 um
+   NMOS turnaround, out halves from in halves       0             0
+   ================================================ ============= ================
+
+   The kit's mismatch model draws every device on its own and has no gradient, so no sign-off figure contains these offsets. What they expose is a linear gradient across the array. The main devices' gm/Id is 17.9 /V for the units and 17.4 /V for the reference fingers (a one-off operating point of the schematic DAC at tt), so a threshold gradient of 1 uV/um moves the full-scale current by 0.0075% across the rows and 0.0060% along the columns, where the diode and the divider finger add, and by 0.0096% in the worst direction. It would take a gradient of 15 to 17 uV/um for the offsets to add a tenth of the 1.4 to 1.6% sigma of the random mismatch.
+
+   Equal channel heights would not remove the diode's offset. Five diode units and the single units of cells 0 and 1 cannot all be centred in four rows: with a uniform pitch p the diode sits 0.2 of the column pitch across and 0.1 p along the columns from the units, 4.9 to 5.1 um in all for the two pitches above, against 5.16 um now. The channels were left as they are.
+
 Run times
 ---------
 
