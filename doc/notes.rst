@@ -216,7 +216,7 @@ Fixed charge per steered cell in the channel staircase
    The channel INL stays above the schematic's 0.070 LSB at tt. The steered nodes still carry 50 fF (steer1) to 168 fF (steer4) of wiring that the schematic does not have, mostly to the unit gate line, the supplies and the mid nodes inside the unit array, and each moves by several millivolts when its cell switches.
 
 Merged devices drew the mismatch of one finger
-   Magic's aggressive merge writes a merged device as ``M=n`` with no ``mult``. The kit scales every mismatch term by the root of ``l*w*mult``, and ngspice gives the M copies of an instance one draw, so each merged device drew the mismatch of a single finger: the 100 reference fingers ten times their own, the 8-unit cell the root of 8 times its own. On that netlist the whole sign-off run of 22 December 2026 read full_scale_mismatch at -6.9 to +9.5%, dac_dnl_mismatch at -0.30 LSB and dac_inl_mismatch at 0.18 LSB, all at tt. ``layout/extract.tcl`` now writes ``mult`` equal to ``M`` on every merged device, and ``make layout`` fails when a merged device lacks it.
+   Magic's aggressive merge writes a merged device as ``M=n`` with no ``mult``. The kit scales every mismatch term by the root of ``l*w*mult``, and ngspice gives the M copies of an instance one draw, so each merged device drew the mismatch of a single finger: the 100-finger reference ten times its own and the 8-unit cell the root of 8 times its own. On that netlist the whole sign-off run of 22 December 2026 read full_scale_mismatch at -6.9 to +9.5%, dac_dnl_mismatch at -0.30 LSB and dac_inl_mismatch at 0.18 LSB, all at tt. ``layout/extract.tcl`` now writes ``mult`` equal to ``M`` on every merged device, and ``make layout`` fails when a merged device lacks it.
 
    The mismatch rows were then run on the new extraction and on the schematic, 30 samples (seeds 1 to 30) at every corner, with ``signoff sim signoff/channel.toml dac -j 3`` with and without ``--schematic``, and again with 300 samples at tt (``--corner tt --samples 300``). Both netlists take the same seeds but hold different devices in a different order, so their samples are independent draws of one distribution and can agree only within sampling error. The standard error (SE) of n samples is sigma/sqrt(n) on the mean and sigma/sqrt(2(n-1)) on sigma. Every corner reuses the same draws, so the corners make one comparison, and tt stands for them here.
 
