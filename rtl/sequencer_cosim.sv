@@ -7,10 +7,10 @@ module sequencer_cosim #(
     parameter int PRECHARGE_FRAMES = 12
 ) (
     input  logic [2:0]  inputs,
-    output logic [11:0] outputs
+    output logic [12:0] outputs
 );
 
-    logic       ctia_reset_n, clamp, sample, row, startup, precharge, frame;
+    logic       ctia_reset_n, clamp, sample, row, startup, precharge, frame, strobe;
     logic [4:0] inject;
 
     sequencer #(
@@ -27,9 +27,10 @@ module sequencer_cosim #(
         .startup     (startup),
         .precharge   (precharge),
         .inject      (inject),
-        .frame       (frame)
+        .frame       (frame),
+        .strobe      (strobe)
     );
 
-    assign outputs = {ctia_reset_n, clamp, sample, row, startup, precharge, inject, frame};
+    assign outputs = {ctia_reset_n, clamp, sample, row, startup, precharge, inject, frame, strobe};
 
 endmodule
