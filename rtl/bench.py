@@ -14,7 +14,7 @@ TOPS = {
     "sequencer_reset_tb": ("reset_unknowns", "reset_value_failures"),
 }
 COUNTS = {
-    "failures", "frames_checked", "wraps_checked", "startup_frames", "precharge_frames",
+    "failures", "frames_checked", "wraps_checked", "overrange_frames_checked", "startup_frames", "precharge_frames",
     "reset_unknowns", "reset_value_failures", "resets_checked",
 }
 RUN_SECONDS = 300

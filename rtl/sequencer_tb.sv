@@ -15,6 +15,7 @@ package sequencer_bench;
         logic       precharge;
         logic [4:0] inject;
         logic       frame;
+        logic       strobe;
     } outputs_t;
 
     function automatic outputs_t reset_value(int precharge_frames);
@@ -29,22 +30,31 @@ package sequencer_bench;
         return cycle >= first && cycle <= last;
     endfunction
 
-    // frame timing of both modes, cycle by cycle
-    function automatic outputs_t expected(bit test, int cycle, int code, int frame_index,
+    // frame timing of both modes and of the overrange frame, cycle by cycle
+    function automatic outputs_t expected(bit test, bit overrange, int cycle, int code, int frame_index,
                                           int startup_frames, int precharge_frames);
         outputs_t value;
         value.row   = 1'b1;
         value.clamp = in_window(cycle, 8, 14);
-        if (test) begin
+        if (test && overrange) begin
+            value.ctia_reset_n = 1'b1;
+            value.sample       = in_window(cycle, 0, 53);
+            value.inject       = 5'b11111;
+            value.frame        = in_window(cycle, 56, 63);
+            value.strobe       = in_window(cycle, 50, 63);
+        end else if (test) begin
             value.ctia_reset_n = !in_window(cycle, 0, 9);
             value.sample       = in_window(cycle, 0, 53);
-            value.inject       = in_window(cycle, 16, 45) ? {4'(code), 1'b1} : 5'd0;
+            value.inject       = in_window(cycle, 16, 45) || code == 15 && in_window(cycle, 54, 63)
+                                 ? {4'(code), 1'b1} : 5'd0;
             value.frame        = in_window(cycle, 56, 63);
+            value.strobe       = in_window(cycle, 50, 63);
         end else begin
             value.ctia_reset_n = !(in_window(cycle, 0, 9) || in_window(cycle, 46, 63));
             value.sample       = in_window(cycle, 0, 44);
             value.inject       = 5'd0;
             value.frame        = in_window(cycle, 47, 63);
+            value.strobe       = in_window(cycle, 40, 63);
         end
         value.startup   = frame_index < startup_frames;
         value.precharge = frame_index < precharge_frames;
@@ -74,6 +84,7 @@ package sequencer_bench;
         if (actual.precharge    !== wanted.precharge)    text = {text, $sformatf(" precharge %b", actual.precharge)};
         if (actual.inject       !== wanted.inject)       text = {text, $sformatf(" inject %b (expected %b)", actual.inject, wanted.inject)};
         if (actual.frame        !== wanted.frame)        text = {text, $sformatf(" frame %b", actual.frame)};
+        if (actual.strobe       !== wanted.strobe)       text = {text, $sformatf(" strobe %b", actual.strobe)};
         return text;
     endfunction
 
@@ -103,7 +114,8 @@ module sequencer_builds #(
         .startup     (full.startup),
         .precharge   (full.precharge),
         .inject      (full.inject),
-        .frame       (full.frame)
+        .frame       (full.frame),
+        .strobe      (full.strobe)
     );
 
     sequencer_cosim #(
@@ -121,8 +133,8 @@ module sequencer_tb;
 
     import sequencer_bench::*;
 
-    localparam int MAX_FRAMES = 96;
-    localparam int LAST_FRAME = 80;
+    localparam int MAX_FRAMES = 224;
+    localparam int LAST_FRAME = 200;
     localparam int CODES      = 16;
 
     // start-up lengths of the two builds under test
@@ -203,19 +215,21 @@ module sequencer_tb;
     // reading of the frame timing
     bit anchored = 1'b0;
     int frame_index, cycle_index;
-    bit test_now, test_next, restart_next, low_seen, wrap_now;
+    bit test_now, test_next, restart_next, low_seen, wrap_now, overrange_now;
     int code_now;
 
-    int      observed_code   [MAX_FRAMES];
-    bit      frame_is_test   [MAX_FRAMES];
-    bit      frame_checked   [MAX_FRAMES];
-    bit      startup_at_start[MAX_FRAMES];
+    int      observed_code     [MAX_FRAMES];
+    bit      frame_is_test     [MAX_FRAMES];
+    bit      frame_is_overrange[MAX_FRAMES];
+    bit      frame_checked     [MAX_FRAMES];
+    bit      startup_at_start  [MAX_FRAMES];
     bit      precharge_at_start[MAX_FRAMES];
-    real     held_level      [MAX_FRAMES];
-    realtime frame_start_time[MAX_FRAMES];
+    real     held_level        [MAX_FRAMES];
+    realtime frame_start_time  [MAX_FRAMES];
 
-    int  frames_checked = 0;
-    int  wraps_checked  = 0;
+    int  frames_checked    = 0;
+    int  overrange_checked = 0;
+    int  wraps_checked     = 0;
     int  flag_cycles;
     real level;
 
@@ -225,7 +239,8 @@ module sequencer_tb;
     // TEST_EN at the clock edge that starts cycle 62 of the frame before, and a
     // low at any edge since the previous mode sample restarts the code at 0.
     // A detector frame's own mode sample is such a low, and so is the cleared
-    // synchroniser after reset.
+    // synchroniser after reset. Unless restarted, code 15 is followed by the
+    // overrange frame and the overrange frame by code 0.
     task automatic advance();
         cycle_index++;
         if (cycle_index == CYCLES) begin
@@ -233,9 +248,19 @@ module sequencer_tb;
             frame_index++;
             test_now = test_next;
             wrap_now = 1'b0;
-            if (test_now) begin
-                wrap_now = !restart_next && code_now == CODES - 1;
-                code_now = restart_next ? 0 : (code_now + 1) % CODES;
+            if (!test_now) begin
+                overrange_now = 1'b0;
+            end else if (restart_next) begin
+                code_now      = 0;
+                overrange_now = 1'b0;
+            end else if (overrange_now) begin
+                code_now      = 0;
+                overrange_now = 1'b0;
+                wrap_now      = 1'b1;
+            end else if (code_now == CODES - 1) begin
+                overrange_now = 1'b1;
+            end else begin
+                code_now++;
             end
         end
         if (cycle_index == 62) begin
@@ -251,27 +276,32 @@ module sequencer_tb;
         return -channel.CHAIN_GAIN * UNIT_CURRENT * INTEGRATION_TIME / CINT;
     endfunction
 
+    function automatic outputs_t wanted(int startup_frames, int precharge_frames);
+        return expected(test_now, overrange_now, cycle_index, code_now, frame_index, startup_frames, precharge_frames);
+    endfunction
+
     task automatic check_frame();
-        string where, mode_name;
-        where     = $sformatf("frame %0d cycle %0d", frame_index, cycle_index);
-        mode_name = "detector";
-        if (test_now) mode_name = "test";
+        string where, kind;
+        where = $sformatf("frame %0d cycle %0d", frame_index, cycle_index);
+        if (!test_now)          kind = "detector mode";
+        else if (overrange_now) kind = "overrange frame";
+        else                    kind = $sformatf("test mode, code %0d", code_now);
 
         if (cycle_index == 0) begin
             frame_start_time[frame_index]   = edge_time;
             frame_is_test[frame_index]      = test_now;
+            frame_is_overrange[frame_index] = test_now && overrange_now;
             observed_code[frame_index]      = -1;
             startup_at_start[frame_index]   = full.startup;
             precharge_at_start[frame_index] = full.precharge;
             flag_cycles                     = 0;
         end
 
-        if (full !== expected(test_now, cycle_index, code_now, frame_index, STARTUP_FRAMES, PRECHARGE_FRAMES))
-            fail($sformatf("%s, %s mode, code %0d:%s", where, mode_name, code_now,
-                 differences(full, expected(test_now, cycle_index, code_now, frame_index, STARTUP_FRAMES, PRECHARGE_FRAMES))));
-        if (short !== expected(test_now, cycle_index, code_now, frame_index, BENCH_STARTUP_FRAMES, BENCH_PRECHARGE_FRAMES))
-            fail($sformatf("%s, bench build:%s", where,
-                 differences(short, expected(test_now, cycle_index, code_now, frame_index, BENCH_STARTUP_FRAMES, BENCH_PRECHARGE_FRAMES))));
+        if (full !== wanted(STARTUP_FRAMES, PRECHARGE_FRAMES))
+            fail($sformatf("%s, %s:%s", where, kind, differences(full, wanted(STARTUP_FRAMES, PRECHARGE_FRAMES))));
+        if (short !== wanted(BENCH_STARTUP_FRAMES, BENCH_PRECHARGE_FRAMES))
+            fail($sformatf("%s, %s, bench build:%s", where, kind,
+                 differences(short, wanted(BENCH_STARTUP_FRAMES, BENCH_PRECHARGE_FRAMES))));
 
         if (cycle_index == 16 && full.inject[0] === 1'b1) observed_code[frame_index] = full.inject[4:1];
 
@@ -282,14 +312,19 @@ module sequencer_tb;
             flag_cycles++;
         end
 
+        // The model has no overrange detector, so the level of the overrange
+        // frame is not judged.
         if (cycle_index == CYCLES - 1 && test_now) begin
             if (flag_cycles == 0) begin
                 fail($sformatf("frame %0d: the flag never rose in a test frame", frame_index));
+            end else if (overrange_now) begin
+                overrange_checked++;
             end else begin
-                real wanted;
-                wanted = channel.CHAIN_OFFSET + (code_now + 1) * nominal_lsb();
-                if (magnitude((level - wanted) / nominal_lsb()) > LEVEL_TOLERANCE_LSB)
-                    fail($sformatf("frame %0d, code %0d: held OUT %.6f V, expected %.6f V", frame_index, code_now, level, wanted));
+                real level_wanted;
+                level_wanted = channel.CHAIN_OFFSET + (code_now + 1) * nominal_lsb();
+                if (magnitude((level - level_wanted) / nominal_lsb()) > LEVEL_TOLERANCE_LSB)
+                    fail($sformatf("frame %0d, code %0d: held OUT %.6f V, expected %.6f V", frame_index, code_now, level,
+                                   level_wanted));
                 held_level[frame_index]    = level;
                 frame_checked[frame_index] = 1'b1;
                 frames_checked++;
@@ -304,15 +339,16 @@ module sequencer_tb;
                 // frame 0 starts at the third edge: two for the reset synchroniser, one to leave cycle 63
                 if (edges_since_release != 3)
                     fail($sformatf("frame 0 started %0d clock edges after the release, expected 3", edges_since_release));
-                anchored     = 1'b1;
-                frame_index  = 0;
-                cycle_index  = 0;
-                test_now     = 1'b0;
-                test_next    = 1'b0;
-                restart_next = 1'b1;
-                low_seen     = 1'b1;
-                wrap_now     = 1'b0;
-                code_now     = 0;
+                anchored      = 1'b1;
+                frame_index   = 0;
+                cycle_index   = 0;
+                test_now      = 1'b0;
+                test_next     = 1'b0;
+                restart_next  = 1'b1;
+                low_seen      = 1'b1;
+                wrap_now      = 1'b0;
+                overrange_now = 1'b0;
+                code_now      = 0;
                 check_frame();
             end else begin
                 if (full !== reset_value(PRECHARGE_FRAMES) || short !== reset_value(BENCH_PRECHARGE_FRAMES))
@@ -340,12 +376,28 @@ module sequencer_tb;
     task automatic expect_code(int frame_wanted, int code_wanted);
         if (!frame_is_test[frame_wanted])
             fail($sformatf("frame %0d is a detector frame, expected a test frame with code %0d", frame_wanted, code_wanted));
+        else if (frame_is_overrange[frame_wanted])
+            fail($sformatf("frame %0d is an overrange frame, expected code %0d", frame_wanted, code_wanted));
         else if (observed_code[frame_wanted] != code_wanted)
             fail($sformatf("frame %0d has code %0d, expected %0d", frame_wanted, observed_code[frame_wanted], code_wanted));
     endtask
 
+    task automatic expect_overrange(int frame_wanted);
+        if (!frame_is_test[frame_wanted])
+            fail($sformatf("frame %0d is a detector frame, expected the overrange frame", frame_wanted));
+        else if (!frame_is_overrange[frame_wanted])
+            fail($sformatf("frame %0d has code %0d, expected the overrange frame", frame_wanted, observed_code[frame_wanted]));
+    endtask
+
     task automatic expect_detector(int frame_wanted);
         if (frame_is_test[frame_wanted]) fail($sformatf("frame %0d is a test frame, expected detector mode", frame_wanted));
+    endtask
+
+    // short low of TEST_EN across the edge that starts the given cycle
+    task automatic pulse_across(int frame_wanted, int cycle_wanted, realtime width);
+        wait_for(frame_wanted, cycle_wanted - 1);
+        #(CLOCK_PERIOD / 2 - width / 2) test_en = 1'b0;
+        #(width) test_en = 1'b1;
     endtask
 
     // staircase fit and figures
@@ -359,7 +411,8 @@ module sequencer_tb;
             bit fits;
             fits = 1'b1;
             for (int code = 0; code < CODES; code++)
-                fits &= frame_checked[start + code] && observed_code[start + code] == code
+                fits &= frame_checked[start + code] && !frame_is_overrange[start + code]
+                        && observed_code[start + code] == code
                         && !startup_at_start[start + code] && !precharge_at_start[start + code];
             if (fits) first = start;
         end
@@ -385,7 +438,7 @@ module sequencer_tb;
             $display("inl_lsb = %.4f", worst);
         end
 
-        // start-up as measured
+        // start-up as measured, with TEST_EN high from the release
         first_valid = -1;
         first_zero  = -1;
         for (int f = 0; f <= frame_index && f < MAX_FRAMES; f++) begin
@@ -402,9 +455,15 @@ module sequencer_tb;
             $display("first_test_frame_us = %.2f", (first_valid - release_time) / 1000.0);
             $display("first_code_zero_us = %.2f", (first_zero - release_time) / 1000.0);
         end
+        // the staircase is read when the code-15 frame ends
+        if (first >= 0)
+            $display("first_staircase_read_us = %.2f",
+                     (frame_start_time[first + CODES - 1] + CYCLES * CLOCK_PERIOD - release_time) / 1000.0);
 
-        if (wraps_checked == 0) fail("no wrap from code 15 to code 0 among the checked frames");
+        if (wraps_checked == 0) fail("no wrap from the overrange frame to code 0 among the checked frames");
+        if (overrange_checked == 0) fail("no overrange frame was checked");
         $display("wraps_checked = %0d", wraps_checked);
+        $display("overrange_frames_checked = %0d", overrange_checked);
         $display("failures = %0d", failures);
         $display("frames_checked = %0d", frames_checked);
         $finish;
@@ -418,72 +477,150 @@ module sequencer_tb;
         return count;
     endfunction
 
-    // With TEST_EN held high from reset, frame 0 is a detector frame and frame
-    // f after it carries code (f - 1) mod 16.
+    // With TEST_EN held high from reset, frame 0 is a detector frame, frames 1
+    // to 16 carry codes 0 to 15, frame 17 is the overrange frame, and the
+    // order repeats every 17 frames.
     initial begin
         #10 rst_n = 1'b0;
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
 
+        // code order from reset and through two wraps
+        wait_for(52, 20);
+        expect_code(1, 0);
+        expect_code(16, 15);
+        expect_overrange(17);
+        expect_code(18, 0);
+        expect_code(33, 15);
+        expect_overrange(34);
+        expect_code(35, 0);
+        expect_code(50, 15);
+        expect_overrange(51);
+        expect_code(52, 0);
+
         // a short low in the code-7 frame, 3 us from cycle 20
-        wait_for(56, 20);
-        expect_code(56, 7);
+        wait_for(59, 20);
+        expect_code(59, 7);
         test_en = 1'b0;
         #3000 test_en = 1'b1;
-        wait_for(57, 20);
-        expect_code(57, 0);
+        wait_for(60, 20);
+        expect_code(60, 0);
 
         // low for one clock period, the least that is always seen
-        wait_for(60, 30);
-        expect_code(60, 3);
+        wait_for(63, 30);
+        expect_code(63, 3);
         test_en = 1'b0;
         #(CLOCK_PERIOD) test_en = 1'b1;
-        wait_for(61, 20);
-        expect_code(61, 0);
+        wait_for(64, 20);
+        expect_code(64, 0);
 
-        // 20 ns low across one clock edge is seen
-        wait_for(62, 40);
-        #(CLOCK_PERIOD / 2 - 10) test_en = 1'b0;
-        #20 test_en = 1'b1;
-        wait_for(63, 20);
-        expect_code(63, 0);
+        // 20 ns low across one edge is seen
+        pulse_across(65, 41, 20);
+        wait_for(66, 20);
+        expect_code(65, 1);
+        expect_code(66, 0);
 
         // 80 ns low between two edges is never seen
-        wait_for(64, 40);
-        expect_code(64, 1);
+        wait_for(67, 40);
+        expect_code(67, 1);
         #(CLOCK_PERIOD / 2 + 10) test_en = 1'b0;
         #80 test_en = 1'b1;
-        wait_for(65, 20);
-        expect_code(65, 2);
+        wait_for(68, 20);
+        expect_code(68, 2);
 
         // detector mode for two frames from a mid-frame fall, back at code 0
-        wait_for(65, 30);
+        wait_for(68, 30);
         test_en = 1'b0;
-        wait_for(67, 30);
-        test_en = 1'b1;
-        wait_for(68, 20);
-        expect_detector(66);
-        expect_detector(67);
-        expect_code(68, 0);
-
-        // a fall and a rise just before the mode sample at cycle 62
-        wait_for(69, 61);
-        test_en = 1'b0;
-        wait_for(70, 61);
+        wait_for(70, 30);
         test_en = 1'b1;
         wait_for(71, 20);
+        expect_detector(69);
         expect_detector(70);
         expect_code(71, 0);
 
-        // a fall just after the mode sample leaves one more test frame
-        wait_for(72, 62);
+        // a fall and a rise just before the mode sample at cycle 62
+        wait_for(72, 61);
         test_en = 1'b0;
-        wait_for(74, 10);
+        wait_for(73, 61);
         test_en = 1'b1;
-        wait_for(75, 20);
-        expect_code(73, 2);
-        expect_detector(74);
-        expect_code(75, 0);
+        wait_for(74, 20);
+        expect_detector(73);
+        expect_code(74, 0);
+
+        // a fall just after the mode sample leaves one more test frame
+        wait_for(75, 62);
+        test_en = 1'b0;
+        wait_for(77, 10);
+        test_en = 1'b1;
+        wait_for(78, 20);
+        expect_code(76, 2);
+        expect_detector(77);
+        expect_code(78, 0);
+
+        // restart in the code-15 frame, during its injection: no overrange frame
+        wait_for(93, 20);
+        expect_code(93, 15);
+        test_en = 1'b0;
+        #(CLOCK_PERIOD) test_en = 1'b1;
+        wait_for(94, 20);
+        expect_code(94, 0);
+
+        // restart in the code-15 frame, 20 ns across the last edge before the
+        // mode sample, during its late injection
+        pulse_across(109, 61, 20);
+        wait_for(110, 20);
+        expect_code(109, 15);
+        expect_code(110, 0);
+
+        // restart in the overrange frame: code 0 follows as it would anyway, and
+        // the code then steps on
+        wait_for(126, 20);
+        expect_overrange(126);
+        test_en = 1'b0;
+        #(CLOCK_PERIOD) test_en = 1'b1;
+        wait_for(128, 20);
+        expect_code(127, 0);
+        expect_code(128, 1);
+
+        // restart in the overrange frame after its mode sample: the code-0 frame
+        // that follows is restarted once more
+        pulse_across(143, 63, 20);
+        wait_for(145, 20);
+        expect_code(142, 15);
+        expect_overrange(143);
+        expect_code(144, 0);
+        expect_code(145, 0);
+
+        // TEST_EN falls just after the code-15 frame's mode sample: the
+        // overrange frame runs, then detector mode, back at code 0
+        wait_for(160, 62);
+        expect_code(160, 15);
+        test_en = 1'b0;
+        wait_for(162, 30);
+        test_en = 1'b1;
+        wait_for(163, 20);
+        expect_overrange(161);
+        expect_detector(162);
+        expect_code(163, 0);
+
+        // 20 ns low across the code-15 frame's mode sample: one detector frame
+        // in place of the overrange frame
+        pulse_across(178, 62, 20);
+        wait_for(180, 20);
+        expect_code(178, 15);
+        expect_detector(179);
+        expect_code(180, 0);
+
+        // TEST_EN falls in the overrange frame, before its mode sample
+        wait_for(196, 30);
+        expect_overrange(196);
+        test_en = 1'b0;
+        wait_for(198, 10);
+        test_en = 1'b1;
+        wait_for(199, 20);
+        expect_detector(197);
+        expect_detector(198);
+        expect_code(199, 0);
 
         wait_for(LAST_FRAME, CYCLES - 1);
         @(cycle_done);
@@ -622,6 +759,17 @@ module sequencer_reset_tb;
         rst_n = 1'bx;
         #230 rst_n = 1'b0;
         hold_and_release(6);
+
+        // code-15 frame during its late injection, strobe high
+        test_en = 1'b1;
+        wait_for(16, 58);
+        rst_n = 1'b0;
+        hold_and_release(3);
+
+        // overrange frame, injecting with the CTIA out of reset
+        wait_for(17, 20);
+        rst_n = 1'b0;
+        hold_and_release(2);
 
         // the whole frame after the last release
         wait_for(2, 0);

@@ -15,21 +15,23 @@ def read_case(name, required=BENCH):
 def test_clean_run_is_read_as_printed():
     figures = read_case("bench.log")
     assert figures["failures"] == "0"
-    assert figures["frames_checked"] == "76"
+    assert figures["frames_checked"] == "185"
+    assert figures["overrange_frames_checked"] == "7"
     assert figures["slope_mv_per_lsb"] == "-18.0000"
-    assert figures["first_code_zero_us"] == "211.45"
-    assert len(figures) == 10
+    assert figures["first_code_zero_us"] == "224.25"
+    assert figures["first_staircase_read_us"] == "326.65"
+    assert len(figures) == 12
 
 
 def test_reset_run_is_read_as_printed():
     figures = read_case("reset.log", ("reset_unknowns", "reset_value_failures"))
-    assert figures == {"resets_checked": "6", "reset_value_failures": "0", "reset_unknowns": "0"}
+    assert figures == {"resets_checked": "8", "reset_value_failures": "0", "reset_unknowns": "0"}
 
 
 def test_failing_run_passes_its_count_on():
     figures = read_case("bench_code_restart.log")
-    assert figures["failures"] == "555"
-    assert figures["frames_checked"] == "76"
+    assert figures["failures"] == "5334"
+    assert figures["frames_checked"] == "185"
 
 
 def test_run_cut_short_fails():
@@ -42,6 +44,7 @@ def test_run_cut_short_fails():
     "failures = 0.5",
     "failures = -1",
     "failures = 1e3",
+    "overrange_frames_checked = 7.0",
     "failures =",
     "slope_mv_per_lsb = -18.0x",
     "slope_mv_per_lsb = nan",
