@@ -6,12 +6,12 @@ module activity_tb;
     localparam int  FRAME_CYCLES   = 64;
     localparam int  STARTUP_FRAMES = 32;
     localparam int  SETTLE_FRAMES  = 2;
-    localparam int  WINDOW_FRAMES  = 16;
+    localparam int  WINDOW_FRAMES  = 17;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       test_en = 1'b1;
-    logic       ctia_reset_n, clamp, sample, row, startup, precharge, frame;
+    logic       ctia_reset_n, clamp, sample, row, startup, precharge, frame, strobe;
     logic [4:0] inject;
 
     sequencer dut (
@@ -25,7 +25,8 @@ module activity_tb;
         .startup     (startup),
         .precharge   (precharge),
         .inject      (inject),
-        .frame       (frame)
+        .frame       (frame),
+        .strobe      (strobe)
     );
 
     always #(CLOCK_PERIOD / 2) clk = !clk;
@@ -36,10 +37,12 @@ module activity_tb;
     endtask
 
     string mode, vcd;
-    int    frames, injections;
+    int    frames, injections, resets, strobes;
 
     always @(negedge frame) frames++;
     always @(posedge inject[0]) injections++;
+    always @(negedge ctia_reset_n) resets++;
+    always @(posedge strobe) strobes++;
 
     initial begin
         if (!$value$plusargs("mode=%s", mode) || !(mode == "test" || mode == "detector")) begin
@@ -69,14 +72,21 @@ module activity_tb;
 
         // OpenSTA takes the span of the file from its first to its last time stamp, so the dump
         // starts and ends on a falling clock edge to make the span exactly the window of frames.
+        // In test mode the window is one whole code order: codes 0 to 15, with two injections in
+        // the code-15 frame, and the overrange frame, which has no reset.
         $dumpfile(vcd);
         $dumpvars(0, dut);
         frames = 0;
         injections = 0;
+        resets = 0;
+        strobes = 0;
         repeat (WINDOW_FRAMES * FRAME_CYCLES) @(negedge clk);
 
-        if (frames != WINDOW_FRAMES || injections != (mode == "test" ? WINDOW_FRAMES : 0)) begin
-            $display("activity_tb: %0d frames and %0d injections in the %s window", frames, injections, mode);
+        if (frames != WINDOW_FRAMES || strobes != WINDOW_FRAMES
+            || injections != (mode == "test" ? WINDOW_FRAMES : 0)
+            || resets != (mode == "test" ? WINDOW_FRAMES - 1 : WINDOW_FRAMES)) begin
+            $display("activity_tb: %0d frames, %0d strobes, %0d injections and %0d resets in the %s window",
+                     frames, strobes, injections, resets, mode);
             $fatal(1);
         end
         $timeformat(-6, 1, " us", 0);
