@@ -118,6 +118,17 @@ Sequencer power
 
    OpenSTA's default activity gave the frame gate an enable duty of 0.25 where it is 1/64, and the phase gate one of 0, so the phase registers counted as zero. The flow now simulates the routed netlist with the kit's cell models for 16 test frames and 16 detector frames and reads that activity back (every one of its 500 pins annotated): 9.33 uW in test mode and 9.16 uW in detector mode. The extraction had also been read into the first timing corner alone, which left tt with 11% less wire on the clock net. The outputs are the same as before the gating in every sample of 56 million over random TEST_EN and reset stimulus in Icarus, and on the routed netlist with unit delays over 20 million samples. Those comparisons were run once and their testbenches are not kept in the repository. The sequencer bench, which is kept, checks every output bit cycle by cycle.
 
+   The overrange frame, the comparator strobe and the third stage of the TEST_EN synchroniser added three flip-flops. A third stage on the free-running clock would have cost about 0.4 uW of clock energy alone (41 fJ a cycle at 10 MHz, an estimate that was not run), so it sits on the frame clock, whose gate is now enabled whenever the second and third stages differ as well as at a frame start. It then always holds the second stage's value of the cycle before, as a free-running stage would. The injection window is now high across the frame starts into and out of the overrange frame, where the code holds 15 or falls to 0 together with the window, so the AND still cannot pulse. The routed sequencer reads 9.38 uW in test mode and 9.15 uW in detector mode (``make flow``, 33 flip-flops and two gates), against 9.33 and 9.16 uW for the sequencer before these changes in the same flow. The activity windows are now 17 frames long, so that the test window holds one whole code order with its overrange frame.
+
+Restart missed in the last cycle of a frame
+   With test_rise taken from the second and third synchroniser stages, a low of TEST_EN caught only at the edge that starts cycle 61 reaches the third stage in cycle 63. That cycle is the frame start, where the restart flip-flop is cleared, so the rise would have been lost and the code would have stepped on. The code decision at the frame start takes the rise directly as well as the held one. A low caught at any edge from one mode sample up to the edge before the next therefore still restarts the code at 0, as before the third stage was added. The sequencer bench puts a 20 ns low across that edge in a code-15 frame, and with the direct term removed it reads 1113 failures.
+
+Overrange frame held at the dark level in the model
+   ``model/channel_model.sv`` has no anti-blooming clamp and no overrange comparator. In the overrange frame its CTIA, which is not reset after the code-15 frame, reaches the 0.2 V floor before the clamp closes at cycle 8, so the CDS sees no step and the held OUT sits at the chain offset of 0.850 V, the dark level. This is the fold-back that the overrange detector is there to flag. The sequencer bench checks the overrange frame's phases cycle by cycle and that its held level stays put through the flag, but does not judge the level.
+
+d_cosim accepts a short list of output nodes
+   The channel, detector and power-up decks list 12 output nodes, and ngspice runs them against the 13-bit wrapper without a message. It maps the listed nodes to the most significant bits, so the frame flag still rises at cycle 47 of a detector frame and cycle 56 of a test frame and only the strobe is dropped (a one-off deck with the bench build, checked against a second deck that lists all 13 nodes and reads the strobe rising at cycles 40 and 50). A list in the wrong order is not caught either, so every deck must list the 13 nodes in the wrapper's order.
+
 Benches
 -------
 
