@@ -19,7 +19,7 @@ CTEST test_en 0 5f
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim_bench.vvp"] delay=10p
 ABRIDGE_IN [clk rst_n test_en] [dclk drst_n dtest_en] bridge_in
-ASEQ [dclk drst_n dtest_en] [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe] sequencer
+ASEQ [dclk drst_n dtest_en] [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe dstrobe] sequencer
 ABRIDGE_OUT [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe] [reset_n clamp sample row startup precharge inj4 inj3 inj2 inj1 inj0 frame_in] bridge_out
 
 * channel with the detector
