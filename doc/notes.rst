@@ -126,8 +126,11 @@ Restart missed in the last cycle of a frame
 Overrange frame held at the dark level in the model
    ``model/channel_model.sv`` has no anti-blooming clamp and no overrange comparator. In the overrange frame its CTIA, which is not reset after the code-15 frame, reaches the 0.2 V floor before the clamp closes at cycle 8, so the CDS sees no step and the held OUT sits at the chain offset of 0.850 V, the dark level. This is the fold-back that the overrange detector is there to flag. The sequencer bench checks the overrange frame's phases cycle by cycle and that its held level stays put through the flag, but does not judge the level.
 
-d_cosim accepts a short list of output nodes
-   The channel, detector and power-up decks list 12 output nodes, and ngspice runs them against the 13-bit wrapper without a message. It maps the listed nodes to the most significant bits, so the frame flag still rises at cycle 47 of a detector frame and cycle 56 of a test frame and only the strobe is dropped (a one-off deck with the bench build, checked against a second deck that lists all 13 nodes and reads the strobe rising at cycles 40 and 50). A list in the wrong order is not caught either, so every deck must list the 13 nodes in the wrapper's order.
+Decks with 12 sequencer outputs
+   With the wrapper's vector at 13 bits, the channel, detector and power-up decks still listed 12 output nodes. ngspice ran on with a warning (``mismatched XSPICE/co-simulator output counts: 12/13``) and gave the listed nodes the most significant bits, so only the strobe was dropped, but the sign-off takes no value from a run that prints that warning, and the channel rows at tt read "not measured". Each deck now lists the 13 nodes in the wrapper's order, with dstrobe last and not bridged to any analog node.
+
+Channel bench reads the overrange frame as a second code 15
+   The channel bench runs 116.5 us, so its last test frame was the wrap to code 0 after code 15. With the overrange frame in its place, the injection lines read code 15 in both of the last two test frames, and ``signoff sim signoff/channel.toml channel --corner tt`` stops in its post script (``codes of the last 16 test frames [1, 2, ..., 15, 15]: missing [0], repeated [15]``), so the rows power, channel_tt and channel give no value. The deck must run one frame longer so that its 16 measured frames still hold the wrap, the post script must leave out the overrange frame (its injection lines are high from the frame start), and the power window, which ends with that frame, must be chosen again, since the CTIA saturates there. None of this is done yet, so those three rows fail until it is.
 
 Benches
 -------
