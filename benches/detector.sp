@@ -20,14 +20,13 @@ CTEST test_en 0 5f
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim_bench.vvp"] delay=10p
 ABRIDGE_IN [clk rst_n test_en] [dclk drst_n dtest_en] bridge_in
 ASEQ [dclk drst_n dtest_en] [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe dstrobe] sequencer
-ABRIDGE_OUT [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe] [reset_n clamp sample row startup precharge inj4 inj3 inj2 inj1 inj0 frame_in] bridge_out
+ABRIDGE_OUT [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe dstrobe] [reset_n clamp sample row startup precharge inj4 inj3 inj2 inj1 inj0 frame_in strobe] bridge_out
 
 * channel with the detector
 IREF iref 0 1u
 RREF iref 0 100meg
 CREF iref 0 2p
 XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame strobe ovr channel
-VSTROBE strobe 0 0
 CNEXT out 0 1p
 CFRAME frame 0 20f
 

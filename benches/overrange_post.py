@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches import channel_post, records  # noqa: E402
 
-COLUMNS = ("out", "frame", "ovr")
+COLUMNS = ("out", "frame", "ovr", "in", "vref_f")
 FULL_SCALE_AMPS = 32e-9
 CODES = 16
 # photocurrent of each frame after the start-up frame, as a multiple of full scale
@@ -19,6 +19,9 @@ MUST_NOT_FLAG = (0, 0.5, 1)
 BEYOND = (1.5, 2, 10, 60, 100)
 REFERENCE_DARK = 1
 LAST_DARK = len(SCHEDULE) - 1
+# the detector-mode strobe comes 7 cycles before the frame flag rises
+STROBE_LEAD = 0.7e-6
+RISE_MULTIPLES = (10, 60, 100)
 
 OverrangeError = records.RecordError
 
@@ -116,6 +119,13 @@ def measure(record, photo_time, photo_current):
         "recovery_lsb": abs(frames[LAST_DARK]["level"] - dark) / lsb,
         "lsb_mv": lsb * 1e3,
     }
+    for multiple in RISE_MULTIPLES:
+        frame = frames[by_multiple[multiple][0]]
+        moment = frame["rise"] - STROBE_LEAD
+        rise = np.interp(moment, record["time"], record["in"]) - np.interp(moment, record["time"], record["vref_f"])
+        figures[f"input_rise_{multiple}_mv"] = abs(rise) * 1e3
+    figures["input_rise_mv"] = figures["input_rise_10_mv"]
+
     names = {0: "dark_first", REFERENCE_DARK: "dark", LAST_DARK: "dark_after"}
     for index, multiple in enumerate(SCHEDULE):
         name = names.get(index, "fs_" + f"{multiple:g}".replace(".", "p"))

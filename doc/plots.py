@@ -21,7 +21,7 @@ NOISE_RUN = os.path.join(RUN, "spec", "noise", "ss_hot")
 
 
 def staircase(path):
-    record = channel_post.read_record(os.path.join(ROOT, CHANNEL_RUN, "channel.txt"))
+    record = channel_post.read_record(os.path.join(ROOT, CHANNEL_RUN, "channel.txt"), channel_post.CHANNEL_COLUMNS)
     figures = channel_post.measure(record)
     levels = [figures[f"level_code{code}_v"] for code in range(channel_post.CODES)]
     currents = [2 * (code + 1) for code in range(channel_post.CODES)]

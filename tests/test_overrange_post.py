@@ -27,11 +27,12 @@ def nominal_flags():
     return [1 if multiple >= 2 else 0 for multiple in overrange_post.SCHEDULE]
 
 
-def synthetic(levels=None, flags=None, glitch=None, currents=None):
+def synthetic(levels=None, flags=None, glitch=None, currents=None, rises=None):
     """A start-up frame and the schedule's detector frames, flag 47 to 63, OVR over each flag."""
     levels = nominal_levels() if levels is None else levels
     flags = nominal_flags() if flags is None else flags
     currents = [m * overrange_post.FULL_SCALE_AMPS for m in overrange_post.SCHEDULE] if currents is None else currents
+    rises = rises or {}
     states = []
     for index, (level, flag, current) in enumerate(zip([DARK] + list(levels), [0] + list(flags), [0.0] + list(currents))):
         for cycle in range(64):
@@ -40,14 +41,17 @@ def synthetic(levels=None, flags=None, glitch=None, currents=None):
             ovr = flag and cycle >= 40
             if glitch == index - 1 and cycle == 55:
                 ovr = not ovr
-            states.append((frame, out, ovr, current))
-    states.append((False, 1.2, False, 0.0))
+            rise = rises.get(index - 1, 0.0) if 20 <= cycle < 47 else 0.0
+            states.append((frame, out, ovr, current, rise))
+    states.append((False, 1.2, False, 0.0, 0.0))
 
     time = np.arange(3e-9, len(states) * CYCLE, 10e-9)
-    record = {"out": [], "frame": [], "ovr": []}
+    record = {"out": [], "frame": [], "ovr": [], "in": [], "vref_f": []}
     photo = []
     for moment in time:
-        frame, out, ovr, current = states[int(moment // CYCLE)]
+        frame, out, ovr, current, rise = states[int(moment // CYCLE)]
+        record["in"].append(0.9 + rise)
+        record["vref_f"].append(0.9)
         record["out"].append(out)
         record["frame"].append(VDD * frame)
         record["ovr"].append(VDD * ovr)
@@ -125,6 +129,14 @@ def test_flag_that_changes_inside_the_frame_flag_counts_against():
     assert figures["false_flags"] == 1
 
 
+def test_input_rise_read_at_the_strobe():
+    position = overrange_post.SCHEDULE.index(10)
+    figures = measure(rises={position: 0.02, overrange_post.SCHEDULE.index(100): 0.4})
+    assert figures["input_rise_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures["input_rise_100_mv"] == pytest.approx(400.0, abs=0.01)
+    assert figures["input_rise_60_mv"] == pytest.approx(0.0, abs=0.01)
+
+
 def test_wrong_schedule_fails():
     currents = [m * overrange_post.FULL_SCALE_AMPS for m in overrange_post.SCHEDULE]
     currents[3], currents[4] = currents[4], currents[3]
@@ -148,7 +160,7 @@ def test_too_few_frames_fail():
 
 
 def test_garbled_and_missing_files_fail(tmp_path):
-    (tmp_path / "overrange.txt").write_text("0 0.8 0 1.8 0\n1e-9 0.8 1e-9 nan 1e-9 0\n")
+    (tmp_path / "overrange.txt").write_text("0 0.8 0 1.8 0 0 0 0.9 0 0.9\n1e-9 0.8 1e-9 nan 1e-9 0 1e-9 0.9 1e-9 0.9\n")
     (tmp_path / "photocurrent.txt").write_text("0 0\n1e-9 0\n")
     with pytest.raises(overrange_post.OverrangeError):
         overrange_post.read_and_measure(str(tmp_path))
