@@ -38,10 +38,12 @@ XB vdd 0 irefb bare_in bare_out reset_n clamp sample row startup precharge inj0 
 CNEXTB bare_out 0 1p
 CFRAMEB bare_frame 0 20f
 
-* detector: photocurrent into IN, 1 pF and 1 GOhm to its common at the reset level
+* detector: photocurrent into IN, 1 pF and 1 GOhm to its common
 * the photocurrent steps inside the reset of frames 18 to 23: full scale, twice and ten times full scale,
 * dark, full scale, sixty times full scale
-EDET detcom 0 xc.vref_f 0 1
+* the common sits on a fixed bench level near the virtual ground, so VREF_F's noise and drift are not
+* copied onto it; the 1 GOhm shunt then carries a constant fraction of a nanoampere at every frame
+VCOM detcom 0 {vdd-0.75}
 CDET in detcom 1p
 RDET in detcom 1g
 VPHOTO detcom photo 0

@@ -30,12 +30,12 @@ XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 i
 VSTROBE strobe 0 0
 CNEXT out 0 1p
 
-* detector: 1 pF and 1 GOhm to its common, held at the reset level
+* detector: 1 pF and 1 GOhm to its common, on the fixed bench level below, so VREF_F's own noise
+* reaches the output with the noise gain of the detector's capacitance
 IDET detcom in dc 0
 CDET in detcom 1p
 RDET in detcom 1g
-EDET detlevel 0 xc.vref_f 0 1
-VDETAC detcom detlevel dc 0 ac 0
+VDETAC detcom level dc 0 ac 0
 
 * floating nodes held by noiseless 1 GOhm to a bench level at VREF_F, set from the first operating point
 * the level draws nothing from VREF_F, so the holding resistors neither pull it nor close a loop

@@ -33,7 +33,7 @@ COVR ovr 0 20f
 * detector: photocurrent into IN, 1 pF and 1 GOhm to a fixed common near the virtual ground
 * the photocurrent steps at cycle 2 of frames 2 to 11, inside the detector-mode reset: dark, half,
 * full scale, then 1.1, 1.5, 2, 10, 60 and 100 times full scale, and dark again
-VCOM detcom 0 {vdd-0.9}
+VCOM detcom 0 {vdd-0.75}
 CDET in detcom 1p
 RDET in detcom 1g
 VPHOTO detcom photo 0

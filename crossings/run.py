@@ -12,7 +12,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
-BENCHES = ("dac", "ctia_step", "stability", "noise", "channel", "detector")
+BENCHES = ("dac", "ctia_step", "stability", "noise", "channel", "detector", "overrange")
 
 
 class CrossingError(ValueError):

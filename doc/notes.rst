@@ -91,6 +91,27 @@ Two level shifts put OUT under its current sink at ss
 Output sink out of saturation at fs, 1.62 V and 70 C
    With low passives at that crossing the output at code 15 sat at 0.21 V and the cascode of the output sink kept only 0.09 V of drain, so the output stage left saturation near full scale. The cascode is gone, so the sink's two-unit stacks take OUT directly, and the N follower is four times wider for a VGS about 50 mV smaller. On the channel bench at fs_low_supply code 15 now sits at 0.220 V (INL 0.17 LSB), and an operating point of the noise deck's hold state with H moved to give that level gives the upper sink device 0.18 V of drain against a saturation voltage of 0.085 V. The sink current moves by 4% over the output range, which the end-point fit takes as gain. Removing the cascode also takes the buffer off the VCN line that the CTIA kicks when it enters reset.
 
+Overrange
+---------
+
+Clamp at the photocurrent's own level
+   A clamp from IN to CTIA_OUT on a fixed gate cannot both carry 3.2 uA above the OTA's floor and leave the full-scale detector frame alone at every crossing: its current falls by a decade for every 55 mV (0 C) to 68 mV (70 C) that its source rises, and at ss, 1.62 V, 0 C with low passives the full-scale detector frame ends at 0.15 V, only about 0.1 V above the floor. The clamp's gate therefore sits on VBN, so it is a scaled copy of the bias's sink stack (10 uA at a source of 0 V) and its levels track the kit's corner, and VOVR is made in the bias from a follower and a sink on the same line, at the clamp's level for a current 3000 times below full. Bench-phase runs at every sign-off corner hold a saturated CTIA at 0.10 to 0.15 V at ten times full scale and 0.05 to 0.07 V at a hundred times, against VOVR of 0.26 to 0.32 V.
+
+IN still rises at a hundred times full scale
+   The clamp holds only once CTIA_OUT is low, and at 3.2 uA the CTIA's 6 pF output slews at about 1.6 V/us against the 16 V/us that IN would need, so IN rises to 1.8 to 2.1 V during the first 0.6 us after the release at every corner. Once the clamp carries the photocurrent, CTIA_OUT sits in the output stage's floor, and IN stays 0.33 to 0.36 V above VREF_F at a hundred times and 0.14 to 0.15 V at sixty times full scale (overrange bench, schematic). At ten times full scale the loop stays closed and IN sits within 11 mV of VREF_F. The row input_rise holds the ten-times frame within 50 mV, and the hundred-times case stands in signoff/pending.
+
+Forcing H moved the next dark frame
+   FORCE first pulled H to ground. With the sample switch still closed, X followed, and the next frame's clamp had to return about a picocoulomb through the clamp buffer, while the collapse of the output sink kicked VBN by 8 mV and VPB recovered with a time constant near 28 us. The dark frame after any forced frame read 7 mV low at ss_hot (0.46 LSB). Leaving H alone instead read 9 mV high after a hundred times full scale, because X then overshot by up to 0.46 V when the reset lifted the column. FORCE now pulls only the p follower's output and OUT to ground and closes the clamp through a kit NOR with CLAMP, so X and H sit at the clamp level through the reset. The dark frame after a forced frame reads 2 mV low at ss_hot and 1 mV at tt.
+
+Code 0 after the overrange frame read off the staircase
+   In test mode the CTIA of the overrange frame left saturation only at the next frame's reset, and with 1 us of reset the column was still rising when the clamp opened, so that code-0 frame read 3.4 LSB high at tt. The overrange frame now resets from cycle 55, after its sample opens, and it then still read 0.4 LSB high and put the channel INL at 0.53 LSB, because the column lifted X 0.27 V above the clamp level after FORCE fell at the frame start. The frame after an overrange frame now clamps from cycle 0, so X follows the column at the clamp level.
+
+Planted clamp fault and the recovery row
+   With the clamp left out, the dark frame after a hundred times full scale reads within 0.06 LSB of the one before (tt and ss_hot, bench phases), because the forced frame already holds X at the clamp level, so overrange_recovery_lsb cannot see the fault. IN at ten times full scale reads it at once (1.75 V at tt), so the planted fault is aimed at input_rise.
+
+Detector common on a fixed level
+   The noise and detector benches tied the detector's common to VREF_F through an ideal copy, which removed VREF_F's noise from the charge the reset freezes on the detector. On a fixed bench level the reset charge at ss_hot reads 995 e- in place of about 530 e-, the uncancelled residue 186 e- in place of 99 e-, and the noise estimate 437 e- in place of 407 e- (noise bench, schematic with the DAC extracted).
+
 Sequencer and co-simulation
 ---------------------------
 

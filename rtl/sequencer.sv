@@ -70,6 +70,7 @@ module sequencer #(
     logic                     test_mode, next_test_mode;
     logic [3:0]               code, next_code;
     logic                     overrange, next_overrange;
+    logic                     after_overrange, next_after_overrange;
     logic [STARTUP_WIDTH-1:0] startup_count, next_startup_count;
     logic                     restart, next_restart;
     logic                     stepping;
@@ -89,12 +90,14 @@ module sequencer #(
         next_test_mode     = test_mode;
         next_code          = code;
         next_overrange     = overrange;
+        next_after_overrange = after_overrange;
         next_startup_count = startup_count;
         next_restart       = restart || test_rise;
         if (frame_start) begin
             next_test_mode = test_sync;
             next_restart   = 1'b0;
             next_overrange = test_sync && stepping && !overrange && code == 4'd15;
+            next_after_overrange = overrange;
             if (test_sync && !next_overrange) next_code = stepping ? code + 4'd1 : 4'd0;
             if (startup_count != STARTUP_DONE) next_startup_count = startup_count + 1'b1;
         end
@@ -117,6 +120,7 @@ module sequencer #(
             test_mode     <= 1'b0;
             code          <= 4'd0;
             overrange     <= 1'b0;
+            after_overrange <= 1'b0;
             startup_count <= '0;
             restart       <= 1'b0;
             row           <= 1'b0;
@@ -127,6 +131,7 @@ module sequencer #(
             test_mode     <= next_test_mode;
             code          <= next_code;
             overrange     <= next_overrange;
+            after_overrange <= next_after_overrange;
             startup_count <= next_startup_count;
             restart       <= next_restart;
             row           <= 1'b1;
@@ -138,7 +143,10 @@ module sequencer #(
     // phase decode for the coming cycle
     // The overrange frame keeps the CTIA out of reset and injects full code
     // from the end of the code-15 frame's sample, so the CTIA saturates before
-    // the strobe at every corner.
+    // the strobe at every corner. Its reset starts at cycle 55, after its sample
+    // has opened. The column is still rising from saturation when the next
+    // frame starts, so that frame clamps from cycle 0 and X follows the column
+    // at the clamp level instead of overshooting it.
     logic in_reset_window, in_clamp_window, in_inject_window;
     logic in_sample_window, in_frame_window, in_strobe_window;
     logic late_inject;
@@ -146,9 +154,9 @@ module sequencer #(
     assign late_inject = next_test_mode && next_code == 4'd15 && !next_overrange && next_cycle >= 6'd54;
 
     always_comb begin
-        in_clamp_window = next_cycle >= 6'd8 && next_cycle <= 6'd14;
+        in_clamp_window = (next_cycle >= 6'd8 || next_after_overrange) && next_cycle <= 6'd14;
         if (next_test_mode) begin
-            in_reset_window  = next_cycle <= 6'd9 && !next_overrange;
+            in_reset_window  = next_overrange ? next_cycle >= 6'd55 : next_cycle <= 6'd9;
             in_inject_window = next_cycle >= 6'd16 && next_cycle <= 6'd45 || late_inject || next_overrange;
             in_sample_window = next_cycle <= 6'd53;
             in_frame_window  = next_cycle >= 6'd56;

@@ -31,13 +31,13 @@ package sequencer_bench;
     endfunction
 
     // frame timing of both modes and of the overrange frame, cycle by cycle
-    function automatic outputs_t expected(bit test, bit overrange, int cycle, int code, int frame_index,
+    function automatic outputs_t expected(bit test, bit overrange, bit after_overrange, int cycle, int code, int frame_index,
                                           int startup_frames, int precharge_frames);
         outputs_t value;
         value.row   = 1'b1;
-        value.clamp = in_window(cycle, 8, 14);
+        value.clamp = in_window(cycle, after_overrange ? 0 : 8, 14);
         if (test && overrange) begin
-            value.ctia_reset_n = 1'b1;
+            value.ctia_reset_n = !in_window(cycle, 55, 63);
             value.sample       = in_window(cycle, 0, 53);
             value.inject       = 5'b11111;
             value.frame        = in_window(cycle, 56, 63);
@@ -215,7 +215,7 @@ module sequencer_tb;
     // reading of the frame timing
     bit anchored = 1'b0;
     int frame_index, cycle_index;
-    bit test_now, test_next, restart_next, low_seen, wrap_now, overrange_now;
+    bit test_now, test_next, restart_next, low_seen, wrap_now, overrange_now, after_overrange_now;
     int code_now;
 
     int      observed_code     [MAX_FRAMES];
@@ -246,6 +246,7 @@ module sequencer_tb;
         if (cycle_index == CYCLES) begin
             cycle_index = 0;
             frame_index++;
+            after_overrange_now = test_now && overrange_now;
             test_now = test_next;
             wrap_now = 1'b0;
             if (!test_now) begin
@@ -277,7 +278,7 @@ module sequencer_tb;
     endfunction
 
     function automatic outputs_t wanted(int startup_frames, int precharge_frames);
-        return expected(test_now, overrange_now, cycle_index, code_now, frame_index, startup_frames, precharge_frames);
+        return expected(test_now, overrange_now, after_overrange_now, cycle_index, code_now, frame_index, startup_frames, precharge_frames);
     endfunction
 
     task automatic check_frame();
@@ -348,6 +349,7 @@ module sequencer_tb;
                 low_seen      = 1'b1;
                 wrap_now      = 1'b0;
                 overrange_now = 1'b0;
+                after_overrange_now = 1'b0;
                 code_now      = 0;
                 check_frame();
             end else begin
