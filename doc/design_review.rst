@@ -136,8 +136,8 @@ The channel as first built on transistors was read again against the specificati
    * - L4
      - A large photocurrent moves the CTIA while X is clamped (cycles 10 to 14), so above about twice full scale the held level folds back into the valid range. At ten and sixty times full scale a glint reads inside the range and cannot be flagged.
      - serious
-     - Stated in the datasheet as the linear range and the fold-back until an overrange detector, the first mode after the specification, flags or clips such frames.
-     - Detector bench, which prints the held levels at 10 and 60 times full scale at every corner (``level_ten_full_scale_v``, ``level_sixty_full_scale_v``); no row until the overrange detector exists.
+     - An anti-blooming clamp in the CTIA, and a comparator strobed against VOVR that forces OUT to 0 V and raises OVR for a saturated frame (see P1).
+     - Overrange bench, rows ``missed_flags``, ``false_flags`` and ``overrange_margin_lsb`` at every corner and at the crossings.
    * - L5
      - In detector mode the CTIA's reset at cycle 46 kicks the shared bias lines, so the held output 50 ns after the flag rises lay 2.4 to 4.6 mV below the level judged late in the flag.
      - minor
@@ -168,3 +168,74 @@ The channel as first built on transistors was read again against the specificati
      - minor
      - The output cascode of the N follower's sink (XMNC) is removed, XMNF is four times wider and the sink is eight stacks (4 uA). At the crossing fs_low_supply OUT at code 15 reads 0.195 V and the channel INL 0.294 LSB, and every row of the sign-off set is met at all eight crossings (``make crossings``).
      - Crossings table (``doc/crossings.rst``), corner fs_low_supply.
+
+Review of the drawn DAC
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The merged extraction wrote ``M=n`` with no ``mult``, so each merged device drew one finger's mismatch and the mismatch rows of the extracted DAC read about 1.5 times wide.
+     - serious
+     - ``layout/extract.tcl`` writes ``mult`` equal to ``M`` on every merged device, and the make rule fails when one lacks it.
+     - Rows ``dac_dnl_mismatch``, ``dac_inl_mismatch`` and ``full_scale_mismatch`` on the extraction (the last two at every corner); the comparison with the schematic at 30 and 300 samples is in the design notes under Layout.
+   * - M2
+     - The model carried no charge of the steering edges, so ``model_inl`` repeated ``dac_inl``, and it clipped at the plan's 0.2 V floor.
+     - minor
+     - The model carries each cell's edge charge, the chain's curvature and the measured floor, and the model bench compares its 16 levels with the transistors' code by code.
+     - Row ``model_levels_lsb``, or its line in ``signoff/pending`` while it is not built.
+   * - M3
+     - The noise and detector benches tied the detector's common to VREF_F through an ideal copy, which hid VREF_F's noise frozen on the detector at reset.
+     - minor
+     - The common sits on a fixed bench level. The noise estimate at ss_hot rises from 407 to 437 e-, through the reset residue.
+     - Noise bench (row ``noise``), detector and overrange benches.
+   * - M4
+     - The design notes gave 42 to 50 e- per mV for the supply case and the README 96 e- per mV.
+     - minor
+     - One figure from one run at every corner, 83 to 96 e- per mV, with the drawn DAC's wiring from OUT to VDD as the cause of the rise over the schematic.
+     - Row ``supply_noise``.
+   * - M5
+     - The common-centroid array is approximate: the outer live rows sit 3.6 um off symmetric and the diode's centroid 4.2 um from the array's centre.
+     - minor
+     - The offsets are stated in the design notes, with their effect under a linear gradient (0.01% of full scale for 1 uV/um).
+     - Design notes, Layout.
+   * - M6
+     - ``test_rise`` was taken from the first synchroniser stage.
+     - minor
+     - It is taken from the second and a third stage, and a rise in the last cycle of a frame is taken directly, so neither the mode nor the restart latency changes.
+     - Sequencer bench (``sequencer_failures``) with restarts in every cycle position it states.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An overrange threshold at a fixed offset below VREF_F has no valid setting, because the full-scale detector frame at ff_cold falls further than a 44-cycle test frame at ss_hot.
+     - serious
+     - Overrange is judged by saturation. The clamp's gate sits on VBN and VOVR is the clamp's own level at a 3000 times smaller current, 0.26 to 0.32 V over the corners, against 0.19 to 0.22 V for the clamp at full-scale current and 0.34 V or more for the full-scale detector frame at the strobe.
+     - Rows ``missed_flags``, ``false_flags`` (detector frames), ``test_false_flags`` and ``test_missed_flags`` (codes 0 to 15 and the overrange test frame), ``trip_margin_full_scale`` and ``trip_margin_clamp`` (30 samples at tt).
+   * - P3
+     - At a hundred times full scale IN rose to 2.03 V, the DAC's switches conducted into DUMP, VREF rose and the next dark frame read 0.63 LSB off.
+     - serious
+     - The anti-blooming clamp, and FORCE, which holds X at the clamp level through the reset. IN still rises to about 2 V during the release slew and stays 0.33 to 0.36 V high at a hundred times full scale, which stands in ``signoff/pending``.
+     - Rows ``overrange_recovery_lsb`` (dark after a hundred times full scale) and ``input_rise`` (IN at ten times full scale); the planted fault ``clamp_left_out`` fails ``input_rise``.
+   * - P6
+     - The overrange test frame, its place in the code order, the recovery of the code-0 frame after it, the strobe's kickback and a gain change at the frame start.
+     - minor
+     - The overrange frame follows code 15, injects for the whole frame with no reset until cycle 55, after 10 cycles of full code late in the code-15 frame. The frame after it clamps from cycle 0. The strobe rises 4 cycles (test) and 5 cycles (detector) before the sample opens; its kickback on CTIA_OUT reads 0.1 mV at tt. The gain change belongs to the low-gain mode.
+     - Sequencer bench, channel bench (``test_overrange_recovery_lsb``, ``channel``), overrange bench.
