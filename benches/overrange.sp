@@ -39,6 +39,8 @@ RDET in detcom 1g
 VPHOTO detcom photo 0
 IPHOTO photo in PWL(0 0 7.32u 0n 7.33u 0n 13.72u 0n 13.73u 0n 20.12u 0n 20.13u 16n 26.52u 16n 26.53u 32n 32.92u 32n 32.93u 35.2n 39.32u 35.2n 39.33u 48n 45.72u 48n 45.73u 64n 52.12u 64n 52.13u 320n 58.52u 320n 58.53u 1920n 64.92u 1920n 64.93u 3200n 71.32u 3200n 71.33u 0n)
 
+.options klu
+
 .control
 save v(out) v(frame) v(ovr) v(in) v(xc.vref_f) i(VPHOTO)
 tran 10n 78u

@@ -2,7 +2,6 @@ overrange comparator's trip level against the full-scale frame's level at the st
 .include circuit/channel.spice
 
 .param cycle=100n edge=1n frame_cycles=64
-.param reset_hold=0 bench_current=0 feedback=1e15
 
 VDD vdd 0 {vdd}
 IREF iref 0 1u
@@ -12,9 +11,9 @@ XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 i
 CNEXT out 0 1p
 COVR ovr 0 20f
 
-* detector-mode phases through 50 Ohm with 1 ns edges from the settled operating point; reset_hold of 1
-* holds the ctia out of reset, and the strobe rises once, 100 ns after the start of each run
-VRESET reset_source 0 PULSE({reset_hold*vdd} {vdd} {10*cycle} {edge} {edge} {36*cycle-edge} {frame_cycles*cycle})
+* detector-mode phases through 50 Ohm with 1 ns edges from the settled operating point; the strobe
+* rises once, 100 ns after the start of each run
+VRESET reset_source 0 PULSE(0 {vdd} {10*cycle} {edge} {edge} {36*cycle-edge} {frame_cycles*cycle})
 VCLAMP clamp_source 0 PULSE(0 {vdd} {8*cycle} {edge} {edge} {7*cycle-edge} {frame_cycles*cycle})
 VSAMPLE sample_source 0 PULSE({vdd} 0 {45*cycle} {edge} {edge} {19*cycle-edge} {frame_cycles*cycle})
 VSTROBE strobe_source 0 PULSE(0 {vdd} {cycle} {edge} {edge} 1 2)
@@ -41,22 +40,24 @@ RPHOTO in 0 1g
 CPHOTO in 0 20f
 
 * bench current and feedback that set a dc output level with the ctia out of reset
-IBENCH 0 in {bench_current}
-RFEEDBACK in xc.ctia_out {feedback}
+IBENCH 0 in dc 0
+RFEEDBACK in xc.ctia_out 1e15
 
 .control
-save v(xc.ctia_out) v(ovr)
+save v(xc.ctia_out) v(ovr) v(vdd)
 
 * the full-scale frame's level at the detector-mode strobe, cycle 40
 tran 10n 4.05u
 meas tran fs_strobe_v find v(xc.ctia_out) at=4.0u
 set fs_strobe = "$&fs_strobe_v"
+let supply = v(vdd)[0]
+set supply = "$&supply"
 
-* the clamp's level at full-scale current, with the output held by the bench feedback
-alterparam reset_hold = 1
-alterparam feedback = 1e9
-alterparam bench_current = 32e-9
-reset
+* the clamp's level at full-scale current, with the ctia out of reset and its output held by the
+* bench feedback; alter keeps the circuit, so no run pays for a new setup
+alter @vreset[pulse] = [ $supply $supply 1e-7 1e-9 1e-9 1 2 ]
+alter rfeedback 1e9
+alter ibench dc = 32e-9
 op
 let clamp_level = v(xc.ctia_out)
 set clamp_level = "$&clamp_level"
@@ -72,8 +73,7 @@ set level_clear = 0
 repeat 12
   let middle = ($low + $high) / 2
   set middle = "$&middle"
-  alterparam bench_current = $middle
-  reset
+  alter ibench dc = $middle
   tran 2n 250n
   let level = v(xc.ctia_out)[0]
   let decision = v(ovr)[length(v(ovr)) - 1]

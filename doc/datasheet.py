@@ -266,24 +266,29 @@ def tester_table(run):
 
 
 # detector-mode levels beyond full scale
-FOLDBACK = (
-    ("level_dark_v", "dark"),
-    ("level_full_scale_v", "32 nA"),
-    ("level_twice_full_scale_v", "64 nA"),
-    ("level_ten_full_scale_v", "320 nA"),
-    ("level_sixty_full_scale_v", "1.92 uA"),
+TRANSFER = (
+    ("level_dark_v", "flag_dark", "dark", 0.0),
+    ("level_fs_1_v", "flag_fs_1", "32 nA", 32.0),
+    ("level_fs_1p1_v", "flag_fs_1p1", "35.2 nA", 35.2),
+    ("level_fs_1p5_v", "flag_fs_1p5", "48 nA", 48.0),
+    ("level_fs_2_v", "flag_fs_2", "64 nA", 64.0),
+    ("level_fs_10_v", "flag_fs_10", "320 nA", 320.0),
+    ("level_fs_60_v", "flag_fs_60", "1.92 uA", 1920.0),
+    ("level_fs_100_v", "flag_fs_100", "3.2 uA", 3200.0),
 )
 
 
-def foldback_table(run):
+def transfer_table(run):
+    """Held level of each overrange bench frame at each corner, with a star where OVR was raised."""
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
-    lines += [f"     - {label} (V)" for _, label in FOLDBACK]
-    lines += ["     - Transimpedance (MOhm)"]
+    lines += [f"     - {label} (V)" for _, _, label, _ in TRANSFER]
+    names = [name for entry in TRANSFER for name in entry[:2]]
     for corner in CORNERS:
-        figures = bench_figures(run, "detector", corner, [name for name, _ in FOLDBACK] + ["detector_transimpedance_mohm"])
+        figures = bench_figures(run, "overrange", corner, names)
         lines += [f"   * - {corner}"]
-        lines += [f"     - {figures[name]:.3f}" for name, _ in FOLDBACK]
-        lines += [f"     - {figures['detector_transimpedance_mohm']:.2f}"]
+        for level, flag, _, _ in TRANSFER:
+            mark = {1: " OVR", 0: ""}.get(round(figures[flag]), " (flag changed)")
+            lines += [f"     - {figures[level]:.3f}{mark}"]
     return "\n".join(lines) + "\n"
 
 
@@ -459,7 +464,7 @@ def main(arguments):
     tables = {
         "rows": rows_table(run, ["signoff/channel.toml"], date),
         "tester": tester_table(run),
-        "foldback": foldback_table(run),
+        "transfer": transfer_table(run),
         "noise": noise_table(run),
         "area": area_table(dac_area, flow_figures(run)["die_area_um2"]),
         "power": power_table(run),

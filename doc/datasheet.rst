@@ -53,12 +53,15 @@ The analog channel (``circuit/channel.spice``, subcircuit ``channel``):
    * - OUT
      - out
      - held column voltage, drives 1 pF
-   * - RESET_N, CLAMP, SAMPLE, ROW, STARTUP, PRECHARGE, INJ0 to INJ4, FRAME_IN
+   * - RESET_N, CLAMP, SAMPLE, ROW, STARTUP, PRECHARGE, INJ0 to INJ4, FRAME_IN, STROBE
      - in
      - sequencer outputs at CMOS levels
    * - FRAME
      - out
      - frame flag, buffered
+   * - OVR
+     - out
+     - overrange flag, buffered: high from the strobe to the next frame start when the frame saturated the CTIA, valid while FRAME is high
 
 The sequencer (``rtl/sequencer.sv``, module ``sequencer``):
 
@@ -87,6 +90,9 @@ The sequencer (``rtl/sequencer.sv``, module ``sequencer``):
    * - inject[4:0]
      - out
      - DAC cells, inject[0] the always-on unit and inject[4:1] the code
+   * - strobe
+     - out
+     - overrange comparator clock: it decides on the rise, holds while high and clears when low
    * - frame
      - out
      - held output valid
@@ -132,8 +138,11 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). The sequencer's outputs chang
      - 8 to 14
      - 8 to 14
    * - inject (cells selected by the code)
-     - 16 to 45
+     - 16 to 45, and all cells 54 to 63 in the code-15 frame
      - never
+   * - strobe
+     - 50 to 63
+     - 40 to 63
    * - sample
      - 0 to 53
      - 0 to 44
@@ -146,10 +155,12 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). The sequencer's outputs chang
 
 The CDS window runs from the clamp opening (cycle 15) to the sample opening, cycle 45 in detector mode. In test mode the charge is set by the 30 injection cycles, and the sample opens at cycle 54, so the CTIA settles for 8 cycles after the injection ends. The held output is valid while the frame flag is high. The output falls as the input charge rises.
 
+In test mode the frame after code 15 is the overrange test frame. All five cells inject in every cycle of it, after the 10 cycles of full code at the end of the code-15 frame, and the CTIA is not reset until cycle 55, so it reaches its anti-blooming level before the strobe at cycle 50 at every corner. Clamp, sample, frame and strobe keep their test-mode timing. The frame after the overrange frame clamps from cycle 0 to 14, so the column, still rising from saturation, carries X at the clamp level rather than past it.
+
 Sequencer
 ---------
 
-The sequencer counts the 64 cycles of each frame and decodes the phases of the coming cycle into registered outputs. The code bits inject[4:1] are the AND of the registered code and the registered injection window, which cannot glitch because the code changes only at a frame start, where the window is low on both sides of the edge. The mode of each frame is TEST_EN, through its two-flop synchroniser, at the clock edge that starts cycle 62 of the frame before, so a frame never mixes the timing of the two modes. In test mode the code steps by one at every frame start and wraps from 15 to 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge. A low of one clock period plus the flip-flop's setup and hold is always seen, and a shorter low between two edges is not (an 80 ns low in the sequencer bench). After reset the first frame is a detector frame, which starts 0.25 us after rst_n rises. The registers that change only at a frame start and the phase registers run from two of the kit's clock gates, each enabled only at the edges that change its registers, which more than halves the sequencer's power against free-running registers.
+The sequencer counts the 64 cycles of each frame and decodes the phases of the coming cycle into registered outputs. The code bits inject[4:1] are the AND of the registered code and the registered injection window, which cannot glitch because the code changes only at a frame start, where the window is low on both sides of the edge, or else the code holds 15 into the overrange frame or falls to 0 with the window. A rise of TEST_EN is taken from the second and a third synchroniser stage. The mode of each frame is TEST_EN, through the second stage of its synchroniser, at the clock edge that starts cycle 62 of the frame before, so a frame never mixes the timing of the two modes. In test mode the code steps by one at every frame start, holds 15 for the overrange frame and then starts again at 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge. A low of one clock period plus the flip-flop's setup and hold is always seen, and a shorter low between two edges is not (an 80 ns low in the sequencer bench). After reset the first frame is a detector frame, which starts 0.25 us after rst_n rises. The registers that change only at a frame start and the phase registers run from two of the kit's clock gates, each enabled only at the edges that change its registers, which more than halves the sequencer's power against free-running registers.
 
 The sequencer is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) and timed at the slow and fast Liberty corners, each hot and cold, with a 5% derate. The kit has no Liberty above 1.95 V. Its fast tables at 1.76 V and 1.95 V differ by 10 to 16% in delay, so the missing 30 mV is worth about 2 to 2.5%, within the derate.
 
@@ -167,13 +178,14 @@ The noise stretch goal of 300 e- is not met. Rows that are still open stand in `
 Test mode and the production test
 ---------------------------------
 
-In test mode the code steps from 0 to 15, one code a frame, and wraps to 0. Code n injects (n + 1) times 2 nA for 3.0 us, so the 16 frames form a staircase from 2 to 32 nA. With no detector bonded the tester reads the conversion gain of each channel from this staircase:
+In test mode the code steps from 0 to 15, one code a frame, then the overrange test frame follows, and the code starts again at 0. Code n injects (n + 1) times 2 nA for 3.0 us, so the 16 frames form a staircase from 2 to 32 nA. With no detector bonded the tester reads the conversion gain of each channel from this staircase:
 
 1. Power the chip with IREF at 1 uA and the clock running, hold rst_n low for 100 us, then release it with test_en high.
 2. Wait for the start-up frames to end (see Power-up below).
-3. Read OUT once in each of 16 consecutive test frames while FRAME is high, starting at a frame of code 0, which follows a rise of test_en or the wrap from code 15.
-4. Fit the line through the two end points (codes 0 and 15). The slope over the 30 nA between them is the channel's transimpedance, and the difference of each level from the line, in units of the mean step, is its INL.
-5. Compare the transimpedance of every channel with the mean of the die to read the spread, and hold each channel's INL at 0.5 LSB or less.
+3. Read OUT once in each of 16 consecutive test frames while FRAME is high, starting at a frame of code 0, which follows a rise of test_en or the overrange test frame.
+4. In the overrange test frame after code 15, check that OVR is high and OUT reads 0 V while FRAME is high, and that OVR is low in the 16 coded frames. A channel that fails either has a broken overrange path.
+5. Fit the line through the two end points (codes 0 and 15). The slope over the 30 nA between them is the channel's transimpedance, and the difference of each level from the line, in units of the mean step, is its INL.
+6. Compare the transimpedance of every channel with the mean of the die to read the spread, and hold each channel's INL at 0.5 LSB or less.
 
 The figures to expect, from the channel bench (schematic, DAC extracted):
 
@@ -186,20 +198,41 @@ The transimpedance follows Cint, which moves with the kit's capacitor corner, an
 Detector mode, linear range and overrange
 -----------------------------------------
 
-In detector mode the CTIA integrates from the reset release at cycle 10 to the sample at cycle 45, and the CDS takes the move from the clamp opening at cycle 15. The linear photocurrent range is dark to 32 nA: at 32 nA the detector-mode gain is within 2% of the test-mode gain at every corner (row ``detector_gain``), and at 64 nA the step from dark is 3% (ff_hot) to 28% (ss_cold) short of twice the 32 nA step. Above about twice full scale the held level folds back: a large photocurrent moves the CTIA while X is still clamped and drives it into its floor before the sample, so the CDS sees only what is left. A frame far above full scale then reads as a level inside the valid range, and nothing in this channel flags it. The held levels of the detector bench (schematic, DAC extracted, detector attached):
+In detector mode the CTIA integrates from the reset release at cycle 10 to the sample at cycle 45, and the CDS takes the move from the clamp opening at cycle 15. The linear photocurrent range is dark to 32 nA: at 32 nA the detector-mode gain is within 2% of the test-mode gain at every corner (row ``detector_gain``).
 
-.. include:: generated/foldback.rst
+Above full scale the CTIA saturates, and three parts keep a saturated frame from reading inside the valid range:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - Function
+   * - Anti-blooming clamp
+     - An NMOS from IN to CTIA_OUT on VBN, a scaled copy of the bias's sink stack. It holds a saturated CTIA where it carries the photocurrent, about 0.2 V at 32 nA, 0.10 to 0.15 V at 320 nA and 0.05 to 0.07 V at 3.2 uA, and carries femtoamps at the lowest valid level.
+   * - Threshold VOVR
+     - Made in the bias from a follower and a sink on VBN, at the clamp's level for a current 3000 times below its full current: 0.26 to 0.32 V over the corners. It draws nothing from VREF_F.
+   * - Comparator (``circuit/overrange.spice``)
+     - A PMOS-input latch that compares CTIA_OUT with VOVR on the rise of STROBE (cycle 40 in detector mode, 50 in test mode), holds its decision while STROBE is high and clears at the frame start. It draws no static current.
+   * - Forced level
+     - When the comparator trips, FORCE pulls the buffer's P stage and OUT to 0 V, closes the clamp switch so X and H sit at the clamp level, and OVR rises. OUT reads 0 V for the rest of the frame, and OVR is high through the frame flag.
+
+A frame between full scale and saturation at the strobe is not flagged, and reads beyond full scale by itself, compressed. Every frame at 1.5, 2, 10, 60 and 100 times full scale reads at least one LSB beyond the full-scale frame (row ``overrange_margin_lsb``), frames at 10 times full scale and above always raise OVR (row ``missed_flags``), and dark, half-scale and full-scale frames never do (row ``false_flags``). The held levels of the overrange bench (schematic, DAC extracted, detector attached; OVR marks a raised flag):
+
+.. include:: generated/transfer.rst
 
 .. image:: transfer.png
 
-An overrange detector (a comparator on CTIA_OUT latched at the clamp opening that forces the held level or flags the frame) is the first mode to add after this channel. The dark frame after a frame at ten times full scale reads within 0.5 LSB of the dark frame before it (row ``detector_recovery``).
+The dark frame after a frame at a hundred times full scale reads within 0.5 LSB of the dark frame before it (row ``overrange_recovery_lsb``). At ten times full scale IN stays within 50 mV of VREF_F (row ``input_rise``). At a hundred times full scale the CTIA's output slews too slowly to hold IN at the release, and IN reaches about 2 V for the first 0.6 us and then stays 0.33 to 0.36 V above VREF_F, where CTIA_OUT sits in the output stage's floor. The channel's own rows are met there, but a bank of columns that shares VREF_F must budget for it.
+
+The comparator's trip level lies 324 mV below the full-scale detector frame's CTIA output at the strobe and 68 mV above the clamp's level at full-scale current (tt, bench ``overrange_trip``). Both margins hold at mean less three standard deviations of 30 samples (rows ``trip_margin_full_scale`` and ``trip_margin_clamp``).
 
 Power-up
 --------
 
 After reset the sequencer holds STARTUP high for 32 frames and PRECHARGE high for the first 12. STARTUP shorts the VREF_F filter's pseudo-resistor, and PRECHARGE pulls the DAC's unit gate line down from VDD, so that the line has settled for 20 frames when STARTUP falls. The power-up bench ramps VDD and IREF over 10 us at ss_cold with rst_n held low for 100 us, and reads the injection current and VREF_F over the first whole frame after STARTUP falls, 305 us after VDD starts to rise: the injection current is within 0.04% and VREF_F within 0.24% of their settled values (rows ``powerup_current`` and ``powerup_vref_f``).
 
-With TEST_EN high from reset, frame 0 is a detector frame and the code starts at 0 in frame 1, so frame 32, the first with STARTUP low, carries code 15. The first valid staircase starts with the code-0 frame 33, 211.5 us after rst_n rises (sequencer bench), which is 311.5 us after power-up when rst_n is held low for the first 100 us. Its 16 frames end 102.4 us later. A tester that raises TEST_EN after the start-up frames instead starts its staircase in the first test frame after the rise.
+With TEST_EN high from reset, frame 0 is a detector frame, frames 1 to 16 carry codes 0 to 15 and frame 17 is the overrange frame, so the order repeats every 17 frames and frame 32, the first with STARTUP low, carries code 14. The first valid staircase starts with the code-0 frame 35, 224.25 us after rst_n rises, and is read by the end of its code-15 frame, 326.65 us after rst_n rises (sequencer bench, ``first_code_zero_us`` and ``first_staircase_read_us``). That is 324.25 and 426.65 us after power-up when rst_n is held low for the first 100 us. A tester that raises TEST_EN after the start-up frames instead starts its staircase in the first test frame after the rise.
 
 Power
 -----

@@ -1,4 +1,4 @@
-"""Writes the datasheet plots from the channel, noise and detector runs of the last `signoff run signoff/channel.toml`."""
+"""Writes the datasheet plots from the channel, noise and overrange runs of the last `signoff run signoff/channel.toml`."""
 
 import os
 import sys
@@ -65,17 +65,22 @@ def spectrum(path):
 
 def transfer(path):
     run = os.path.join(ROOT, RUN)
-    names = [name for name, _ in datasheet.FOLDBACK]
-    currents = [0.5, 32, 64, 320, 1920]
+    names = [name for entry in datasheet.TRANSFER for name in entry[:2]]
+    # dark plotted at 1 nA on the log axis
+    currents = np.array([max(entry[3], 1.0) for entry in datasheet.TRANSFER])
 
     figure, axis = plt.subplots(figsize=(5, 3.4))
     for corner in datasheet.CORNERS:
-        figures = datasheet.bench_figures(run, "detector", corner, names)
-        axis.semilogx(currents, [figures[name] for name in names], "o-", markersize=4, label=corner)
-    axis.axvspan(0.5, 32, color="green", alpha=0.08)
-    axis.set_xlabel("photocurrent (nA), dark plotted at 0.5 nA")
+        figures = datasheet.bench_figures(run, "overrange", corner, names)
+        levels = np.array([figures[entry[0]] for entry in datasheet.TRANSFER])
+        flagged = np.array([figures[entry[1]] == 1 for entry in datasheet.TRANSFER])
+        line, = axis.semilogx(currents, levels, "-", label=corner)
+        axis.plot(currents[~flagged], levels[~flagged], "o", markersize=4, color=line.get_color())
+        axis.plot(currents[flagged], levels[flagged], "x", markersize=6, color=line.get_color())
+    axis.axvspan(1, 32, color="green", alpha=0.08)
+    axis.set_xlabel("photocurrent (nA), dark plotted at 1 nA; x: OVR raised")
     axis.set_ylabel("OUT held level (V)")
-    axis.set_title("Detector mode, DAC extracted, rest schematic (signoff run)", fontsize=9)
+    axis.set_title("Detector mode to 100 x full scale, DAC extracted, rest schematic (signoff run)", fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -143,8 +143,8 @@ module sequencer #(
     // phase decode for the coming cycle
     // The overrange frame keeps the CTIA out of reset and injects full code
     // from the end of the code-15 frame's sample, so the CTIA saturates before
-    // the strobe at every corner. Its reset starts at cycle 55, after its sample
-    // has opened. The column is still rising from saturation when the next
+    // the strobe at every corner. Its reset starts at cycle 51, right after its
+    // strobe. The column is still rising from saturation when the next
     // frame starts, so that frame clamps from cycle 0 and X follows the column
     // at the clamp level instead of overshooting it.
     logic in_reset_window, in_clamp_window, in_inject_window;
@@ -156,7 +156,7 @@ module sequencer #(
     always_comb begin
         in_clamp_window = (next_cycle >= 6'd8 || next_after_overrange) && next_cycle <= 6'd14;
         if (next_test_mode) begin
-            in_reset_window  = next_overrange ? next_cycle >= 6'd55 : next_cycle <= 6'd9;
+            in_reset_window  = next_overrange ? next_cycle >= 6'd51 : next_cycle <= 6'd9;
             in_inject_window = next_cycle >= 6'd16 && next_cycle <= 6'd45 || late_inject || next_overrange;
             in_sample_window = next_cycle <= 6'd53;
             in_frame_window  = next_cycle >= 6'd56;

@@ -37,7 +37,7 @@ package sequencer_bench;
         value.row   = 1'b1;
         value.clamp = in_window(cycle, after_overrange ? 0 : 8, 14);
         if (test && overrange) begin
-            value.ctia_reset_n = !in_window(cycle, 55, 63);
+            value.ctia_reset_n = !in_window(cycle, 51, 63);
             value.sample       = in_window(cycle, 0, 53);
             value.inject       = 5'b11111;
             value.frame        = in_window(cycle, 56, 63);

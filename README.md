@@ -1,37 +1,38 @@
 # sylinj column readout channel
 
-sylinj is a column readout channel for the photodiode array of a line-scan infrared imager, built at transistor level in SKY130 with 1.8 V devices for 1.62 to 1.98 V and 0 to 70 C. A capacitive transimpedance amplifier (CTIA) integrates the detector current on a 200 fF capacitor, and a row follower and a clamping CDS hand the correlated double sample to the next stage. A 4-bit subthreshold current-steering DAC injects 2 to 32 nA into the CTIA input in test mode, so a production tester reads each channel's conversion gain and its spread before a detector is bonded. A SystemVerilog sequencer drives every phase through sky130_fd_sc_hd cells and steps the DAC code, one code a frame.
+sylinj is a column readout channel for the photodiode array of a line-scan infrared imager, built at transistor level in SKY130 with 1.8 V devices for 1.62 to 1.98 V and 0 to 70 C. A capacitive transimpedance amplifier (CTIA) integrates the detector current on a 200 fF capacitor, and a row follower and a clamping CDS hand the correlated double sample to the next stage. A 4-bit subthreshold current-steering DAC injects 2 to 32 nA into the CTIA input in test mode, so a production tester reads each channel's conversion gain and its spread before a detector is bonded. A SystemVerilog sequencer drives every phase through sky130_fd_sc_hd cells and steps the DAC code, one code a frame. An anti-blooming clamp and a strobed comparator catch every frame that saturates the CTIA, force its held output to 0 V and raise an OVR flag, so a glint never reads as a level inside the valid range.
 
 ```
  IREF (1 uA sink)
    |
  [injection_dac]  self-cascode reference 1 uA / 100, NMOS turnaround, 16 units of 2 nA in 5 steered cells
-   | OUT        | DUMP <-- VREF           VBP, VBPC --> [bias] --> VREF  VREF_F  VPB VPC VBN VCN
+   | OUT        | DUMP <-- VREF           VBP, VBPC --> [bias] --> VREF  VREF_F  VPB VPC VBN VCN VOVR
    v
- IN o--+--[ctia]  folded-cascode OTA, Cint 200 fF, lvt reset switch, 6 pF load      <-- VREF_F
- detector    | CTIA_OUT
+ IN o--+--[ctia]  folded-cascode OTA, Cint 200 fF, lvt reset switch, anti-blooming clamp, 6 pF load <-- VREF_F
+ detector    | CTIA_OUT --> [overrange]  PMOS-input latch against VOVR, on STROBE --> FORCE, OVR
              v
           [row_follower]  lvt PMOS follower, lvt row switch
              | COL
              v
           [cds]  Csmp 2.5 pF, clamp to a buffered copy of VREF_F, sample gate, Ch 1 pF,
-                 P then N follower, 8 pF --> OUT
- rtl/sequencer.sv --> kit drivers --> RST_N CLAMP_N SAMPLE ROW_N STARTUP PRECHARGE INJ[4:0]; frame --> FRAME
+                 P then N follower, 8 pF --> OUT; FORCE pulls OUT to 0 V
+ rtl/sequencer.sv --> kit drivers --> RST_N CLAMP_N SAMPLE ROW_N STARTUP PRECHARGE INJ[4:0] STROBE; frame --> FRAME
 ```
 
 The blocks are one SPICE subcircuit each in `circuit/`, with the reason for each size beside the device (in a series stack of repeated units, beside its first device). `circuit/channel.spice` joins them with the kit drivers. The benches in `benches/` are plain ngspice decks, and the arithmetic over many points (INL, DNL, the noise estimate, the frame levels) lives in small post scripts with their tests in `tests/`.
 
 ## Operation
 
-A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is reset in cycles 0 to 9, the clamp closes in cycles 8 to 14, the cells selected by the code inject in cycles 16 to 45 (exactly 3.0 us), the sample gate opens at cycle 54 and the frame flag marks the held output in cycles 56 to 63. The code steps 0 to 15 and wraps. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge, so a low of one clock period plus the setup and hold of a flip-flop is always seen. The mode of each frame is TEST_EN, through a two-flop synchroniser, at the edge that starts cycle 62 of the frame before. In detector mode the CTIA is reset from cycle 46 to cycle 9, the clamp closes in cycles 8 to 14 and the sample opens at cycle 45, so the CDS window is the same 3.0 us. STARTUP (32 frames after reset) shorts the VREF_F filter, and PRECHARGE (12 frames) pulls the DAC unit gate line down from VDD. The output falls as the input charge rises.
+A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is reset in cycles 0 to 9, the clamp closes in cycles 8 to 14, the cells selected by the code inject in cycles 16 to 45 (exactly 3.0 us), the sample gate opens at cycle 54 and the frame flag marks the held output in cycles 56 to 63. The code steps 0 to 15, then comes the overrange test frame, in which the CTIA is not reset until cycle 55 and every cell injects in every cycle (with 10 more cycles of full code at the end of the code-15 frame, after its sample), so the CTIA saturates and the tester sees OVR rise in every channel; the code then starts again at 0, and that frame clamps from cycle 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge, so a low of one clock period plus the setup and hold of a flip-flop is always seen. The mode of each frame is TEST_EN, through the second stage of its synchroniser, at the edge that starts cycle 62 of the frame before, and a rise is taken from the second and a third stage. The comparator's STROBE rises at cycle 50 in test mode and 40 in detector mode and falls at the frame start, so OVR is valid with FRAME and clears at the next frame. In detector mode the CTIA is reset from cycle 46 to cycle 9, the clamp closes in cycles 8 to 14 and the sample opens at cycle 45, so the CDS window is the same 3.0 us. STARTUP (32 frames after reset) shorts the VREF_F filter, and PRECHARGE (12 frames) pulls the DAC unit gate line down from VDD. The output falls as the input charge rises.
 
 | Port | Direction | Function |
 |---|---|---|
 | IREF | in | 1 uA bench reference, sunk by the tester |
 | IN | in | detector input, virtual ground at VREF_F |
 | OUT | out | sampled column voltage, drives 1 pF |
-| RESET_N CLAMP SAMPLE ROW STARTUP PRECHARGE INJ0..INJ4 FRAME_IN | in | sequencer outputs, CMOS levels |
+| RESET_N CLAMP SAMPLE ROW STARTUP PRECHARGE INJ0..INJ4 FRAME_IN STROBE | in | sequencer outputs, CMOS levels |
 | FRAME | out | frame flag, buffered |
+| OVR | out | overrange flag, buffered, high with FRAME when the frame saturated the CTIA |
 
 ## Results
 
