@@ -27,16 +27,7 @@ OverrangeError = records.RecordError
 
 
 def read_record(path):
-    table = np.array(records.read_table(path, 2 * len(COLUMNS), least_rows=2))
-    time = table[:, 0]
-    for index in range(1, len(COLUMNS)):
-        if not np.allclose(table[:, 2 * index], time, rtol=0, atol=1e-15):
-            raise OverrangeError(f"{path}: the time columns differ, so the vectors were not written together")
-    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise OverrangeError(f"{path}: time does not increase")
-    record = {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
-    record["time"] = time
-    return record
+    return channel_post.read_record(path, COLUMNS)
 
 
 def detector_frames(record):
@@ -60,20 +51,6 @@ def detector_frames(record):
     return frames
 
 
-def flag_state(record, frame, threshold):
-    """1 when OVR is high over the whole frame flag, 0 when low over it, None when it changes inside."""
-    time = record["time"]
-    end = frame["fall"] - 0.05 * (frame["fall"] - frame["rise"])
-    inside = (time > frame["rise"]) & (time < end)
-    points = np.concatenate(([frame["rise"]], time[inside], [end]))
-    high = np.interp(points, time, record["ovr"]) > threshold
-    if high.all():
-        return 1
-    if not high.any():
-        return 0
-    return None
-
-
 def frame_currents(frames, photo_time, photo_current):
     currents = []
     for frame in frames:
@@ -95,7 +72,7 @@ def measure(record, photo_time, photo_current):
             raise OverrangeError(f"photocurrents {currents} do not follow the schedule {SCHEDULE} of full scale")
 
     threshold = channel_post.logic_threshold(record)
-    flags = [flag_state(record, frame, threshold) for frame in frames]
+    flags = [channel_post.flag_state(record, frame, threshold) for frame in frames]
     by_multiple = {}
     for index, multiple in enumerate(SCHEDULE):
         by_multiple.setdefault(multiple, []).append(index)

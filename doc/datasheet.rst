@@ -169,11 +169,11 @@ The sequencer is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
 Characteristics
 ---------------
 
-Each row below is a row of the specification or one of the project's own, with the worst figure over the corners at which it is judged. The mismatch rows give the mean less and plus three standard deviations of 30 samples at tt with fixed seeds. Figures marked schematic come from the SPICE subcircuits with junction areas and estimated wire loads, with the injection DAC simulated from the netlist extracted from its layout.
+Each row below is a row of the specification or one of the project's own, with the worst figure over the corners at which it is judged. The mismatch rows give the mean less and plus three standard deviations of 30 samples with fixed seeds, dac_dnl_mismatch and the comparator's trip margins at tt and dac_inl_mismatch and full_scale_mismatch at every corner. Figures marked schematic come from the SPICE subcircuits with junction areas and estimated wire loads, with the injection DAC simulated from the netlist extracted from its layout.
 
 .. include:: generated/rows.rst
 
-The noise stretch goal of 300 e- is not met. Rows that are still open stand in ``signoff/pending`` with their best figure and their reason.
+The noise stretch goal of 300 e- is not met. At a hundred times full scale IN rises about 0.35 V above VREF_F, which stands in ``signoff/pending``. Rows that are still open stand in ``signoff/pending`` with their best figure and their reason.
 
 Test mode and the production test
 ---------------------------------
@@ -230,7 +230,7 @@ The comparator's trip level lies 324 mV below the full-scale detector frame's CT
 Power-up
 --------
 
-After reset the sequencer holds STARTUP high for 32 frames and PRECHARGE high for the first 12. STARTUP shorts the VREF_F filter's pseudo-resistor, and PRECHARGE pulls the DAC's unit gate line down from VDD, so that the line has settled for 20 frames when STARTUP falls. The power-up bench ramps VDD and IREF over 10 us at ss_cold with rst_n held low for 100 us, and reads the injection current and VREF_F over the first whole frame after STARTUP falls, 305 us after VDD starts to rise: the injection current is within 0.04% and VREF_F within 0.24% of their settled values (rows ``powerup_current`` and ``powerup_vref_f``).
+After reset the sequencer holds STARTUP high for 32 frames and PRECHARGE high for the first 12. STARTUP shorts the VREF_F filter's pseudo-resistor, and PRECHARGE pulls the DAC's unit gate line down from VDD, so that the line has settled for 20 frames when STARTUP falls. The power-up bench ramps VDD and IREF over 10 us at ss_cold with rst_n held low for 100 us, and reads the injection current and VREF_F over the first whole frame after STARTUP falls, 305 us after VDD starts to rise: the injection current is within 0.062% and VREF_F within 0.224% of their settled values (rows ``powerup_current`` and ``powerup_vref_f``, one bench run on 23 December before the strobe was wired).
 
 With TEST_EN high from reset, frame 0 is a detector frame, frames 1 to 16 carry codes 0 to 15 and frame 17 is the overrange frame, so the order repeats every 17 frames and frame 32, the first with STARTUP low, carries code 14. The first valid staircase starts with the code-0 frame 35, 224.25 us after rst_n rises, and is read by the end of its code-15 frame, 326.65 us after rst_n rises (sequencer bench, ``first_code_zero_us`` and ``first_staircase_read_us``). That is 324.25 and 426.65 us after power-up when rst_n is held low for the first 100 us. A tester that raises TEST_EN after the start-up frames instead starts its staircase in the first test frame after the rise.
 
@@ -239,25 +239,25 @@ Power
 
 .. include:: generated/power.rst
 
-The sequencer's figure is the larger of 16 test frames and 16 detector frames, with the activity of a simulation of its routed netlist. Most of it is the clock energy of the ten free-running flip-flops and the root clock buffer. A bank of columns that shares one sequencer shares its power too, but the kit drivers of every switch gate stay with each channel and are counted in the channel's figure.
+The channel's figure is averaged over one whole code order, the overrange frame included, whose forced output draws 4 uA from the buffer's P stage for part of that frame. The sequencer's figure is the larger of 17 test frames (one code order with its overrange frame) and 17 detector frames, with the activity of a simulation of its routed netlist. Most of it is the clock energy of the free-running flip-flops and the root clock buffer. A bank of columns that shares one sequencer shares its power too, but the kit drivers of every switch gate stay with each channel and are counted in the channel's figure.
 
 Noise
 -----
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs ``.noise`` in the three states of a detector-mode frame at ss_hot with the detector attached, refers each part to the input with the conversion gain in volts per electron from the same deck, and adds the parts once each in quadrature:
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench runs ``.noise`` in the three states of a detector-mode frame at ss_hot with the detector attached and its common on a fixed bench level, refers each part to the input with the conversion gain in volts per electron from the same deck, and adds the parts once each in quadrature:
 
 .. include:: generated/noise.rst
 
 .. image:: noise_ss_hot.png
 
-The chain part is the spectrum at the CDS node in the integrating state weighted by the CDS transfer 4 sin^2(pi f T) with T = 3.0 us. The clamp part is the total noise at X and H in the clamp state, which the clamp opening freezes. The residue is the share of the reset sample that the CDS does not cancel because the CTIA is still settling when the clamp opens (18% of the release at ss_hot). The buffer part is read at OUT in the hold state, unweighted.
+The chain part is the spectrum at the CDS node in the integrating state weighted by the CDS transfer 4 sin^2(pi f T) with T = 3.0 us. The clamp part is the total noise at X and H in the clamp state, which the clamp opening freezes. The residue is the share of the reset sample that the CDS does not cancel because the CTIA is still settling when the clamp opens (19% of the release at ss_hot; with the detector's common on a fixed level this part also carries VREF_F's noise frozen on the detector at reset). The buffer part is read at OUT in the hold state, unweighted.
 
-Slow supply changes are not rejected. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD: a 1 mV rms sine at 1 Hz on VDD reads 420 to 1400 e- at the input (supply bench at tt, ss_hot, ff_cold and ff_hot, schematic). White noise of 1 mV rms on VDD from 1 Hz to 10 MHz reads 96 e- or less (row ``supply_noise``). A chip that uses this channel must hold VDD steady between frames or take the dark level from a reference column.
+Slow supply changes are not rejected. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD: a 1 mV rms sine at 1 Hz on VDD reads 420 to 1400 e- at the input (supply bench at tt, ss_hot, ff_cold and ff_hot, schematic). White noise of 1 mV rms on VDD from 1 Hz to 10 MHz reads 83 to 95 e- at the input over the five corners (row ``supply_noise``, schematic with the DAC extracted), about half of it through the drawn DAC's wiring from OUT to VDD and to the nodes at VREF. A chip that uses this channel must hold VDD steady between frames or take the dark level from a reference column.
 
 Area
 ----
 
-The injection DAC with its bias mirror is drawn and its area comes from its layout. The sequencer's area is its die from the flow. The other blocks are not drawn, and their area is estimated from their devices: the gate and resistor area of each block is scaled by the ratio of the drawn DAC's area to its own gate and resistor area, and each MIM plate is counted at 1.2 times its area beside the devices, though it can lie above them. The thirteen kit cells that drive the switch gates add about 50 um2.
+The injection DAC with its bias mirror is drawn and its area comes from its layout. The sequencer's area is its die from the flow. The other blocks are not drawn, and their area is estimated from their devices: the gate and resistor area of each block is scaled by the ratio of the drawn DAC's area to its own gate and resistor area, and each MIM plate is counted at 1.2 times its area beside the devices, though it can lie above them. The fifteen kit cells that drive the switch gates and the OVR pin add about 60 um2. The overrange comparator adds 22 small transistors and the bias's threshold 21 more and a 1 pF MIM plate, not yet in the estimate below.
 
 .. include:: generated/area.rst
 
@@ -272,6 +272,6 @@ The model bench (``signoff run``, bench ``model``) measures the parameters at ea
 
 .. include:: generated/model.rst
 
-The model carries no charge from the steering edges of the DAC cells, so its staircase is straighter than the channel's (row ``model_inl`` reads the model's INL, and the channel bench the transistors'). The output floor is the plan's 0.2 V, not a measured figure, so the model folds back above full scale in the right direction but not at the transistors' levels. It must not be used to judge overrange frames.
+The model carries no charge from the steering edges of the DAC cells, so its staircase is straighter than the channel's (row ``model_inl`` reads the model's INL, and the channel bench the transistors'). The output floor is the plan's 0.2 V, not a measured figure, so the model folds back above full scale in the right direction but not at the transistors' levels. It has no anti-blooming level, comparator or forced level, so it must not be used to judge overrange frames, and the sequencer's testbench leaves the overrange frame's level out of its fit. Both stand in ``signoff/pending``.
 
 The parameter defaults of ``model/channel_model.sv`` are nominal design values (2 nA a unit, Cint 200 fF, chain gain 0.6), which the sequencer's own testbench uses.
