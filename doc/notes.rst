@@ -122,7 +122,17 @@ Benches
 -------
 
 Model bench
-   The model's full-code step agreed with the whole channel within 0.64% at every corner on the first run, so no attempt on the figure failed. The remaining difference is the charge of the steering edges, which the model does not carry: the CTIA-only steps of model and transistors differ by -0.70% to +0.38%, and the chain gains by 0.07% or less. A 2 ns time step moves the transistor step by 0.03% at tt, and a dark frame after a full-code frame sits 0.38 mV higher (0.13% of the step), a memory the model does not have. The first tests of the parameter arithmetic compared Cint and currents in farads and amperes with ``pytest.approx``, whose default absolute tolerance of 1e-12 let a planted 3% error in Cint pass. They now compare in fF and nA, and each of seven planted errors in the arithmetic fails at least one test.
+   The model's full-code step agreed with the whole channel within 0.64% at every corner on the first run. A 2 ns time step moves the transistor step by 0.03% at tt, and a dark frame after a full-code frame sits 0.38 mV higher (0.13% of the step), a memory the model does not have. The first tests of the parameter arithmetic compared Cint and currents in farads and amperes with ``pytest.approx``, whose default absolute tolerance of 1e-12 let a planted 3% error in Cint pass. They now compare in fF and nA, and each of seven planted errors in the arithmetic fails at least one test.
+
+Model staircase without the charge of the steering edges
+   model_inl read 0.0001 LSB against 0.22 to 0.27 LSB on the transistors, because the model carried no charge from the steering edges, so the row repeated dac_inl. The bench now runs the 16 codes on transistors as the sequencer gives them and holds the model's levels to them code by code (``levels_lsb``, in the transistors' end-point LSB). The model as it was read 0.31 LSB at tt at the CTIA output. The attempts, on the extracted DAC, read at tt unless a corner is named:
+
+   1. Edge charges of each cell alone from the DAC into a source at the dump level, and the charge that each steered node keeps when IN sits above that level from a second run with the source 10 mV higher (51 to 201 fF): 0.24 LSB at code 15 at the CTIA output. The steered nodes keep about half of that in the channel (half the capacitance reads 0.07 LSB), and at the default reltol of 1e-3 the edge charges moved by up to 0.3 fC between 1 ns and 2 ns time steps. A 0 V source between the DAC and IN, tried as a direct reading of the charge, rang by 4.9 uA from one time step to the next under trapezoidal integration.
+   2. Edge charges of each cell alone taken in the channel itself, from the CTIA output's move against a dark frame over the effective Cint, and the steered capacitance from each cell over a 16 nA background bench current (32 to 124 fF), with the rise of IN per ampere from the bench-current frame (205 kOhm): 0.078 LSB at the CTIA output, growing with the number of cells. Backgrounds of 24 and 32 nA read 0.089 and 0.097 LSB.
+   3. The charge that cells switched together add in the DAC run, with the DAC run at reltol 1e-5 (1 ns and 2 ns steps then agree within 0.03 fC). Taken from all five cells at once as a product of the cell currents it read 0.030 LSB at tt but 0.11 LSB at ss_cold, where cells 0 and 1 together add 0.22 fC and the product gives 0.006 fC. Pairs show that only neighbouring cells interact (0.22, 0.17, 0.12 and 0.05 fC at ss_cold from cells 0 and 1 to cells 3 and 4, the other pairs within 0.01 fC), so the model carries the ten pair charges: 0.033 (tt), 0.080 (ss_hot), 0.068 (ss_cold), 0.010 (ff_cold) and 0.026 LSB (ff_hot).
+   4. At ss the model sat 0.3 to 0.7 mV above the transistors at every code. The chain run drives the row follower from an ideal source, and the real CTIA output leaves the held level a different offset. The chain's offset now comes from the dark frame of the CTIA run, where the whole channel runs without injection, and its gain and curvature from the chain run: 0.032 (tt), 0.039 (ss_hot), 0.023 (ss_cold), 0.024 (ff_cold) and 0.039 LSB (ff_hot).
+
+   The background still overstates the steered nodes' loss, by about 10% at tt and 25% at ss (a scale fitted to the transistors' staircase, not used in the model), and the top codes at ss are left up to 0.08 LSB short of charge at the CTIA output before the offset of attempt 4. A model whose pair charges came from the channel run itself (cells alone and in pairs, no background and no DAC run) read 0.024 to 0.040 LSB over the five corners, no better, and its pairs with cell 0 are codes 1, 2, 4 and 8 of the staircase it is judged against, so it was set aside.
 
 Two planted faults missing from the configuration
    A scripted edit of ``signoff/channel.toml`` that was to add the faults ``dac_cell_model`` and ``code_restart`` matched no text and changed nothing, and a whole sign-off run on a clean clone reported 2 of 2 faults caught. The entries were added, and the next run caught all four.
@@ -218,6 +228,6 @@ Fixed charge per steered cell in the channel staircase
 Run times
 ---------
 
-One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes about 21 s a corner (four decks of 2 to 4 s and the model in Icarus), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
+One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes about 3 minutes a corner at tt (3 min 7 s on 23 December 2026: the DAC's cells 3 s, the cells alone and in pairs at reltol 1e-5 87 s, the CTIA run 33 s, the chain run 11 s and the 16 codes on transistors 42 s), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
 
 A whole ``signoff run signoff/channel.toml`` took 626 s for the rows and 76 s for the four planted faults, and ``signoff run signoff/injection_dac.toml`` under a minute. The whole of ``.ci/run`` on a clean clone with an empty HOME (build, flow, tests and both sign-off runs) took 15 minutes 0 s of wall time and 54 minutes 29 s of CPU on 8 cores on 22 December 2026, against a budget of 30 minutes. Both configurations ended in SIGNOFF PASS.

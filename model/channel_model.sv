@@ -3,26 +3,53 @@
 // Real-number model of the column readout channel. The CTIA output falls by the
 // input charge over the effective Cint from its level after the reset release,
 // the CDS takes the move from the clamp opening to the sample opening, and the
-// follower chain carries it to OUT with its gain and offset:
+// follower chain carries it to OUT with its gain, curvature and offset:
 //
 //   ctia_out = v_reset + release_step - q / cint_eff     (clipped at v_floor)
-//   out      = chain_offset + chain_gain * (ctia_out - ctia_out at clamp opening)
+//   d        = ctia_out - ctia_out at clamp opening
+//   out      = chain_offset + chain_gain * d + chain_curvature * d^2
 //
 // q is the charge into IN since the release, from the photocurrent and the DAC
-// cells selected by inject. The parameter defaults are the nominal design values;
-// the model bench sets them from block runs at its own corner.
+// cells selected by inject. When a cell is steered back to the dump it adds the
+// net charge of its two steering edges, less the charge its steered node keeps
+// because IN sits above the virtual ground by in_resistance times the other
+// input current, and each pair of cells steered in together adds the charge of
+// their edges' coupling. The parameter defaults are nominal design values; the model bench sets
+// them from block runs at its own corner.
 module channel_model #(
-    parameter real CELL_CURRENT_0 = 2.0e-9,
-    parameter real CELL_CURRENT_1 = 2.0e-9,
-    parameter real CELL_CURRENT_2 = 4.0e-9,
-    parameter real CELL_CURRENT_3 = 8.0e-9,
-    parameter real CELL_CURRENT_4 = 16.0e-9,
-    parameter real CINT_EFF       = 200.0e-15,
-    parameter real V_RESET        = 0.86,
-    parameter real RELEASE_STEP   = -0.01,
-    parameter real V_FLOOR        = 0.2,
-    parameter real CHAIN_GAIN     = 0.6,
-    parameter real CHAIN_OFFSET   = 0.85
+    parameter real CELL_CURRENT_0  = 2.0e-9,
+    parameter real CELL_CURRENT_1  = 2.0e-9,
+    parameter real CELL_CURRENT_2  = 4.0e-9,
+    parameter real CELL_CURRENT_3  = 8.0e-9,
+    parameter real CELL_CURRENT_4  = 16.0e-9,
+    parameter real EDGE_CHARGE_0   = 0.0,
+    parameter real EDGE_CHARGE_1   = 0.0,
+    parameter real EDGE_CHARGE_2   = 0.0,
+    parameter real EDGE_CHARGE_3   = 0.0,
+    parameter real EDGE_CHARGE_4   = 0.0,
+    parameter real STEER_CAP_0     = 0.0,
+    parameter real STEER_CAP_1     = 0.0,
+    parameter real STEER_CAP_2     = 0.0,
+    parameter real STEER_CAP_3     = 0.0,
+    parameter real STEER_CAP_4     = 0.0,
+    parameter real IN_RESISTANCE   = 200.0e3,
+    parameter real PAIR_CHARGE_01  = 0.0,
+    parameter real PAIR_CHARGE_02  = 0.0,
+    parameter real PAIR_CHARGE_03  = 0.0,
+    parameter real PAIR_CHARGE_04  = 0.0,
+    parameter real PAIR_CHARGE_12  = 0.0,
+    parameter real PAIR_CHARGE_13  = 0.0,
+    parameter real PAIR_CHARGE_14  = 0.0,
+    parameter real PAIR_CHARGE_23  = 0.0,
+    parameter real PAIR_CHARGE_24  = 0.0,
+    parameter real PAIR_CHARGE_34  = 0.0,
+    parameter real CINT_EFF        = 200.0e-15,
+    parameter real V_RESET         = 0.86,
+    parameter real RELEASE_STEP    = -0.01,
+    parameter real V_FLOOR         = 0.01,
+    parameter real CHAIN_GAIN      = 0.6,
+    parameter real CHAIN_CURVATURE = 0.0,
+    parameter real CHAIN_OFFSET    = 0.85
 ) (
     input  logic       ctia_reset_n,
     input  logic       clamp,
@@ -37,6 +64,9 @@ module channel_model #(
 );
 
     real cell_current [5];
+    real edge_charge [5];
+    real steer_cap [5];
+    real pair_charge [5][5];
     real charge;
     real clamp_level;
     real last_time;
@@ -47,6 +77,26 @@ module channel_model #(
         cell_current[2] = CELL_CURRENT_2;
         cell_current[3] = CELL_CURRENT_3;
         cell_current[4] = CELL_CURRENT_4;
+        edge_charge[0]  = EDGE_CHARGE_0;
+        edge_charge[1]  = EDGE_CHARGE_1;
+        edge_charge[2]  = EDGE_CHARGE_2;
+        edge_charge[3]  = EDGE_CHARGE_3;
+        edge_charge[4]  = EDGE_CHARGE_4;
+        steer_cap[0]    = STEER_CAP_0;
+        steer_cap[1]    = STEER_CAP_1;
+        steer_cap[2]    = STEER_CAP_2;
+        steer_cap[3]    = STEER_CAP_3;
+        steer_cap[4]    = STEER_CAP_4;
+        pair_charge[0][1] = PAIR_CHARGE_01;
+        pair_charge[0][2] = PAIR_CHARGE_02;
+        pair_charge[0][3] = PAIR_CHARGE_03;
+        pair_charge[0][4] = PAIR_CHARGE_04;
+        pair_charge[1][2] = PAIR_CHARGE_12;
+        pair_charge[1][3] = PAIR_CHARGE_13;
+        pair_charge[1][4] = PAIR_CHARGE_14;
+        pair_charge[2][3] = PAIR_CHARGE_23;
+        pair_charge[2][4] = PAIR_CHARGE_24;
+        pair_charge[3][4] = PAIR_CHARGE_34;
         charge      = 0.0;
         clamp_level = V_RESET;
         last_time   = 0.0;
@@ -56,11 +106,26 @@ module channel_model #(
 
     assign frame = frame_in;
 
-    function automatic real input_current(logic [4:0] selected, real detector);
+    function automatic real dac_current(logic [4:0] selected);
         real total;
-        total = detector;
+        total = 0.0;
         for (int k = 0; k < 5; k++)
             if (selected[k]) total += cell_current[k];
+        return total;
+    endfunction
+
+    // charge of the edges of every cell that leaves IN at this event, and of every pair
+    // that was steered in together and is parted now
+    function automatic real edge_charges(logic [4:0] was_on, logic [4:0] now_on, real detector);
+        real total, cells;
+        total = 0.0;
+        cells = dac_current(was_on);
+        for (int k = 0; k < 5; k++) begin
+            if (was_on[k] && !now_on[k])
+                total += edge_charge[k] - steer_cap[k] * IN_RESISTANCE * (cells - cell_current[k] + detector);
+            for (int j = 0; j < k; j++)
+                if (was_on[j] && was_on[k] && !(now_on[j] && now_on[k])) total += pair_charge[j][k];
+        end
         return total;
     endfunction
 
@@ -68,6 +133,10 @@ module channel_model #(
         real level;
         level = V_RESET + RELEASE_STEP - q / CINT_EFF;
         return level < V_FLOOR ? V_FLOOR : level;
+    endfunction
+
+    function automatic real chain(real move);
+        return CHAIN_OFFSET + CHAIN_GAIN * move + CHAIN_CURVATURE * move * move;
     endfunction
 
     // Inputs as they were before the event that wakes the block. The charge
@@ -92,7 +161,7 @@ module channel_model #(
 
         // integrate up to now
         if (!reset_before) begin
-            charge += input_current(inject_before, photocurrent_before) * (now - last_time);
+            charge += (dac_current(inject_before) + photocurrent_before) * (now - last_time);
             ctia_out = ctia_level(charge);
         end
         last_time = now;
@@ -103,6 +172,7 @@ module channel_model #(
             charge   = 0.0;
             ctia_out = V_RESET;
         end else begin
+            if (!reset_before) charge += edge_charges(inject_before, inject, photocurrent_before);
             ctia_out = ctia_level(charge);
         end
         track(row, clamp, sample);
@@ -117,7 +187,7 @@ module channel_model #(
 
     task automatic track(logic row_on, logic clamp_on, logic sample_on);
         if (row_on && clamp_on) clamp_level = ctia_out;
-        if (row_on && sample_on) out = CHAIN_OFFSET + CHAIN_GAIN * (ctia_out - clamp_level);
+        if (row_on && sample_on) out = chain(ctia_out - clamp_level);
     endtask
 
 endmodule

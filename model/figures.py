@@ -1,6 +1,7 @@
 """Model parameters and figures from the records of the model bench's runs."""
 
 import dataclasses
+import itertools
 import math
 import re
 
@@ -129,23 +130,122 @@ def held_level(waves, frame, timing=TEST_FRAME):
 
 
 def chain_parameters(moves, levels):
-    """Gain and offset of the line through the held levels against the CTIA output moves."""
-    if len(moves) != len(levels) or len(set(moves)) < 2:
-        raise ModelError("the chain fit needs held levels at two or more distinct moves")
-    gain, offset = np.polyfit(np.array(moves, dtype=float), np.array(levels, dtype=float), 1)
+    """Offset, gain and curvature of the parabola through the held levels against the CTIA output moves."""
+    if len(moves) != len(levels) or len(set(moves)) < 3:
+        raise ModelError("the chain fit needs held levels at three or more distinct moves")
+    curvature, gain, offset = np.polyfit(np.array(moves, dtype=float), np.array(levels, dtype=float), 2)
     if gain <= 0:
         raise ModelError(f"the chain gain is {gain:.4g}, and the followers cannot invert")
-    return {"chain_gain": float(gain), "chain_offset": float(offset)}
+    return {"chain_gain": float(gain), "chain_offset": float(offset), "chain_curvature": float(curvature)}
+
+
+def dark_offset(waves, frame, chain, timing=TEST_FRAME):
+    """OUT of the channel for no CTIA move: the held level of a frame with no injection, less the
+    chain's answer to that frame's own small move."""
+    move = window_move(waves, frame, timing)
+    return held_level(waves, frame, timing) - chain["chain_gain"] * move - chain["chain_curvature"] * move ** 2
+
+
+def window_move(waves, frame, timing=TEST_FRAME):
+    """Move of the CTIA output from the clamp opening to the sample opening."""
+    return (value_at(waves["time"], waves["ctia_out"], timing.time(frame, timing.sample_end))
+            - value_at(waves["time"], waves["ctia_out"], timing.time(frame, timing.clamp_end)))
+
+
+def bench_charge(waves, frame, timing=TEST_FRAME):
+    """Bench charge into IN from the clamp opening to the sample opening."""
+    return charge(waves["time"], waves["current"], timing.time(frame, timing.clamp_end),
+                  timing.time(frame, timing.sample_end))
+
+
+def in_resistance(waves, dark_frame, lit_frame, timing=TEST_FRAME):
+    """Rise of IN at the end of the injection window per ampere of bench current, lit against dark."""
+    instant = timing.inject_end - 0.1
+    rise = (value_at(waves["time"], waves["in"], timing.time(lit_frame, instant))
+            - value_at(waves["time"], waves["in"], timing.time(dark_frame, instant)))
+    current = (bench_charge(waves, lit_frame, timing) - bench_charge(waves, dark_frame, timing)) / timing.inject_s
+    if current <= 0 or rise <= 0:
+        raise ModelError(f"IN rose {rise:.4g} V for {current:.4g} A from the bench; a virtual ground rises with its input")
+    return rise / current
+
+
+def ctia_floor(waves, frame, timing=TEST_FRAME):
+    """CTIA output late in the injection window of a frame that drives it to its floor."""
+    floor = mean_over(waves["time"], waves["ctia_out"], timing.time(frame, timing.inject_end - 6),
+                      timing.time(frame, timing.inject_end - 0.1))
+    start = value_at(waves["time"], waves["ctia_out"], timing.time(frame, timing.clamp_end))
+    if floor >= start:
+        raise ModelError(f"the CTIA output sat at {floor:.4g} V, not below its {start:.4g} V at the clamp opening")
+    return floor
+
+
+def cell_charges(waves, currents, cint_eff, dark_frame, lit_frame, alone_frame, background_frame, timing=TEST_FRAME):
+    """Edge charge of each cell and its steered capacitance, from the cells of the CTIA run.
+
+    Cell k injects alone in frame alone_frame + k and over the background bench current in frame
+    background_frame + 1 + k, and the lit frame gives the rise of IN per ampere of input current. A frame's extra charge is what the CTIA output moved, against the dark
+    frame, beyond the bench charge and the static current of its cells. The edge charge is that of
+    the cell alone, and the background's change of it, over the rise of IN that the background gives,
+    is the capacitance the cell's steered node takes from IN.
+    """
+    resistance = in_resistance(waves, dark_frame, lit_frame, timing)
+    dark_move, dark_charge = window_move(waves, dark_frame, timing), bench_charge(waves, dark_frame, timing)
+
+    def extra(frame, current):
+        return (-cint_eff * (window_move(waves, frame, timing) - dark_move)
+                - (bench_charge(waves, frame, timing) - dark_charge) - current * timing.inject_s)
+
+    background = (bench_charge(waves, background_frame, timing) - dark_charge) / timing.inject_s
+    if background <= 0:
+        raise ModelError(f"the background frame took {background:.4g} A from the bench")
+    background_extra = extra(background_frame, 0.0)
+    edges, caps = [], []
+    for cell, current in enumerate(currents):
+        alone = extra(alone_frame + cell, current)
+        over = extra(background_frame + 1 + cell, current) - background_extra
+        edges.append(alone)
+        caps.append(-(over - alone) / (resistance * background))
+    return {"edge_charges": edges, "steer_caps": caps, "in_resistance": resistance}
+
+
+PAIRS = list(itertools.combinations(range(CELLS), 2))
+
+
+def dac_pair_charges(waves, currents, alone_frame, pair_frame, timing=TEST_FRAME):
+    """Edge charge of each cell alone and the added charge of each pair of cells switched
+    together, from the DAC run into a fixed virtual ground.
+
+    Cell k injects alone in frame alone_frame + k and the pairs in PAIRS order from frame
+    pair_frame. A frame's extra charge is the charge into OUT from the clamp opening to the sample
+    opening beyond the current of the frame's idle start and the static current of its cells.
+    """
+    time, into = waves["time"], waves["current"]
+
+    def extra(frame, current):
+        start, stop = timing.time(frame, timing.clamp_end), timing.time(frame, timing.sample_end)
+        idle = mean_over(time, into, timing.time(frame, 0), start)
+        return charge(time, into, start, stop) - idle * (stop - start) - current * timing.inject_s
+
+    alone = [extra(alone_frame + cell, current) for cell, current in enumerate(currents)]
+    pairs = {}
+    for number, (first, second) in enumerate(PAIRS):
+        together = extra(pair_frame + number, currents[first] + currents[second])
+        pairs[first, second] = together - alone[first] - alone[second]
+    return {"pair_charges": pairs, "dac_edge_charges": alone}
+
+
+def level_difference_lsb(model, transistors):
+    """Largest difference of the model's levels from the transistors', code by code, in the
+    transistors' end-point LSB."""
+    if len(model) != CODES or len(transistors) != CODES:
+        raise ModelError(f"{len(model)} model and {len(transistors)} transistor levels, expected {CODES} each")
+    lsb = abs(linearity.endpoint_lsb(transistors))
+    return max(abs(ours - theirs) for ours, theirs in zip(model, transistors)) / lsb
 
 
 def ctia_step(waves, dark_frame, full_frame, timing=TEST_FRAME):
     """Move of the CTIA output from the clamp opening to the sample opening, full code less dark."""
-
-    def move(frame):
-        return (value_at(waves["time"], waves["ctia_out"], timing.time(frame, timing.sample_end))
-                - value_at(waves["time"], waves["ctia_out"], timing.time(frame, timing.clamp_end)))
-
-    return move(full_frame) - move(dark_frame)
+    return window_move(waves, full_frame, timing) - window_move(waves, dark_frame, timing)
 
 
 def full_step(waves, dark_frame, full_frame, timing=TEST_FRAME):
@@ -158,27 +258,28 @@ def error_pct(model, transistors):
     return 100 * (model - transistors) / transistors
 
 
-MODEL_LINE = re.compile(r"level (\d+) (\S+)$")
+MODEL_LINE = re.compile(r"(level|move) (\d+) (\S+)$")
 
 
-def model_levels(text, count):
-    """Held model outputs by frame from the lines `level FRAME VALUE` that the model bench prints."""
+def model_levels(text, count, kind="level"):
+    """Values by frame from the lines `KIND FRAME VALUE` that the model bench prints: the held
+    output (level) or the CTIA output's move from the clamp opening (move)."""
     levels = {}
     for line in text.splitlines():
         match = MODEL_LINE.match(line.strip())
-        if not match:
+        if not match or match[1] != kind:
             continue
         try:
-            value = float(match[2])
+            value = float(match[3])
         except ValueError as error:
             raise ModelError(f"unparsed model line {line.strip()!r}") from error
         if not math.isfinite(value):
             raise ModelError(f"model line {line.strip()!r} is not finite")
-        if int(match[1]) in levels:
-            raise ModelError(f"the model printed frame {match[1]} twice")
-        levels[int(match[1])] = value
+        if int(match[2]) in levels:
+            raise ModelError(f"the model printed {kind} {match[2]} twice")
+        levels[int(match[2])] = value
     if sorted(levels) != list(range(count)):
-        raise ModelError(f"the model printed frames {sorted(levels)}, expected 0 to {count - 1}")
+        raise ModelError(f"the model printed {kind} for frames {sorted(levels)}, expected 0 to {count - 1}")
     return [levels[frame] for frame in range(count)]
 
 

@@ -58,11 +58,16 @@ RROW high_source row 50
 RLOW low_source low 50
 
 * ctia output as the ctia run found it: the reset level, the release step at cycle 10 and a
-* ramp over the injection window of each measured frame, back to the reset level at the next reset
+* ramp over the injection window, back to the reset level at the next reset. The ramp of frame
+* 1 + n moves the output by n quarters of the full-code move
 VLEVEL level0 0 {reset_level}
 VRELEASE level1 level0 PULSE(0 {release_step} {release_cycle*cycle} {edge} {edge} {(frame_cycles-release_cycle)*cycle-edge} {frame_cycles*cycle})
-VRAMPHALF level2 level1 PULSE(0 {half_move} {(half_frame*frame_cycles+inject_start)*cycle} {(inject_end-inject_start)*cycle} {10*edge} {(frame_cycles-inject_end)*cycle-10*edge} 1)
-VRAMPFULL level3 level2 PULSE(0 {full_move} {(full_frame*frame_cycles+inject_start)*cycle} {(inject_end-inject_start)*cycle} {10*edge} {(frame_cycles-inject_end)*cycle-10*edge} 1)
+VRAMP ramp 0 PULSE(0 1 {inject_start*cycle} {(inject_end-inject_start)*cycle} {10*edge} {(frame_cycles-inject_end)*cycle-10*edge} {frame_cycles*cycle})
+VSCALE scale 0 PWL(0 0 {(2*frame_cycles+4)*cycle} 0 {(2*frame_cycles+4)*cycle+edge} {full_move/4}
++ {(3*frame_cycles+4)*cycle} {full_move/4} {(3*frame_cycles+4)*cycle+edge} {full_move/2}
++ {(4*frame_cycles+4)*cycle} {full_move/2} {(4*frame_cycles+4)*cycle+edge} {3*full_move/4}
++ {(5*frame_cycles+4)*cycle} {3*full_move/4} {(5*frame_cycles+4)*cycle+edge} {full_move})
+BRAMP level3 level1 v = v(ramp) * v(scale)
 RCTIA level3 ctia_out 1k
 
 .csparam stop_time={frames*frame_cycles*cycle}

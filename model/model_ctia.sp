@@ -1,6 +1,6 @@
-ctia with its row follower and cds load integrating a known bench current, for the model
+ctia with its row follower and cds load on known bench currents and on each dac cell, for the model
 
-* the whole channel with every dac cell diverted, so the ctia sees its own bias, load and drivers
+* the whole channel, so the ctia sees its own bias, load and drivers
 XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame channel
 CNEXT out 0 1p
 CFRAME frame 0 20f
@@ -23,26 +23,46 @@ RSAMPLE sample_source sample 50
 RSTARTUP startup_source startup 50
 RROW high_source row 50
 RPRECHARGE low_source precharge 50
-RINJ0 low_source inj0 50
-RINJ1 low_source inj1 50
-RINJ2 low_source inj2 50
-RINJ3 low_source inj3 50
-RINJ4 low_source inj4 50
 RFRAME low_source frame_in 50
 
-* bench current into IN during the injection window of the lit frame, with 1 GOhm and 20 fF
-* of source impedance to a copy of the virtual-ground level
+* cell k injects alone in frame cell_frame + k and over the background current in frame
+* background_frame + 1 + k
+.param window={(inject_end-inject_start)*cycle-edge}
+.param alone={(cell_frame*frame_cycles+inject_start)*cycle}
+.param over={((background_frame+1)*frame_cycles+inject_start)*cycle}
+.param step={frame_cycles*cycle}
+VINJ0 inj0_source 0 PWL(0 0 {alone} 0 {alone+edge} {vdd} {alone+window} {vdd} {alone+window+edge} 0
++ {over} 0 {over+edge} {vdd} {over+window} {vdd} {over+window+edge} 0)
+VINJ1 inj1_source 0 PWL(0 0 {alone+step} 0 {alone+step+edge} {vdd} {alone+step+window} {vdd} {alone+step+window+edge} 0
++ {over+step} 0 {over+step+edge} {vdd} {over+step+window} {vdd} {over+step+window+edge} 0)
+VINJ2 inj2_source 0 PWL(0 0 {alone+2*step} 0 {alone+2*step+edge} {vdd} {alone+2*step+window} {vdd} {alone+2*step+window+edge} 0
++ {over+2*step} 0 {over+2*step+edge} {vdd} {over+2*step+window} {vdd} {over+2*step+window+edge} 0)
+VINJ3 inj3_source 0 PWL(0 0 {alone+3*step} 0 {alone+3*step+edge} {vdd} {alone+3*step+window} {vdd} {alone+3*step+window+edge} 0
++ {over+3*step} 0 {over+3*step+edge} {vdd} {over+3*step+window} {vdd} {over+3*step+window+edge} 0)
+VINJ4 inj4_source 0 PWL(0 0 {alone+4*step} 0 {alone+4*step+edge} {vdd} {alone+4*step+window} {vdd} {alone+4*step+window+edge} 0
++ {over+4*step} 0 {over+4*step+edge} {vdd} {over+4*step+window} {vdd} {over+4*step+window+edge} 0)
+RINJ0 inj0_source inj0 50
+RINJ1 inj1_source inj1 50
+RINJ2 inj2_source inj2 50
+RINJ3 inj3_source inj3 50
+RINJ4 inj4_source inj4 50
+
+* bench currents into IN over the injection window, with 1 GOhm and 20 fF of source impedance
+* to a copy of the virtual-ground level: the bench current in the lit frame, the background
+* current alone and under each cell, and a large current that drives the ctia to its floor
 EVF vf_copy 0 xc.vref_f 0 1
-ISOURCE vf_copy source PULSE(0 {bench_current} {(lit_frame*frame_cycles+inject_start)*cycle} {edge} {edge} {(inject_end-inject_start)*cycle-edge} 1)
+ILIT vf_copy source PULSE(0 {bench_current} {(lit_frame*frame_cycles+inject_start)*cycle} {edge} {edge} {window} 1)
+IBACK vf_copy source PULSE(0 {background_current} {(background_frame*frame_cycles+inject_start)*cycle} {edge} {edge} {window} {step})
+ILARGE vf_copy source PULSE(0 {large_current} {(large_frame*frame_cycles+inject_start)*cycle} {edge} {edge} {window} 1)
 RSOURCE source vf_copy 1g
 CSOURCE source vf_copy 20f
 VSENSE source in 0
 
 .csparam stop_time={frames*frame_cycles*cycle}
 .control
-save xc.ctia_out vsense#branch
+save xc.ctia_out in out vsense#branch
 tran 10n $&stop_time
 set wr_singlescale
-wrdata model_ctia.txt v(xc.ctia_out) i(VSENSE)
+wrdata model_ctia.txt v(xc.ctia_out) i(VSENSE) v(in) v(out)
 .endc
 .end

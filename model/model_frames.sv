@@ -1,27 +1,51 @@
 `timescale 1ns / 1ps
 
-// Test frames for the channel model, phased as the sequencer phases them in test mode:
-// a frame with no injection, one at full code, then codes 0 to 15 with the always-on cell.
+// Test frames for the channel model, phased as the sequencer phases them in test mode and
+// laid out as the model bench's transistor run of the whole chain: two frames with no
+// injection, then codes 0 to 15 with the always-on cell.
 module model_frames #(
-    parameter real CELL_CURRENT_0 = 2.0e-9,
-    parameter real CELL_CURRENT_1 = 2.0e-9,
-    parameter real CELL_CURRENT_2 = 4.0e-9,
-    parameter real CELL_CURRENT_3 = 8.0e-9,
-    parameter real CELL_CURRENT_4 = 16.0e-9,
-    parameter real CINT_EFF       = 200.0e-15,
-    parameter real V_RESET        = 0.86,
-    parameter real RELEASE_STEP   = -0.01,
-    parameter real CHAIN_GAIN     = 0.6,
-    parameter real CHAIN_OFFSET   = 0.85,
-    parameter real CYCLE_NS       = 100.0,
-    parameter int  FRAME_CYCLES   = 64,
-    parameter int  CLAMP_START    = 8,
-    parameter int  RELEASE_CYCLE  = 10,
-    parameter int  CLAMP_END      = 15,
-    parameter int  INJECT_START   = 16,
-    parameter int  INJECT_END     = 46,
-    parameter int  SAMPLE_END     = 54,
-    parameter int  READ_CYCLE     = 62
+    parameter real CELL_CURRENT_0  = 2.0e-9,
+    parameter real CELL_CURRENT_1  = 2.0e-9,
+    parameter real CELL_CURRENT_2  = 4.0e-9,
+    parameter real CELL_CURRENT_3  = 8.0e-9,
+    parameter real CELL_CURRENT_4  = 16.0e-9,
+    parameter real EDGE_CHARGE_0   = 0.0,
+    parameter real EDGE_CHARGE_1   = 0.0,
+    parameter real EDGE_CHARGE_2   = 0.0,
+    parameter real EDGE_CHARGE_3   = 0.0,
+    parameter real EDGE_CHARGE_4   = 0.0,
+    parameter real STEER_CAP_0     = 0.0,
+    parameter real STEER_CAP_1     = 0.0,
+    parameter real STEER_CAP_2     = 0.0,
+    parameter real STEER_CAP_3     = 0.0,
+    parameter real STEER_CAP_4     = 0.0,
+    parameter real IN_RESISTANCE   = 200.0e3,
+    parameter real PAIR_CHARGE_01  = 0.0,
+    parameter real PAIR_CHARGE_02  = 0.0,
+    parameter real PAIR_CHARGE_03  = 0.0,
+    parameter real PAIR_CHARGE_04  = 0.0,
+    parameter real PAIR_CHARGE_12  = 0.0,
+    parameter real PAIR_CHARGE_13  = 0.0,
+    parameter real PAIR_CHARGE_14  = 0.0,
+    parameter real PAIR_CHARGE_23  = 0.0,
+    parameter real PAIR_CHARGE_24  = 0.0,
+    parameter real PAIR_CHARGE_34  = 0.0,
+    parameter real CINT_EFF        = 200.0e-15,
+    parameter real V_RESET         = 0.86,
+    parameter real RELEASE_STEP    = -0.01,
+    parameter real V_FLOOR         = 0.01,
+    parameter real CHAIN_GAIN      = 0.6,
+    parameter real CHAIN_CURVATURE = 0.0,
+    parameter real CHAIN_OFFSET    = 0.85,
+    parameter real CYCLE_NS        = 100.0,
+    parameter int  FRAME_CYCLES    = 64,
+    parameter int  CLAMP_START     = 8,
+    parameter int  RELEASE_CYCLE   = 10,
+    parameter int  CLAMP_END       = 15,
+    parameter int  INJECT_START    = 16,
+    parameter int  INJECT_END      = 46,
+    parameter int  SAMPLE_END      = 54,
+    parameter int  READ_CYCLE      = 62
 );
 
     logic       ctia_reset_n = 1'b0;
@@ -35,16 +59,39 @@ module model_frames #(
     logic       frame;
 
     channel_model #(
-        .CELL_CURRENT_0(CELL_CURRENT_0),
-        .CELL_CURRENT_1(CELL_CURRENT_1),
-        .CELL_CURRENT_2(CELL_CURRENT_2),
-        .CELL_CURRENT_3(CELL_CURRENT_3),
-        .CELL_CURRENT_4(CELL_CURRENT_4),
-        .CINT_EFF      (CINT_EFF),
-        .V_RESET       (V_RESET),
-        .RELEASE_STEP  (RELEASE_STEP),
-        .CHAIN_GAIN    (CHAIN_GAIN),
-        .CHAIN_OFFSET  (CHAIN_OFFSET)
+        .CELL_CURRENT_0 (CELL_CURRENT_0),
+        .CELL_CURRENT_1 (CELL_CURRENT_1),
+        .CELL_CURRENT_2 (CELL_CURRENT_2),
+        .CELL_CURRENT_3 (CELL_CURRENT_3),
+        .CELL_CURRENT_4 (CELL_CURRENT_4),
+        .EDGE_CHARGE_0  (EDGE_CHARGE_0),
+        .EDGE_CHARGE_1  (EDGE_CHARGE_1),
+        .EDGE_CHARGE_2  (EDGE_CHARGE_2),
+        .EDGE_CHARGE_3  (EDGE_CHARGE_3),
+        .EDGE_CHARGE_4  (EDGE_CHARGE_4),
+        .STEER_CAP_0    (STEER_CAP_0),
+        .STEER_CAP_1    (STEER_CAP_1),
+        .STEER_CAP_2    (STEER_CAP_2),
+        .STEER_CAP_3    (STEER_CAP_3),
+        .STEER_CAP_4    (STEER_CAP_4),
+        .IN_RESISTANCE  (IN_RESISTANCE),
+        .PAIR_CHARGE_01 (PAIR_CHARGE_01),
+        .PAIR_CHARGE_02 (PAIR_CHARGE_02),
+        .PAIR_CHARGE_03 (PAIR_CHARGE_03),
+        .PAIR_CHARGE_04 (PAIR_CHARGE_04),
+        .PAIR_CHARGE_12 (PAIR_CHARGE_12),
+        .PAIR_CHARGE_13 (PAIR_CHARGE_13),
+        .PAIR_CHARGE_14 (PAIR_CHARGE_14),
+        .PAIR_CHARGE_23 (PAIR_CHARGE_23),
+        .PAIR_CHARGE_24 (PAIR_CHARGE_24),
+        .PAIR_CHARGE_34 (PAIR_CHARGE_34),
+        .CINT_EFF       (CINT_EFF),
+        .V_RESET        (V_RESET),
+        .RELEASE_STEP   (RELEASE_STEP),
+        .V_FLOOR        (V_FLOOR),
+        .CHAIN_GAIN     (CHAIN_GAIN),
+        .CHAIN_CURVATURE(CHAIN_CURVATURE),
+        .CHAIN_OFFSET   (CHAIN_OFFSET)
     ) model (
         .ctia_reset_n(ctia_reset_n),
         .clamp       (clamp),
@@ -64,14 +111,17 @@ module model_frames #(
             clamp        = cycle >= CLAMP_START && cycle < CLAMP_END;
             sample       = cycle < SAMPLE_END;
             inject       = cycle >= INJECT_START && cycle < INJECT_END ? selected : 5'd0;
-            if (cycle == READ_CYCLE) $display("level %0d %.9e", number, out);
+            if (cycle == READ_CYCLE) begin
+                $display("level %0d %.9e", number, out);
+                $display("move %0d %.9e", number, ctia_out - model.clamp_level);
+            end
             #(CYCLE_NS);
         end
     endtask
 
     initial begin
         run_frame(0, 5'b00000);
-        run_frame(1, 5'b11111);
+        run_frame(1, 5'b00000);
         for (int code = 0; code < 16; code++)
             run_frame(2 + code, {code[3:0], 1'b1});
         $finish;

@@ -126,23 +126,33 @@ def test_full_step_is_full_code_less_dark():
 
 # chain fit
 
+MOVES = [0.0, -0.12, -0.24, -0.36, -0.48]
+
+
 def test_chain_fit_in_either_order():
-    moves = [0.0, -0.24, -0.48]
-    levels = [0.87 + 0.6 * move for move in moves]
-    for order in (moves, moves[::-1]):
-        found = figures.chain_parameters(order, [0.87 + 0.6 * move for move in order])
+    for order in (MOVES, MOVES[::-1]):
+        found = figures.chain_parameters(order, [0.87 + 0.6 * move + 0.03 * move ** 2 for move in order])
         assert found["chain_gain"] == pytest.approx(0.6, rel=1e-9)
         assert found["chain_offset"] == pytest.approx(0.87, rel=1e-9)
-    assert figures.chain_parameters(moves, levels)["chain_gain"] > 0
+        assert found["chain_curvature"] == pytest.approx(0.03, rel=1e-6)
 
 
-def test_chain_fit_needs_two_moves_and_a_positive_gain():
+def test_chain_curvature_sign():
+    # a gain that falls towards full scale reads as a positive curvature on falling moves
+    falling = figures.chain_parameters(MOVES, [0.87 + 0.6 * move + 0.03 * move ** 2 for move in MOVES])
+    rising = figures.chain_parameters(MOVES, [0.87 + 0.6 * move - 0.03 * move ** 2 for move in MOVES])
+    assert falling["chain_curvature"] > 0 > rising["chain_curvature"]
+
+
+def test_chain_fit_needs_three_moves_and_a_positive_gain():
     with pytest.raises(figures.ModelError):
-        figures.chain_parameters([-0.24, -0.24], [0.7, 0.7])
+        figures.chain_parameters([0.0, -0.24, -0.24], [0.87, 0.7, 0.7])
     with pytest.raises(figures.ModelError):
-        figures.chain_parameters([0.0, -0.48], [0.87])
+        figures.chain_parameters([0.0, -0.24, -0.48], [0.87, 0.7])
     with pytest.raises(figures.ModelError):
-        figures.chain_parameters([0.0, -0.48], [0.87, 1.158])
+        figures.chain_parameters([0.0, -0.48], [0.87, 0.58])
+    with pytest.raises(figures.ModelError):
+        figures.chain_parameters(MOVES, [0.87 - 0.6 * move for move in MOVES])
 
 
 # step error
@@ -200,12 +210,22 @@ def test_wave_record_must_rise_in_time(tmp_path):
 
 # model output
 
+# the model's output at tt as the model bench ran it
+LOGGED_DARK = 0.869004756
+LOGGED_FULL = 0.5825412051
+LOGGED_FULL_MOVE = -0.4797419162
+LOGGED_INL = 0.2308
+
+
 def test_model_levels_from_the_icarus_log():
-    levels = figures.model_levels((CASES / "model_frames.log").read_text(), model.MODEL_FRAMES)
-    assert len(levels) == 18
-    assert levels[0] == pytest.approx(0.8691482277)
-    assert levels[1] == pytest.approx(0.5848344291)
-    assert figures.staircase_inl(levels[2:]) < 1e-4
+    text = (CASES / "model_frames.log").read_text()
+    levels = figures.model_levels(text, model.MODEL_FRAMES)
+    moves = figures.model_levels(text, model.MODEL_FRAMES, kind="move")
+    assert len(levels) == len(moves) == 18
+    assert levels[0] == pytest.approx(LOGGED_DARK) and levels[1] == pytest.approx(LOGGED_DARK)
+    assert levels[17] == pytest.approx(LOGGED_FULL)
+    assert moves[1] == 0 and moves[17] == pytest.approx(LOGGED_FULL_MOVE)
+    assert figures.staircase_inl(levels[2:]) == pytest.approx(LOGGED_INL, abs=1e-4)
 
 
 @pytest.mark.parametrize("name", ["model_frames_missing.log", "model_frames_garbled.log"])
@@ -215,9 +235,10 @@ def test_bad_model_logs_fail(name):
 
 
 def test_model_frame_printed_twice_fails():
-    text = (CASES / "model_frames.log").read_text() + "level 5 0.7\n"
-    with pytest.raises(figures.ModelError):
-        figures.model_levels(text, model.MODEL_FRAMES)
+    for line in ("level 5 0.7\n", "move 5 -0.1\n"):
+        text = (CASES / "model_frames.log").read_text() + line
+        with pytest.raises(figures.ModelError):
+            figures.model_levels(text, model.MODEL_FRAMES, kind=line.split()[0])
 
 
 def test_three_unit_cell_staircase():
@@ -243,14 +264,190 @@ def test_aborted_ngspice_log_fails():
 
 # the model in Icarus with distinct parameters, against its own equations
 
+MODEL_CURRENTS = [2.1e-9, 1.9e-9, 4.3e-9, 7.7e-9, 16.4e-9]
+MODEL_PARAMETERS = {
+    "cell_currents": MODEL_CURRENTS, "edge_charges": [0.7e-15, 0.5e-15, 0.4e-15, 0.2e-15, -0.3e-15],
+    "steer_caps": [30e-15, 36e-15, 40e-15, 55e-15, 125e-15], "in_resistance": 2.0e5,
+    "pair_charges": {pair: (pair[0] + 1) * 0.1e-15 - pair[1] * 0.02e-15 for pair in figures.PAIRS},
+    "cint_eff": 185e-15, "reset_level": 1.0, "release_step": -0.012, "floor": 0.01,
+    "chain_gain": 0.61, "chain_curvature": 0.04, "chain_offset": 0.9,
+}
+
+
+def expected_charge(code, parameters):
+    cells = [0] + [bit + 1 for bit in range(4) if code >> bit & 1]
+    currents = parameters["cell_currents"]
+    total = sum(currents[cell] for cell in cells)
+    charge = total * TIMING.inject_s
+    for cell in cells:
+        charge += (parameters["edge_charges"][cell]
+                   - parameters["steer_caps"][cell] * parameters["in_resistance"] * (total - currents[cell]))
+    return charge + sum(value for pair, value in parameters["pair_charges"].items() if set(pair) <= set(cells))
+
+
 def test_model_run_follows_its_parameters(tmp_path):
-    currents = [2.1e-9, 1.9e-9, 4.3e-9, 7.7e-9, 16.4e-9]
-    parameters = {"cell_currents": currents, "cint_eff": 185e-15, "reset_level": 1.0,
-                  "release_step": -0.012, "chain_gain": 0.61, "chain_offset": 0.9}
-    levels = model.run_model(tmp_path, parameters)
-    volts_per_amp = 0.61 * TIMING.inject_s / 185e-15
-    assert levels[0] == pytest.approx(0.9, abs=1e-9)
-    assert levels[1] - levels[0] == pytest.approx(-volts_per_amp * sum(currents), rel=1e-6)
+    levels, moves = model.run_model(tmp_path, MODEL_PARAMETERS)
+    assert levels[0] == pytest.approx(0.9, abs=1e-9) and levels[1] == pytest.approx(0.9, abs=1e-9)
+    assert moves[1] == pytest.approx(0.0, abs=1e-12)
     for code in range(16):
-        injected = currents[0] + sum(currents[bit + 1] for bit in range(4) if code >> bit & 1)
-        assert levels[2 + code] == pytest.approx(0.9 - volts_per_amp * injected, rel=1e-6)
+        move = -expected_charge(code, MODEL_PARAMETERS) / 185e-15
+        assert moves[2 + code] * 1e3 == pytest.approx(move * 1e3, abs=1e-6)
+        assert levels[2 + code] * 1e3 == pytest.approx((0.9 + 0.61 * move + 0.04 * move ** 2) * 1e3, abs=1e-6)
+
+
+def test_model_clips_at_its_floor(tmp_path):
+    # the floor sits 0.3 V under the clamp level, above the level of the top codes
+    parameters = MODEL_PARAMETERS | {"floor": 1.0 - 0.012 - 0.3}
+    levels, moves = model.run_model(tmp_path, parameters)
+    for code in range(16):
+        move = max(-expected_charge(code, parameters) / 185e-15, -0.3)
+        assert moves[2 + code] * 1e3 == pytest.approx(move * 1e3, abs=1e-6)
+    assert min(moves) == pytest.approx(-0.3, abs=1e-9)
+    assert moves[2] > -0.3
+
+
+# cells in the ctia run, with known edge charges and steered capacitances
+
+CELL_CURRENTS = [2.0e-9, 2.1e-9, 3.9e-9, 8.2e-9, 15.8e-9]
+EDGES = [0.7e-15, 0.6e-15, 0.45e-15, 0.25e-15, -0.3e-15]
+STEER = [30e-15, 35e-15, 40e-15, 55e-15, 120e-15]
+RESISTANCE = 2.0e5
+VREF = 1.066
+BACKGROUND = 16e-9
+CELL_FRAMES = {"lit": 2, "cell": 3, "background": 8}
+
+
+def cell_record(edges=EDGES, steer=STEER, frames=14):
+    """Every frame after the release integrates the bench current and the cells of its frame, and a
+    frame's cells add their edge charge less what their steered nodes keep at the end of the window,
+    where IN sits RESISTANCE times the input current above VREF."""
+    time = frame_time(frames)
+    frame, cycle = cycle_of(time)
+    window = (cycle >= TIMING.inject_start) & (cycle < TIMING.inject_end)
+    bench = np.zeros_like(time)
+    bench += np.where((frame == CELL_FRAMES["lit"]) & window, BENCH, 0.0)
+    bench += np.where((frame >= CELL_FRAMES["background"]) & window, BACKGROUND, 0.0)
+    cells = np.zeros_like(time)
+    edge = np.zeros_like(time)
+    for cell, current in enumerate(CELL_CURRENTS):
+        for first in (CELL_FRAMES["cell"], CELL_FRAMES["background"] + 1):
+            on = frame == first + cell
+            cells += np.where(on & window, current, 0.0)
+            other = BACKGROUND if first > CELL_FRAMES["cell"] else 0.0
+            kept = edges[cell] - steer[cell] * RESISTANCE * other
+            edge += np.where(on & (cycle >= TIMING.inject_end) & (cycle < TIMING.inject_end + 1), kept / CYCLE, 0.0)
+    output = np.full_like(time, RESET)
+    for number in range(frames):
+        inside = (frame == number) & (cycle >= TIMING.release_cycle)
+        moved = np.cumsum(np.where(inside, bench + cells + edge, 0.0)) * STEP_NS
+        output = np.where(inside, RESET + RELEASE - moved / CINT, output)
+    return {"time": time, "ctia_out": output, "current": bench, "in": VREF + RESISTANCE * (bench + cells)}
+
+
+def test_in_resistance_from_the_lit_frame():
+    record = cell_record()
+    assert figures.in_resistance(record, 1, 2) * 1e-3 == pytest.approx(RESISTANCE * 1e-3, rel=1e-6)
+    with pytest.raises(figures.ModelError):
+        figures.in_resistance(record, 2, 1)
+
+
+def test_cell_charges_recover_edges_and_steered_capacitance():
+    found = figures.cell_charges(cell_record(), CELL_CURRENTS, CINT, 1, 2, 3, 8)
+    assert found["in_resistance"] * 1e-3 == pytest.approx(RESISTANCE * 1e-3, rel=1e-6)
+    for cell in range(5):
+        assert found["edge_charges"][cell] * 1e15 == pytest.approx(EDGES[cell] * 1e15, abs=2e-3)
+        assert found["steer_caps"][cell] * 1e15 == pytest.approx(STEER[cell] * 1e15, abs=0.5)
+
+
+def test_cell_charges_follow_the_cells():
+    # swapped edges and a steered capacitance of the other sign come out as such
+    found = figures.cell_charges(cell_record(EDGES[::-1], [-value for value in STEER]), CELL_CURRENTS, CINT,
+                                 1, 2, 3, 8)
+    for cell in range(5):
+        assert found["edge_charges"][cell] * 1e15 == pytest.approx(EDGES[4 - cell] * 1e15, abs=2e-3)
+        assert found["steer_caps"][cell] * 1e15 == pytest.approx(-STEER[cell] * 1e15, abs=0.5)
+
+
+def test_cell_charges_need_the_background_and_the_whole_record():
+    record = cell_record()
+    with pytest.raises(figures.ModelError):
+        figures.cell_charges(record, CELL_CURRENTS, CINT, 1, 2, 3, 0)
+    short = {name: wave[: len(wave) * 12 // 14] for name, wave in record.items()}
+    with pytest.raises(figures.ModelError):
+        figures.cell_charges(short, CELL_CURRENTS, CINT, 1, 2, 3, 8)
+
+
+# floor
+
+def test_floor_is_the_late_level_of_the_saturated_frame():
+    time = frame_time(3)
+    frame, cycle = cycle_of(time)
+    fall = np.clip(RESET - 2.0 * (cycle - TIMING.inject_start) / 20, 0.0086, RESET)
+    output = np.where((frame == 2) & (cycle >= TIMING.inject_start), fall, RESET)
+    waves = {"time": time, "ctia_out": output}
+    assert figures.ctia_floor(waves, 2) == pytest.approx(0.0086, abs=1e-9)
+    with pytest.raises(figures.ModelError):
+        figures.ctia_floor(waves, 1)
+
+
+# cell pairs in the dac run
+
+PAIR_EDGES = [0.55e-15, 0.47e-15, 0.39e-15, 0.32e-15, 0.25e-15]
+PAIR_CHARGES = {pair: (0.2e-15 if pair[1] == pair[0] + 1 else -0.01e-15) * (1 + pair[0]) for pair in figures.PAIRS}
+IDLE = 5e-12
+
+
+def pair_record(frames=16, pairs=PAIR_CHARGES):
+    """The cells of each frame inject over the window, a frame's extra charge arrives as a spike at
+    the window's end, and a steady idle current flows into OUT throughout."""
+    time = frame_time(frames)
+    frame, cycle = cycle_of(time)
+    window = (cycle >= TIMING.inject_start) & (cycle < TIMING.inject_end)
+    spike = (cycle >= TIMING.inject_end) & (cycle < TIMING.inject_end + 1)
+    groups = [[cell] for cell in range(5)] + [list(pair) for pair in figures.PAIRS]
+    current = np.full_like(time, IDLE)
+    for number, group in enumerate(groups):
+        on = frame == 1 + number
+        extra = sum(PAIR_EDGES[cell] for cell in group) + (pairs[tuple(group)] if len(group) == 2 else 0.0)
+        current += np.where(on & window, sum(CELL_CURRENTS[cell] for cell in group), 0.0)
+        current += np.where(on & spike, extra / CYCLE, 0.0)
+    return {"time": time, "current": current}
+
+
+def test_pair_charges_from_the_dac_run():
+    found = figures.dac_pair_charges(pair_record(), CELL_CURRENTS, 1, 6)
+    for cell in range(5):
+        assert found["dac_edge_charges"][cell] * 1e15 == pytest.approx(PAIR_EDGES[cell] * 1e15, abs=1e-3)
+    for pair in figures.PAIRS:
+        assert found["pair_charges"][pair] * 1e15 == pytest.approx(PAIR_CHARGES[pair] * 1e15, abs=1e-3)
+
+
+def test_pair_charges_of_a_short_run_fail():
+    record = {name: wave[: len(wave) * 14 // 16] for name, wave in pair_record().items()}
+    with pytest.raises(figures.ModelError):
+        figures.dac_pair_charges(record, CELL_CURRENTS, 1, 6)
+
+
+# levels code by code
+
+def test_level_difference_in_transistor_lsb():
+    transistors = [0.85 - 0.018 * code for code in range(16)]
+    model = list(transistors)
+    model[3] += 0.0009
+    model[11] -= 0.0018
+    assert figures.level_difference_lsb(model, transistors) == pytest.approx(0.1, rel=1e-9)
+    swapped = list(transistors)
+    swapped[3] -= 0.0018
+    swapped[11] += 0.0009
+    assert figures.level_difference_lsb(swapped, transistors) == pytest.approx(0.1, rel=1e-9)
+    # the lsb is the transistors' own, so a model of twice the slope reads 15 LSB at code 15
+    doubled = [0.85 - 0.036 * code for code in range(16)]
+    assert figures.level_difference_lsb(doubled, transistors) == pytest.approx(15.0, rel=1e-9)
+
+
+def test_level_difference_needs_sixteen_levels_and_a_step():
+    levels = [0.85 - 0.018 * code for code in range(16)]
+    with pytest.raises(figures.ModelError):
+        figures.level_difference_lsb(levels[:15], levels)
+    with pytest.raises(figures.ModelError):
+        figures.level_difference_lsb(levels, [0.85] * 16)
