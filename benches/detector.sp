@@ -19,14 +19,14 @@ CTEST test_en 0 5f
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim_bench.vvp"] delay=10p
 ABRIDGE_IN [clk rst_n test_en] [dclk drst_n dtest_en] bridge_in
-ASEQ [dclk drst_n dtest_en] [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe] sequencer
-ABRIDGE_OUT [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe] [reset_n clamp sample row startup precharge inj4 inj3 inj2 inj1 inj0 frame_in] bridge_out
+ASEQ [dclk drst_n dtest_en] [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe dstrobe] sequencer
+ABRIDGE_OUT [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe dstrobe] [reset_n clamp sample row startup precharge inj4 inj3 inj2 inj1 inj0 frame_in strobe] bridge_out
 
 * channel with the detector
 IREF iref 0 1u
 RREF iref 0 100meg
 CREF iref 0 2p
-XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame channel
+XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame strobe ovr channel
 CNEXT out 0 1p
 CFRAME frame 0 20f
 
@@ -34,7 +34,7 @@ CFRAME frame 0 20f
 IREFB irefb 0 1u
 RREFB irefb 0 100meg
 CREFB irefb 0 2p
-XB vdd 0 irefb bare_in bare_out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in bare_frame channel
+XB vdd 0 irefb bare_in bare_out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in bare_frame strobe bare_ovr channel
 CNEXTB bare_out 0 1p
 CFRAMEB bare_frame 0 20f
 

@@ -55,7 +55,8 @@ def timing_params(frames, **more):
         "cycle": TIMING.cycle_s, "edge": 1e-9, "frame_cycles": TIMING.frame_cycles,
         "clamp_start": TIMING.clamp_start, "release_cycle": TIMING.release_cycle,
         "clamp_end": TIMING.clamp_end, "inject_start": TIMING.inject_start,
-        "inject_end": TIMING.inject_end, "sample_end": TIMING.sample_end, "frames": frames,
+        "inject_end": TIMING.inject_end, "strobe_start": TIMING.strobe_start, "sample_end": TIMING.sample_end,
+        "frames": frames,
     } | more
     return [f".param {name}={value!r}" for name, value in values.items()]
 

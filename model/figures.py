@@ -26,6 +26,7 @@ class FrameTiming:
     clamp_end: int = 15
     inject_start: int = 16
     inject_end: int = 46
+    strobe_start: int = 50
     sample_end: int = 54
     flag_start: int = 56
 

@@ -1,9 +1,10 @@
 ctia with its row follower and cds load on known bench currents and on each dac cell, for the model
 
 * the whole channel, so the ctia sees its own bias, load and drivers
-XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame channel
+XC vdd 0 iref in out reset_n clamp sample row startup precharge inj0 inj1 inj2 inj3 inj4 frame_in frame strobe ovr channel
 CNEXT out 0 1p
 CFRAME frame 0 20f
+COVR ovr 0 20f
 
 VDD vdd 0 {vdd}
 IREF iref 0 1u
@@ -14,12 +15,14 @@ CREF iref 0 2p
 VRESET reset_source 0 PULSE(0 {vdd} {release_cycle*cycle} {edge} {edge} {(frame_cycles-release_cycle)*cycle-edge} {frame_cycles*cycle})
 VCLAMP clamp_source 0 PULSE(0 {vdd} {clamp_start*cycle} {edge} {edge} {(clamp_end-clamp_start)*cycle-edge} {frame_cycles*cycle})
 VSAMPLE sample_source 0 PULSE({vdd} 0 {sample_end*cycle} {edge} {edge} {(frame_cycles-sample_end)*cycle-edge} {frame_cycles*cycle})
+VSTROBE strobe_source 0 PULSE(0 {vdd} {strobe_start*cycle} {edge} {edge} {(frame_cycles-strobe_start)*cycle-edge} {frame_cycles*cycle})
 VSTARTUP startup_source 0 PWL(0 {vdd} {frame_cycles*cycle} {vdd} {frame_cycles*cycle+edge} 0)
 VHIGH high_source 0 {vdd}
 VLOW low_source 0 0
 RRESET reset_source reset_n 50
 RCLAMP clamp_source clamp 50
 RSAMPLE sample_source sample 50
+RSTROBE strobe_source strobe 50
 RSTARTUP startup_source startup 50
 RROW high_source row 50
 RPRECHARGE low_source precharge 50

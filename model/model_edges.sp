@@ -2,7 +2,7 @@ injection dac cells steered alone and in pairs into a source at the virtual-grou
 
 * dac, the bias block that sets the dump level and the kit drivers, as in the channel
 XDAC vdd 0 iref vbp vbpc precharge_d inj0_d inj1_d inj2_d inj3_d inj4_d out vref injection_dac
-XBIAS vdd 0 vbp vbpc startup_d vref vref_f vpb vpc vbn vcn bias
+XBIAS vdd 0 vbp vbpc startup_d vref vref_f vpb vpc vbn vcn vovr bias
 XDSTART low 0 0 vdd vdd startup_d sky130_fd_sc_hd__buf_1
 XDPRECH low 0 0 vdd vdd precharge_d sky130_fd_sc_hd__buf_1
 XDINJ0 inj0 0 0 vdd vdd inj0_d sky130_fd_sc_hd__buf_1
