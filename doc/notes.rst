@@ -141,12 +141,26 @@ Model bench
 Model staircase without the charge of the steering edges
    model_inl read 0.0001 LSB against 0.22 to 0.27 LSB on the transistors, because the model carried no charge from the steering edges, so the row repeated dac_inl. The bench now runs the 16 codes on transistors as the sequencer gives them and holds the model's levels to them code by code (``levels_lsb``, in the transistors' end-point LSB). The model as it was read 0.31 LSB at tt at the CTIA output. The attempts, on the extracted DAC, read at tt unless a corner is named:
 
+   These attempts were run before the anti-blooming clamp was added to the CTIA.
+
    1. Edge charges of each cell alone from the DAC into a source at the dump level, and the charge that each steered node keeps when IN sits above that level from a second run with the source 10 mV higher (51 to 201 fF): 0.24 LSB at code 15 at the CTIA output. The steered nodes keep about half of that in the channel (half the capacitance reads 0.07 LSB), and at the default reltol of 1e-3 the edge charges moved by up to 0.3 fC between 1 ns and 2 ns time steps. A 0 V source between the DAC and IN, tried as a direct reading of the charge, rang by 4.9 uA from one time step to the next under trapezoidal integration.
    2. Edge charges of each cell alone taken in the channel itself, from the CTIA output's move against a dark frame over the effective Cint, and the steered capacitance from each cell over a 16 nA background bench current (32 to 124 fF), with the rise of IN per ampere from the bench-current frame (205 kOhm): 0.078 LSB at the CTIA output, growing with the number of cells. Backgrounds of 24 and 32 nA read 0.089 and 0.097 LSB.
    3. The charge that cells switched together add in the DAC run, with the DAC run at reltol 1e-5 (1 ns and 2 ns steps then agree within 0.03 fC). Taken from all five cells at once as a product of the cell currents it read 0.030 LSB at tt but 0.11 LSB at ss_cold, where cells 0 and 1 together add 0.22 fC and the product gives 0.006 fC. Pairs show that only neighbouring cells interact (0.22, 0.17, 0.12 and 0.05 fC at ss_cold from cells 0 and 1 to cells 3 and 4, the other pairs within 0.01 fC), so the model carries the ten pair charges: 0.033 (tt), 0.080 (ss_hot), 0.068 (ss_cold), 0.010 (ff_cold) and 0.026 LSB (ff_hot).
    4. At ss the model sat 0.3 to 0.7 mV above the transistors at every code. The chain run drives the row follower from an ideal source, and the real CTIA output leaves the held level a different offset. The chain's offset now comes from the dark frame of the CTIA run, where the whole channel runs without injection, and its gain and curvature from the chain run: 0.032 (tt), 0.039 (ss_hot), 0.023 (ss_cold), 0.024 (ff_cold) and 0.039 LSB (ff_hot).
 
    The background still overstates the steered nodes' loss, by about 10% at tt and 25% at ss (a scale fitted to the transistors' staircase, not used in the model), and the top codes at ss are left up to 0.08 LSB short of charge at the CTIA output before the offset of attempt 4. A model whose pair charges came from the channel run itself (cells alone and in pairs, no background and no DAC run) read 0.024 to 0.040 LSB over the five corners, no better, and its pairs with cell 0 are codes 1, 2, 4 and 8 of the staircase it is judged against, so it was set aside.
+
+Anti-blooming clamp bent the CTIA's transfer
+   With the anti-blooming clamp in the CTIA the model bench read 0.061 LSB at tt and 0.159 LSB at ss_hot (``levels_lsb``), against 0.032 and 0.039 before, with the model's parameters taken as before. For the same charge the CTIA moved up to 3.0 mV further at code 15 at ss_hot than without the clamp, more with every code, which points to the clamp's channel forming as the output nears it (not traced further). A quadratic transfer through the moves at 16 and 32 nA of bench current read 0.073 LSB at the CTIA output at ss_hot, because the bend is sharper near the bottom. The model now carries the transfer piecewise through the moves at 8, 16, 24 and 32 nA, and the cells' charges are taken through the same transfer. The follower chain gained a cubic term from its five points, which brought the chain's answer to the transistors' CTIA moves at ss_cold from 0.021 LSB to 0.006 LSB off below code 15. Code 15 itself sits 0.01 to 0.04 LSB lower on the transistors than the chain gives for its move, at every corner. The sequencer starts full-code injection again on the clock edge that opens the code-15 frame's sample, and the charge of those start edges most likely reaches H before the sample switch is open. The model does not carry it.
+
+DAC run fell back to a transient operating point
+   At ss_cold, with reltol at 1e-5, the operating point of the DAC run failed every stepping and ngspice started from a transient operating point, so the cells carried 3 to 10% off their dc currents through the run. The pair charges read -8.0 to -0.05 fC and ``levels_lsb`` 3.8 LSB. The operating point now runs at the default reltol, and only the transient at 1e-5. The bench fails on a transient operating point in any of its logs, and when a cell's current late in its window of the DAC run is more than 1% off its dc current.
+
+Comparator decisions depend on the frames before
+   On a ramp falling 1 mV a frame through the threshold, with the test-mode strobe every 6.4 us, the comparator first trips at 0.267 to 0.333 V over the five corners (0.287 V at tt). Below that its decisions alternate over a band of 2 to 19 mV before it trips at every frame. The band at tt moved from 2 to 14 mV between 50 ns and 20 ns time steps, and with a strobe every 100 ns the decisions alternated over about 5 mV. The model takes the level of the first trip after frames that did not trip and prints the band (``trip_band_mv``) without using it. On the bench's transistor run the code-15 frame's CTIA output sits 22 mV above that level at the strobe at ss_cold (0.302 against 0.280 V), the least of the five corners, and the overrange frame 68 to 91 mV below it.
+
+Code-0 frame after the overrange frame
+   The model carries no memory of the overrange frame. In the bench's transistor run the code-0 frame after it reads 0.19 (ss_cold) to 0.94 LSB (ff_hot) off the run's first code-0 frame, and 0.44 LSB at tt. The bench prints the model's difference from that frame (``recovery_lsb``, 0.19 to 0.95 LSB) and leaves it out of ``levels_lsb``.
 
 Two planted faults missing from the configuration
    A scripted edit of ``signoff/channel.toml`` that was to add the faults ``dac_cell_model`` and ``code_restart`` matched no text and changed nothing, and a whole sign-off run on a clean clone reported 2 of 2 faults caught. The entries were added, and the next run caught all four.
@@ -299,6 +313,6 @@ Centroids of the unit array
 Run times
 ---------
 
-One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes about 3 minutes a corner at tt (3 min 7 s on 23 December 2026: the DAC's cells 3 s, the cells alone and in pairs at reltol 1e-5 87 s, the CTIA run 33 s, the chain run 11 s and the 16 codes on transistors 42 s), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
+One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes 3.5 to 5.5 minutes a corner (``signoff sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 23 December 2026, with other work on the machine: at tt the DAC's cells 5 s, the cells alone and in pairs at reltol 1e-5 124 s, the CTIA run 73 s, the trip run 28 s, the chain run 16 s and the transistor run of the test frames 67 s, 5 min 14 s in all, and 3 min 26 s at ff_hot), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
 
 A whole ``signoff run signoff/channel.toml`` took 626 s for the rows and 76 s for the four planted faults, and ``signoff run signoff/injection_dac.toml`` under a minute. The whole of ``.ci/run`` on a clean clone with an empty HOME (build, flow, tests and both sign-off runs) took 15 minutes 0 s of wall time and 54 minutes 29 s of CPU on 8 cores on 22 December 2026, against a budget of 30 minutes. Both configurations ended in SIGNOFF PASS.

@@ -28,6 +28,8 @@ class FrameTiming:
     inject_end: int = 46
     strobe_start: int = 50
     sample_end: int = 54
+    late_inject: int = 54
+    overrange_reset: int = 55
     flag_start: int = 56
 
     def time(self, frame, cycle):
@@ -131,20 +133,23 @@ def held_level(waves, frame, timing=TEST_FRAME):
 
 
 def chain_parameters(moves, levels):
-    """Offset, gain and curvature of the parabola through the held levels against the CTIA output moves."""
-    if len(moves) != len(levels) or len(set(moves)) < 3:
-        raise ModelError("the chain fit needs held levels at three or more distinct moves")
-    curvature, gain, offset = np.polyfit(np.array(moves, dtype=float), np.array(levels, dtype=float), 2)
+    """Offset, gain, curvature and cubic term of the cubic through the held levels against the
+    CTIA output moves."""
+    if len(moves) != len(levels) or len(set(moves)) < 4:
+        raise ModelError("the chain fit needs held levels at four or more distinct moves")
+    cubic, curvature, gain, offset = np.polyfit(np.array(moves, dtype=float), np.array(levels, dtype=float), 3)
     if gain <= 0:
         raise ModelError(f"the chain gain is {gain:.4g}, and the followers cannot invert")
-    return {"chain_gain": float(gain), "chain_offset": float(offset), "chain_curvature": float(curvature)}
+    return {"chain_gain": float(gain), "chain_offset": float(offset), "chain_curvature": float(curvature),
+            "chain_cubic": float(cubic)}
 
 
 def dark_offset(waves, frame, chain, timing=TEST_FRAME):
     """OUT of the channel for no CTIA move: the held level of a frame with no injection, less the
     chain's answer to that frame's own small move."""
     move = window_move(waves, frame, timing)
-    return held_level(waves, frame, timing) - chain["chain_gain"] * move - chain["chain_curvature"] * move ** 2
+    return (held_level(waves, frame, timing) - chain["chain_gain"] * move - chain["chain_curvature"] * move ** 2
+            - chain["chain_cubic"] * move ** 3)
 
 
 def window_move(waves, frame, timing=TEST_FRAME):
@@ -170,30 +175,112 @@ def in_resistance(waves, dark_frame, lit_frame, timing=TEST_FRAME):
     return rise / current
 
 
-def ctia_floor(waves, frame, timing=TEST_FRAME):
-    """CTIA output late in the injection window of a frame that drives it to its floor."""
-    floor = mean_over(waves["time"], waves["ctia_out"], timing.time(frame, timing.inject_end - 6),
-                      timing.time(frame, timing.inject_end - 0.1))
-    start = value_at(waves["time"], waves["ctia_out"], timing.time(frame, timing.clamp_end))
-    if floor >= start:
-        raise ModelError(f"the CTIA output sat at {floor:.4g} V, not below its {start:.4g} V at the clamp opening")
-    return floor
+def clamp_level(waves, frame, timing=TEST_FRAME):
+    """CTIA output held by the anti-blooming clamp over the ten cycles before the strobe."""
+    time, output = waves["time"], waves["ctia_out"]
+    start, middle, stop = (timing.time(frame, cycle) for cycle in
+                           (timing.strobe_start - 10, timing.strobe_start - 5, timing.strobe_start - 0.1))
+    early, late = mean_over(time, output, start, middle), mean_over(time, output, middle, stop)
+    if abs(late - early) > 2e-3:
+        raise ModelError(f"the CTIA output moved from {early:.4g} to {late:.4g} V in frame {frame}, so it is not held")
+    return mean_over(time, output, start, stop)
 
 
-def cell_charges(waves, currents, cint_eff, dark_frame, lit_frame, alone_frame, background_frame, timing=TEST_FRAME):
+def clamp_levels(waves, low_frame, high_frame, timing=TEST_FRAME):
+    """Levels of the anti-blooming clamp at its low and high bench currents."""
+    low, high = clamp_level(waves, low_frame, timing), clamp_level(waves, high_frame, timing)
+    if high >= low:
+        raise ModelError(f"the clamp held {high:.4g} V at its high current and {low:.4g} V at its low current; "
+                         "a larger current must hold the output lower")
+    return {"clamp_level_low": low, "clamp_level_high": high}
+
+
+def trip_level(waves, start, period, count, delay):
+    """Comparator trip level from the trip run: the CTIA output at each strobe's rise and the flag
+    a delay later, over a ramp that falls through the threshold. The trip level lies midway between
+    the last level that left the flag low and the first that raised it. After a trip the decisions
+    near the threshold depend on the frames before, so the band down to the last low flag is given
+    beside it."""
+    levels, decisions = [], []
+    for strobe in range(count):
+        rise = start + strobe * period
+        flag = value_at(waves["time"], waves["flag"], rise + delay)
+        if 0.1 < flag < 0.9:
+            raise ModelError(f"the flag stood at {flag:.3g} of the supply after the strobe at {rise:.4g} s")
+        levels.append(value_at(waves["time"], waves["ctia_out"], rise))
+        decisions.append(flag > 0.5)
+    if any(levels[strobe + 1] >= levels[strobe] for strobe in range(count - 1)):
+        raise ModelError("the CTIA output does not fall from one strobe to the next")
+    if decisions[0] or not decisions[-1]:
+        raise ModelError("the flag was not low at the first strobe and high at the last")
+    first = decisions.index(True)
+    last = count - 1 - decisions[::-1].index(False)
+    return {"trip_level": (levels[first - 1] + levels[first]) / 2,
+            "trip_resolution": levels[first - 1] - levels[first],
+            "trip_band": max(levels[first] - levels[last], 0.0)}
+
+
+def frame_flags(waves, count, timing=TEST_FRAME):
+    """OVR of each frame, over the late half of the frame flag as a fraction of the supply."""
+    width = timing.frame_cycles - timing.flag_start
+    flags = []
+    for frame in range(count):
+        level = mean_over(waves["time"], waves["flag"], timing.time(frame, timing.frame_cycles - 0.5 * width),
+                          timing.time(frame, timing.frame_cycles - 0.05 * width))
+        if 0.1 < level < 0.9:
+            raise ModelError(f"OVR stood at {level:.3g} of the supply in frame {frame}")
+        flags.append(int(level > 0.5))
+    return flags
+
+
+def ctia_transfer(waves, dark_frame, frames, timing=TEST_FRAME):
+    """The CTIA's move from the clamp opening to the sample opening against the bench charge of
+    the same window, both against the dark frame, at each of the given frames, by rising charge."""
+    points = []
+    for frame in frames:
+        charge_in = bench_charge(waves, frame, timing) - bench_charge(waves, dark_frame, timing)
+        points.append((charge_in, window_move(waves, frame, timing) - window_move(waves, dark_frame, timing)))
+    points.sort()
+    charges = [0.0] + [charge_in for charge_in, _ in points]
+    moves = [0.0] + [move for _, move in points]
+    if any(later <= earlier for earlier, later in zip(charges, charges[1:])):
+        raise ModelError(f"the bench charges {charges} do not rise from frame to frame")
+    if any(later >= earlier for earlier, later in zip(moves, moves[1:])):
+        raise ModelError(f"the CTIA moves {moves} do not fall as the charge rises")
+    return {"transfer_charges": charges[1:], "transfer_moves": moves[1:]}
+
+
+def _line(xs, ys, x):
+    """Piecewise-linear through the points, each end segment extended."""
+    segment = min(max(int(np.searchsorted(xs, x)) - 1, 0), len(xs) - 2)
+    return ys[segment] + (ys[segment + 1] - ys[segment]) * (x - xs[segment]) / (xs[segment + 1] - xs[segment])
+
+
+def transfer_move(transfer, charge_in):
+    """CTIA move for a charge into IN, through the origin and the measured points."""
+    return _line([0.0, *transfer["transfer_charges"]], [0.0, *transfer["transfer_moves"]], charge_in)
+
+
+def transfer_charge(transfer, move):
+    """Charge into IN that gives a CTIA move, the inverse of transfer_move."""
+    return _line([0.0, *[-value for value in transfer["transfer_moves"]]], [0.0, *transfer["transfer_charges"]], -move)
+
+
+def cell_charges(waves, currents, transfer, dark_frame, lit_frame, alone_frame, background_frame, timing=TEST_FRAME):
     """Edge charge of each cell and its steered capacitance, from the cells of the CTIA run.
 
     Cell k injects alone in frame alone_frame + k and over the background bench current in frame
-    background_frame + 1 + k, and the lit frame gives the rise of IN per ampere of input current. A frame's extra charge is what the CTIA output moved, against the dark
-    frame, beyond the bench charge and the static current of its cells. The edge charge is that of
-    the cell alone, and the background's change of it, over the rise of IN that the background gives,
-    is the capacitance the cell's steered node takes from IN.
+    background_frame + 1 + k, and the lit frame gives the rise of IN per ampere of input current.
+    A frame's extra charge is the charge that the CTIA's transfer gives for its move against the
+    dark frame, beyond the bench charge and the static current of its cells. The edge charge is
+    that of the cell alone, and the background's change of it, over the rise of IN that the
+    background gives, is the capacitance the cell's steered node takes from IN.
     """
     resistance = in_resistance(waves, dark_frame, lit_frame, timing)
     dark_move, dark_charge = window_move(waves, dark_frame, timing), bench_charge(waves, dark_frame, timing)
 
     def extra(frame, current):
-        return (-cint_eff * (window_move(waves, frame, timing) - dark_move)
+        return (transfer_charge(transfer, window_move(waves, frame, timing) - dark_move)
                 - (bench_charge(waves, frame, timing) - dark_charge) - current * timing.inject_s)
 
     background = (bench_charge(waves, background_frame, timing) - dark_charge) / timing.inject_s
@@ -227,6 +314,12 @@ def dac_pair_charges(waves, currents, alone_frame, pair_frame, timing=TEST_FRAME
         idle = mean_over(time, into, timing.time(frame, 0), start)
         return charge(time, into, start, stop) - idle * (stop - start) - current * timing.inject_s
 
+    for cell, current in enumerate(currents):
+        frame = alone_frame + cell
+        late = mean_over(time, into, timing.time(frame, timing.inject_end - 10), timing.time(frame, timing.inject_end - 0.1))
+        if abs(late / current - 1) > 0.01:
+            raise ModelError(f"cell {cell} carried {late:.4g} A late in its window against {current:.4g} A at dc, "
+                             "so the DAC run did not start from its operating point")
     alone = [extra(alone_frame + cell, current) for cell, current in enumerate(currents)]
     pairs = {}
     for number, (first, second) in enumerate(PAIRS):
@@ -259,12 +352,12 @@ def error_pct(model, transistors):
     return 100 * (model - transistors) / transistors
 
 
-MODEL_LINE = re.compile(r"(level|move) (\d+) (\S+)$")
+MODEL_LINE = re.compile(r"(level|move|flag) (\d+) (\S+)$")
 
 
 def model_levels(text, count, kind="level"):
     """Values by frame from the lines `KIND FRAME VALUE` that the model bench prints: the held
-    output (level) or the CTIA output's move from the clamp opening (move)."""
+    output (level), the CTIA output's move from the clamp opening (move) or OVR (flag)."""
     levels = {}
     for line in text.splitlines():
         match = MODEL_LINE.match(line.strip())

@@ -91,11 +91,13 @@ RINJ4 inj4_source inj4 50
 .control
 * gmin drops to 1e-15 as in the dc run of the cells. the edge charges are tenths of a fC on
 * currents of 2 to 32 nA, and at the default reltol of 1e-3 they moved by up to 0.3 fC with the
-* time step, so the run takes reltol 1e-5
-option gmin=1e-15 reltol=1e-5
+* time step, so the transient takes reltol 1e-5. the operating point keeps the default, because
+* at 1e-5 it failed at ss_cold and fell back to a transient that left the cells unsettled
+option gmin=1e-15
 op
 let ground_level = v(vref)
 alter VOUT dc = $&ground_level
+option reltol=1e-5
 save vout#branch
 tran 2n $&stop_time
 set wr_singlescale

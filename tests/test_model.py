@@ -129,28 +129,34 @@ def test_full_step_is_full_code_less_dark():
 MOVES = [0.0, -0.12, -0.24, -0.36, -0.48]
 
 
+def chain_level(move, curvature=0.03, cubic=0.05):
+    return 0.87 + 0.6 * move + curvature * move ** 2 + cubic * move ** 3
+
+
 def test_chain_fit_in_either_order():
     for order in (MOVES, MOVES[::-1]):
-        found = figures.chain_parameters(order, [0.87 + 0.6 * move + 0.03 * move ** 2 for move in order])
+        found = figures.chain_parameters(order, [chain_level(move) for move in order])
         assert found["chain_gain"] == pytest.approx(0.6, rel=1e-9)
         assert found["chain_offset"] == pytest.approx(0.87, rel=1e-9)
         assert found["chain_curvature"] == pytest.approx(0.03, rel=1e-6)
+        assert found["chain_cubic"] == pytest.approx(0.05, rel=1e-6)
 
 
 def test_chain_curvature_sign():
     # a gain that falls towards full scale reads as a positive curvature on falling moves
-    falling = figures.chain_parameters(MOVES, [0.87 + 0.6 * move + 0.03 * move ** 2 for move in MOVES])
-    rising = figures.chain_parameters(MOVES, [0.87 + 0.6 * move - 0.03 * move ** 2 for move in MOVES])
+    falling = figures.chain_parameters(MOVES, [chain_level(move, 0.03, 0.0) for move in MOVES])
+    rising = figures.chain_parameters(MOVES, [chain_level(move, -0.03, 0.0) for move in MOVES])
     assert falling["chain_curvature"] > 0 > rising["chain_curvature"]
+    assert falling["chain_cubic"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_chain_fit_needs_three_moves_and_a_positive_gain():
+def test_chain_fit_needs_four_moves_and_a_positive_gain():
     with pytest.raises(figures.ModelError):
-        figures.chain_parameters([0.0, -0.24, -0.24], [0.87, 0.7, 0.7])
+        figures.chain_parameters([0.0, -0.12, -0.24, -0.24], [0.87, 0.8, 0.7, 0.7])
     with pytest.raises(figures.ModelError):
-        figures.chain_parameters([0.0, -0.24, -0.48], [0.87, 0.7])
+        figures.chain_parameters(MOVES, [0.87, 0.8, 0.7, 0.6])
     with pytest.raises(figures.ModelError):
-        figures.chain_parameters([0.0, -0.48], [0.87, 0.58])
+        figures.chain_parameters(MOVES[:3], [chain_level(move) for move in MOVES[:3]])
     with pytest.raises(figures.ModelError):
         figures.chain_parameters(MOVES, [0.87 - 0.6 * move for move in MOVES])
 
@@ -211,21 +217,25 @@ def test_wave_record_must_rise_in_time(tmp_path):
 # model output
 
 # the model's output at tt as the model bench ran it
-LOGGED_DARK = 0.869004756
-LOGGED_FULL = 0.5825412051
-LOGGED_FULL_MOVE = -0.4797419162
-LOGGED_INL = 0.2308
+LOGGED_DARK = 0.8678844795
+LOGGED_FULL = 0.579891374
+LOGGED_FULL_MOVE = -0.4826028533
+LOGGED_FORCED = 1.829319781e-06
+LOGGED_INL = 0.2510
 
 
 def test_model_levels_from_the_icarus_log():
     text = (CASES / "model_frames.log").read_text()
     levels = figures.model_levels(text, model.MODEL_FRAMES)
     moves = figures.model_levels(text, model.MODEL_FRAMES, kind="move")
-    assert len(levels) == len(moves) == 18
+    flags = figures.model_levels(text, model.MODEL_FRAMES, kind="flag")
+    assert len(levels) == len(moves) == len(flags) == 20
     assert levels[0] == pytest.approx(LOGGED_DARK) and levels[1] == pytest.approx(LOGGED_DARK)
     assert levels[17] == pytest.approx(LOGGED_FULL)
     assert moves[1] == 0 and moves[17] == pytest.approx(LOGGED_FULL_MOVE)
-    assert figures.staircase_inl(levels[2:]) == pytest.approx(LOGGED_INL, abs=1e-4)
+    assert flags == [0] * 18 + [1, 0]
+    assert levels[18] == pytest.approx(LOGGED_FORCED)
+    assert figures.staircase_inl(levels[2:18]) == pytest.approx(LOGGED_INL, abs=1e-4)
 
 
 @pytest.mark.parametrize("name", ["model_frames_missing.log", "model_frames_garbled.log"])
@@ -235,7 +245,7 @@ def test_bad_model_logs_fail(name):
 
 
 def test_model_frame_printed_twice_fails():
-    for line in ("level 5 0.7\n", "move 5 -0.1\n"):
+    for line in ("level 5 0.7\n", "move 5 -0.1\n", "flag 5 1\n"):
         text = (CASES / "model_frames.log").read_text() + line
         with pytest.raises(figures.ModelError):
             figures.model_levels(text, model.MODEL_FRAMES, kind=line.split()[0])
@@ -260,6 +270,7 @@ def test_clean_ngspice_log_has_no_fault():
 def test_aborted_ngspice_log_fails():
     assert model.simulation_faults((CASES / "ngspice_timestep.log").read_text())
     assert model.simulation_faults("Error: no such vector b\n  in term: v(b)\n")
+    assert model.simulation_faults("Warning: source stepping failed\nNote: Transient op started\n")
 
 
 # the model in Icarus with distinct parameters, against its own equations
@@ -269,8 +280,11 @@ MODEL_PARAMETERS = {
     "cell_currents": MODEL_CURRENTS, "edge_charges": [0.7e-15, 0.5e-15, 0.4e-15, 0.2e-15, -0.3e-15],
     "steer_caps": [30e-15, 36e-15, 40e-15, 55e-15, 125e-15], "in_resistance": 2.0e5,
     "pair_charges": {pair: (pair[0] + 1) * 0.1e-15 - pair[1] * 0.02e-15 for pair in figures.PAIRS},
-    "cint_eff": 185e-15, "reset_level": 1.0, "release_step": -0.012, "floor": 0.01,
-    "chain_gain": 0.61, "chain_curvature": 0.04, "chain_offset": 0.9,
+    "transfer_charges": [20e-15, 45e-15, 70e-15, 100e-15], "transfer_moves": [-0.108, -0.243, -0.38, -0.55],
+    "reset_level": 1.0, "release_step": -0.012,
+    "clamp_current_low": 64e-9, "clamp_level_low": 0.17, "clamp_current_high": 3.2e-6, "clamp_level_high": 0.05,
+    "trip_level": 0.3, "forced_level": 0.004, "chain_gain": 0.61, "chain_curvature": 0.04, "chain_cubic": 0.07,
+    "chain_offset": 0.9,
 }
 
 
@@ -285,25 +299,57 @@ def expected_charge(code, parameters):
     return charge + sum(value for pair, value in parameters["pair_charges"].items() if set(pair) <= set(cells))
 
 
+def clamp_floor(current, parameters):
+    slope = ((parameters["clamp_level_high"] - parameters["clamp_level_low"])
+             / np.log(parameters["clamp_current_high"] / parameters["clamp_current_low"]))
+    return parameters["clamp_level_low"] + slope * np.log(current / parameters["clamp_current_low"])
+
+
 def test_model_run_follows_its_parameters(tmp_path):
-    levels, moves = model.run_model(tmp_path, MODEL_PARAMETERS)
+    levels, moves, flags = model.run_model(tmp_path, MODEL_PARAMETERS)
     assert levels[0] == pytest.approx(0.9, abs=1e-9) and levels[1] == pytest.approx(0.9, abs=1e-9)
     assert moves[1] == pytest.approx(0.0, abs=1e-12)
     for code in range(16):
-        move = -expected_charge(code, MODEL_PARAMETERS) / 185e-15
+        move = figures.transfer_move(MODEL_PARAMETERS, expected_charge(code, MODEL_PARAMETERS))
         assert moves[2 + code] * 1e3 == pytest.approx(move * 1e3, abs=1e-6)
-        assert levels[2 + code] * 1e3 == pytest.approx((0.9 + 0.61 * move + 0.04 * move ** 2) * 1e3, abs=1e-6)
+        level = 0.9 + 0.61 * move + 0.04 * move ** 2 + 0.07 * move ** 3
+        assert levels[2 + code] * 1e3 == pytest.approx(level * 1e3, abs=1e-6)
 
 
-def test_model_clips_at_its_floor(tmp_path):
-    # the floor sits 0.3 V under the clamp level, above the level of the top codes
-    parameters = MODEL_PARAMETERS | {"floor": 1.0 - 0.012 - 0.3}
-    levels, moves = model.run_model(tmp_path, parameters)
+def test_model_flags_the_overrange_frame_alone(tmp_path):
+    # the overrange frame holds the ctia at the clamp's level for full code, under the trip level
+    levels, moves, flags = model.run_model(tmp_path, MODEL_PARAMETERS)
+    assert flags == [0] * 18 + [1, 0]
+    assert levels[18] == pytest.approx(0.004, abs=1e-12)
+    # the flag closes the clamp, so X follows the ctia output
+    assert moves[18] == pytest.approx(0.0, abs=1e-12)
+    assert levels[19] == pytest.approx(levels[2], abs=1e-9)
+
+
+def test_model_without_a_trip_holds_the_clamp_level(tmp_path):
+    # a trip level under the clamp's level leaves every flag low and the frame unforced, held where
+    # the clamp stopped the ctia
+    levels, moves, flags = model.run_model(tmp_path, MODEL_PARAMETERS | {"trip_level": 0.1})
+    assert flags == [0] * 20
+    assert levels[18] != pytest.approx(0.004, abs=0.1)
+
+
+def test_model_stops_at_the_clamp_level_of_its_current(tmp_path):
+    # clamp levels near the reset level stop the codes at a level that rises as their current falls
+    parameters = MODEL_PARAMETERS | {"clamp_level_low": 0.6, "clamp_level_high": 0.4, "trip_level": 0.0}
+    levels, moves, flags = model.run_model(tmp_path, parameters)
+    clipped = 0
     for code in range(16):
-        move = max(-expected_charge(code, parameters) / 185e-15, -0.3)
-        assert moves[2 + code] * 1e3 == pytest.approx(move * 1e3, abs=1e-6)
-    assert min(moves) == pytest.approx(-0.3, abs=1e-9)
-    assert moves[2] > -0.3
+        cells = [0] + [bit + 1 for bit in range(4) if code >> bit & 1]
+        current = sum(MODEL_CURRENTS[cell] for cell in cells)
+        free = figures.transfer_move(parameters, expected_charge(code, parameters))
+        held = clamp_floor(current, parameters) - (1.0 - 0.012)
+        clipped += held > free
+        assert moves[2 + code] * 1e3 == pytest.approx(max(free, held) * 1e3, abs=1e-6)
+    assert 0 < clipped < 16
+    # the steeper the clamp, the higher the code it stops
+    higher = model.run_model(tmp_path, parameters | {"clamp_level_high": 0.3})[1]
+    assert higher[17] > moves[17]
 
 
 # cells in the ctia run, with known edge charges and steered capacitances
@@ -315,6 +361,7 @@ RESISTANCE = 2.0e5
 VREF = 1.066
 BACKGROUND = 16e-9
 CELL_FRAMES = {"lit": 2, "cell": 3, "background": 8}
+LINEAR = {"transfer_charges": [0.1 * CINT, 0.2 * CINT], "transfer_moves": [-0.1, -0.2]}
 
 
 def cell_record(edges=EDGES, steer=STEER, frames=14):
@@ -352,7 +399,7 @@ def test_in_resistance_from_the_lit_frame():
 
 
 def test_cell_charges_recover_edges_and_steered_capacitance():
-    found = figures.cell_charges(cell_record(), CELL_CURRENTS, CINT, 1, 2, 3, 8)
+    found = figures.cell_charges(cell_record(), CELL_CURRENTS, LINEAR, 1, 2, 3, 8)
     assert found["in_resistance"] * 1e-3 == pytest.approx(RESISTANCE * 1e-3, rel=1e-6)
     for cell in range(5):
         assert found["edge_charges"][cell] * 1e15 == pytest.approx(EDGES[cell] * 1e15, abs=2e-3)
@@ -361,7 +408,7 @@ def test_cell_charges_recover_edges_and_steered_capacitance():
 
 def test_cell_charges_follow_the_cells():
     # swapped edges and a steered capacitance of the other sign come out as such
-    found = figures.cell_charges(cell_record(EDGES[::-1], [-value for value in STEER]), CELL_CURRENTS, CINT,
+    found = figures.cell_charges(cell_record(EDGES[::-1], [-value for value in STEER]), CELL_CURRENTS, LINEAR,
                                  1, 2, 3, 8)
     for cell in range(5):
         assert found["edge_charges"][cell] * 1e15 == pytest.approx(EDGES[4 - cell] * 1e15, abs=2e-3)
@@ -371,23 +418,154 @@ def test_cell_charges_follow_the_cells():
 def test_cell_charges_need_the_background_and_the_whole_record():
     record = cell_record()
     with pytest.raises(figures.ModelError):
-        figures.cell_charges(record, CELL_CURRENTS, CINT, 1, 2, 3, 0)
+        figures.cell_charges(record, CELL_CURRENTS, LINEAR, 1, 2, 3, 0)
     short = {name: wave[: len(wave) * 12 // 14] for name, wave in record.items()}
     with pytest.raises(figures.ModelError):
-        figures.cell_charges(short, CELL_CURRENTS, CINT, 1, 2, 3, 8)
+        figures.cell_charges(short, CELL_CURRENTS, LINEAR, 1, 2, 3, 8)
 
 
-# floor
+# ctia transfer
 
-def test_floor_is_the_late_level_of_the_saturated_frame():
+BENDING = 0.04  # 1/V of extra move per volt of move, as the clamp adds capacitance near the bottom
+
+
+def transfer_record(currents):
+    """Frame 1 is dark and frame 2 + n takes currents[n] over the injection window; the output
+    moves by u + BENDING u^2 for a linear move u."""
+    time = frame_time(2 + len(currents))
+    frame, cycle = cycle_of(time)
+    window = (cycle >= TIMING.inject_start) & (cycle < TIMING.inject_end)
+    bench = np.zeros_like(time)
+    for number, current in enumerate(currents):
+        bench += np.where((frame == 2 + number) & window, current, 0.0)
+    output = np.full_like(time, RESET)
+    for number in range(2 + len(currents)):
+        inside = (frame == number) & (cycle >= TIMING.release_cycle)
+        linear = np.cumsum(np.where(inside, bench, 0.0)) * STEP_NS / CINT
+        output = np.where(inside, RESET + RELEASE - linear - BENDING * linear ** 2, output)
+    return {"time": time, "ctia_out": output, "current": bench}
+
+
+def test_transfer_follows_the_bend_in_any_frame_order():
+    currents = [24e-9, 8e-9, 32e-9, 16e-9]
+    found = figures.ctia_transfer(transfer_record(currents), 1, [2, 3, 4, 5])
+    assert found == figures.ctia_transfer(transfer_record(currents), 1, [5, 4, 3, 2])
+    for charge_in, move in zip(found["transfer_charges"], found["transfer_moves"]):
+        linear = charge_in / CINT
+        assert move * 1e3 == pytest.approx(-(linear + BENDING * linear ** 2) * 1e3, abs=2e-3)
+    assert [charge_in * 1e15 for charge_in in found["transfer_charges"]] == pytest.approx(
+        [current * TIMING.inject_s * 1e15 for current in sorted(currents)], abs=0.05)
+
+
+def test_transfer_needs_rising_charge_and_falling_moves():
+    with pytest.raises(figures.ModelError):
+        figures.ctia_transfer(transfer_record([8e-9, 8e-9]), 1, [2, 3])
+    record = transfer_record([8e-9, 16e-9])
+    rising = record | {"ctia_out": 2 * RESET - record["ctia_out"]}
+    with pytest.raises(figures.ModelError):
+        figures.ctia_transfer(rising, 1, [2, 3])
+
+
+def test_transfer_and_its_inverse():
+    transfer = {"transfer_charges": [20e-15, 40e-15], "transfer_moves": [-0.1, -0.22]}
+    assert figures.transfer_move(transfer, 10e-15) == pytest.approx(-0.05)
+    assert figures.transfer_move(transfer, 30e-15) == pytest.approx(-0.16)
+    assert figures.transfer_move(transfer, 60e-15) == pytest.approx(-0.34)
+    assert figures.transfer_move(transfer, -10e-15) == pytest.approx(0.05)
+    for charge_in in (-10e-15, 10e-15, 30e-15, 60e-15):
+        move = figures.transfer_move(transfer, charge_in)
+        assert figures.transfer_charge(transfer, move) * 1e15 == pytest.approx(charge_in * 1e15, abs=1e-9)
+
+
+# anti-blooming clamp in the ctia run
+
+def clamp_record(low=0.165, high=0.052, settle_cycles=4):
+    """Frames 1 and 2 fall to the clamp's level at their current some cycles after the release."""
     time = frame_time(3)
     frame, cycle = cycle_of(time)
-    fall = np.clip(RESET - 2.0 * (cycle - TIMING.inject_start) / 20, 0.0086, RESET)
-    output = np.where((frame == 2) & (cycle >= TIMING.inject_start), fall, RESET)
-    waves = {"time": time, "ctia_out": output}
-    assert figures.ctia_floor(waves, 2) == pytest.approx(0.0086, abs=1e-9)
+    output = np.full_like(time, RESET)
+    for number, level in ((1, low), (2, high)):
+        fall = np.clip((cycle - TIMING.release_cycle) / settle_cycles, 0, 1)
+        output = np.where(frame == number, RESET - (RESET - level) * fall, output)
+    return {"time": time, "ctia_out": output}
+
+
+def test_clamp_levels_before_the_strobe():
+    found = figures.clamp_levels(clamp_record(), 1, 2)
+    assert found["clamp_level_low"] == pytest.approx(0.165, abs=1e-9)
+    assert found["clamp_level_high"] == pytest.approx(0.052, abs=1e-9)
+
+
+def test_clamp_levels_in_the_wrong_order_fail():
     with pytest.raises(figures.ModelError):
-        figures.ctia_floor(waves, 1)
+        figures.clamp_levels(clamp_record(), 2, 1)
+
+
+def test_clamp_level_still_falling_fails():
+    with pytest.raises(figures.ModelError):
+        figures.clamp_levels(clamp_record(settle_cycles=45), 1, 2)
+
+
+# comparator trip level
+
+TRIP_START = 2e-6
+TRIP_PERIOD = 6.4e-6
+TRIP_DELAY = 1.2e-6
+
+
+def trip_record(decisions, top=0.30, step=1e-3):
+    """CTIA output falling one step a strobe, and the flag high over each strobe that trips."""
+    time = np.arange(0, TRIP_START + len(decisions) * TRIP_PERIOD, 10e-9)
+    strobe = np.floor((time - TRIP_START) / TRIP_PERIOD).astype(int)
+    inside = (strobe >= 0) & (strobe < len(decisions))
+    phase = time - TRIP_START - strobe * TRIP_PERIOD
+    high = np.array(decisions)[np.clip(strobe, 0, len(decisions) - 1)]
+    flag = np.where(inside & (phase > 20e-9) & (phase < 1.4e-6) & high, 1.0, 0.0)
+    ctia_out = top - step * np.clip((time - TRIP_START) / TRIP_PERIOD, 0, None)
+    return {"time": time, "ctia_out": ctia_out, "flag": flag, "strobe": np.zeros_like(time)}
+
+
+def test_trip_level_between_the_last_low_and_first_high_flag():
+    decisions = [0] * 12 + [1] * 8
+    found = figures.trip_level(trip_record(decisions), TRIP_START, TRIP_PERIOD, 20, TRIP_DELAY)
+    assert found["trip_level"] == pytest.approx(0.30 - 11.5e-3, abs=1e-6)
+    assert found["trip_resolution"] == pytest.approx(1e-3, abs=1e-6)
+    assert found["trip_band"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trip_level_takes_the_first_trip_and_reports_the_band():
+    decisions = [0] * 8 + [1, 0, 0, 1, 0, 1] + [1] * 6
+    found = figures.trip_level(trip_record(decisions), TRIP_START, TRIP_PERIOD, 20, TRIP_DELAY)
+    assert found["trip_level"] == pytest.approx(0.30 - 7.5e-3, abs=1e-6)
+    assert found["trip_band"] == pytest.approx(4e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("decisions", [[0] * 20, [1] * 20, [1] + [0] * 10 + [1] * 9, [0] * 10 + [1] * 9 + [0]])
+def test_trip_level_without_one_clear_crossing_fails(decisions):
+    with pytest.raises(figures.ModelError):
+        figures.trip_level(trip_record(decisions), TRIP_START, TRIP_PERIOD, 20, TRIP_DELAY)
+
+
+def test_trip_level_of_a_rising_ramp_or_an_undecided_flag_fails():
+    record = trip_record([0] * 10 + [1] * 10)
+    rising = record | {"ctia_out": record["ctia_out"][::-1]}
+    with pytest.raises(figures.ModelError):
+        figures.trip_level(rising, TRIP_START, TRIP_PERIOD, 20, TRIP_DELAY)
+    undecided = record | {"flag": record["flag"] * 0.5}
+    with pytest.raises(figures.ModelError):
+        figures.trip_level(undecided, TRIP_START, TRIP_PERIOD, 20, TRIP_DELAY)
+
+
+# flags of the transistor run
+
+def test_frame_flags_over_the_flag():
+    time = frame_time(4)
+    frame, cycle = cycle_of(time)
+    # frame 2 flags; frame 1 carries a spike before the flag, which is not read
+    flag = np.where((frame == 2) & (cycle >= 50), 1.0, 0.0) + np.where((frame == 1) & (cycle >= 50) & (cycle < 52), 1.0, 0.0)
+    assert figures.frame_flags({"time": time, "flag": flag}, 4) == [0, 0, 1, 0]
+    with pytest.raises(figures.ModelError):
+        figures.frame_flags({"time": time, "flag": flag * 0.5}, 4)
 
 
 # cell pairs in the dac run
@@ -420,6 +598,12 @@ def test_pair_charges_from_the_dac_run():
         assert found["dac_edge_charges"][cell] * 1e15 == pytest.approx(PAIR_EDGES[cell] * 1e15, abs=1e-3)
     for pair in figures.PAIRS:
         assert found["pair_charges"][pair] * 1e15 == pytest.approx(PAIR_CHARGES[pair] * 1e15, abs=1e-3)
+
+
+def test_pair_charges_of_an_unsettled_dac_fail():
+    # the cells' currents in the run must be those of the dc run
+    with pytest.raises(figures.ModelError):
+        figures.dac_pair_charges(pair_record(), [1.05 * current for current in CELL_CURRENTS], 1, 6)
 
 
 def test_pair_charges_of_a_short_run_fail():
