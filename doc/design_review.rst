@@ -189,8 +189,8 @@ Review of the drawn DAC
    * - M2
      - The model carried no charge of the steering edges, so ``model_inl`` repeated ``dac_inl``, and it clipped at the plan's 0.2 V floor.
      - minor
-     - The model carries each cell's edge charge, the chain's curvature and the measured floor, and the model bench compares its 16 levels with the transistors' code by code.
-     - Row ``model_levels_lsb``, or its line in ``signoff/pending`` while it is not built.
+     - The model carries each cell's edge charge and each pair's, the chain's curvature and the clamp's measured level, and the model bench compares its 16 levels with the transistors' code by code.
+     - Row ``model_levels_lsb`` at every corner.
    * - M3
      - The noise and detector benches tied the detector's common to VREF_F through an ideal copy, which hid VREF_F's noise frozen on the detector at reset.
      - minor

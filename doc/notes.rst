@@ -181,7 +181,7 @@ Comparator decisions depend on the frames before
    On a ramp falling 1 mV a frame through the threshold, with the test-mode strobe every 6.4 us, the comparator first trips at 0.267 to 0.333 V over the five corners (0.287 V at tt). Below that its decisions alternate over a band of 2 to 19 mV before it trips at every frame. The band at tt moved from 2 to 14 mV between 50 ns and 20 ns time steps, and with a strobe every 100 ns the decisions alternated over about 5 mV. The model takes the level of the first trip after frames that did not trip and prints the band (``trip_band_mv``) without using it. On the bench's transistor run the code-15 frame's CTIA output sits 22 mV above that level at the strobe at ss_cold (0.302 against 0.280 V), the least of the five corners, and the overrange frame 68 to 91 mV below it.
 
 Code-0 frame after the overrange frame
-   The model carries no memory of the overrange frame. In the bench's transistor run the code-0 frame after it reads 0.19 (ss_cold) to 0.94 LSB (ff_hot) off the run's first code-0 frame, and 0.44 LSB at tt. The bench prints the model's difference from that frame (``recovery_lsb``, 0.19 to 0.95 LSB) and leaves it out of ``levels_lsb``.
+   The model carries no memory of the overrange frame. While the sequencer reset the overrange frame from its cycle 55 and clamped the next frame from cycle 8, the code-0 frame after it read 0.19 (ss_cold) to 0.94 LSB (ff_hot) off the first code-0 frame of the bench's transistor run, and the model 0.19 to 0.95 LSB off the transistors there. With the reset right after the strobe (cycle 51) and the next frame clamped from cycle 0, the transistors' frame lies within 0.034 LSB of the first code-0 frame and the model within 0.012 to 0.045 LSB of the transistors (``recovery_lsb``, not part of ``levels_lsb``).
 
 Two planted faults missing from the configuration
    A scripted edit of ``signoff/channel.toml`` that was to add the faults ``dac_cell_model`` and ``code_restart`` matched no text and changed nothing, and a whole sign-off run on a clean clone reported 2 of 2 faults caught. The entries were added, and the next run caught all four.
@@ -334,6 +334,6 @@ Centroids of the unit array
 Run times
 ---------
 
-One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes 3.5 to 5.5 minutes a corner (``signoff sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 23 December 2026, with other work on the machine: at tt the DAC's cells 5 s, the cells alone and in pairs at reltol 1e-5 124 s, the CTIA run 73 s, the trip run 28 s, the chain run 16 s and the transistor run of the test frames 67 s, 5 min 14 s in all, and 3 min 26 s at ff_hot), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
+One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes 3.5 to 7 minutes a corner (``signoff sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 23 December 2026, with a load average near 8 on the 8 cores from other work: at tt the DAC's cells 8 s, the cells alone and in pairs at reltol 1e-5 193 s, the CTIA run 89 s, the trip run 26 s, the chain run 22 s and the transistor run of the test frames 92 s, 7 min 11 s in all, and 5 min 28 s to 6 min 14 s at the other corners; an earlier run of the same decks at ff_hot on a lighter machine took 3 min 26 s), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
 
 A whole ``signoff run signoff/channel.toml`` took 626 s for the rows and 76 s for the four planted faults, and ``signoff run signoff/injection_dac.toml`` under a minute. The whole of ``.ci/run`` on a clean clone with an empty HOME (build, flow, tests and both sign-off runs) took 15 minutes 0 s of wall time and 54 minutes 29 s of CPU on 8 cores on 22 December 2026, against a budget of 30 minutes. Both configurations ended in SIGNOFF PASS.

@@ -29,7 +29,7 @@ class FrameTiming:
     strobe_start: int = 50
     sample_end: int = 54
     late_inject: int = 54
-    overrange_reset: int = 55
+    overrange_reset: int = 51
     flag_start: int = 56
 
     def time(self, frame, cycle):

@@ -3,8 +3,9 @@
 // Test frames for the channel model, phased as the sequencer phases them in test mode and
 // laid out as the model bench's transistor run of the whole chain: two frames with no
 // injection, codes 0 to 15 with the always-on cell, the overrange frame and code 0 again.
-// Full code injects again from cycle LATE_INJECT of the code-15 frame, and the overrange
-// frame injects it throughout and is reset only from cycle OVERRANGE_RESET.
+// Full code injects again from cycle LATE_INJECT of the code-15 frame, the overrange frame
+// injects it throughout and is reset only from cycle OVERRANGE_RESET, and the frame after it
+// clamps from cycle 0.
 module model_frames #(
     parameter real CELL_CURRENT_0     = 2.0e-9,
     parameter real CELL_CURRENT_1     = 2.0e-9,
@@ -63,7 +64,7 @@ module model_frames #(
     parameter int  READ_CYCLE         = 62,
     parameter int  STROBE_START       = 50,
     parameter int  LATE_INJECT        = 54,
-    parameter int  OVERRANGE_RESET    = 55
+    parameter int  OVERRANGE_RESET    = 51
 );
 
     logic       ctia_reset_n = 1'b0;
@@ -139,10 +140,11 @@ module model_frames #(
         .ovr         (ovr)
     );
 
-    task automatic run_frame(input int number, input logic [4:0] selected, input logic overrange = 1'b0);
+    task automatic run_frame(input int number, input logic [4:0] selected, input logic overrange = 1'b0,
+                             input logic after_overrange = 1'b0);
         for (int cycle = 0; cycle < FRAME_CYCLES; cycle++) begin
             ctia_reset_n = overrange ? cycle < OVERRANGE_RESET : cycle >= RELEASE_CYCLE;
-            clamp        = cycle >= CLAMP_START && cycle < CLAMP_END;
+            clamp        = (cycle >= CLAMP_START || after_overrange) && cycle < CLAMP_END;
             sample       = cycle < SAMPLE_END;
             strobe       = cycle >= STROBE_START;
             if (overrange || selected == 5'b11111 && cycle >= LATE_INJECT)
@@ -164,7 +166,7 @@ module model_frames #(
         for (int code = 0; code < 16; code++)
             run_frame(2 + code, {code[3:0], 1'b1});
         run_frame(18, 5'b11111, 1'b1);
-        run_frame(19, 5'b00001);
+        run_frame(19, 5'b00001, 1'b0, 1'b1);
         $finish;
     end
 

@@ -11,15 +11,18 @@ RREF iref 0 100meg
 CREF iref 0 2p
 
 * test-frame phases through 50 Ohm with 1 ns edges, frame 0 from t = 0. The overrange frame
-* follows code 15 and keeps the ctia out of reset until its cycle 55, which a source in series
-* with the periodic reset gives: it adds vdd over the frame's usual reset and takes vdd off
-* from cycle 55, its edges on those of the periodic reset so the sum does not glitch
+* follows code 15 and keeps the ctia out of reset until its cycle overrange_reset, which a source
+* in series with the periodic reset gives: it adds vdd over the frame's usual reset and takes vdd
+* off from that cycle, its edges on those of the periodic reset so the sum does not glitch. The
+* frame after it clamps from cycle 0, which a second source adds to the periodic clamp
 .param over={overrange_frame*frame_cycles*cycle}
 VRESETSHIFT reset_source reset_pulse PWL(0 0 {over} 0 {over+edge} {vdd} {over+release_cycle*cycle} {vdd}
 + {over+release_cycle*cycle+edge} 0 {over+overrange_reset*cycle} 0 {over+overrange_reset*cycle+edge} {-vdd}
 + {over+frame_cycles*cycle} {-vdd} {over+frame_cycles*cycle+edge} 0)
 VRESET reset_pulse 0 PULSE(0 {vdd} {release_cycle*cycle} {edge} {edge} {(frame_cycles-release_cycle)*cycle-edge} {frame_cycles*cycle})
-VCLAMP clamp_source 0 PULSE(0 {vdd} {clamp_start*cycle} {edge} {edge} {(clamp_end-clamp_start)*cycle-edge} {frame_cycles*cycle})
+VCLAMPSHIFT clamp_source clamp_pulse PWL(0 0 {over+frame_cycles*cycle} 0 {over+frame_cycles*cycle+edge} {vdd}
++ {over+(frame_cycles+clamp_start)*cycle} {vdd} {over+(frame_cycles+clamp_start)*cycle+edge} 0)
+VCLAMP clamp_pulse 0 PULSE(0 {vdd} {clamp_start*cycle} {edge} {edge} {(clamp_end-clamp_start)*cycle-edge} {frame_cycles*cycle})
 VSAMPLE sample_source 0 PULSE({vdd} 0 {sample_end*cycle} {edge} {edge} {(frame_cycles-sample_end)*cycle-edge} {frame_cycles*cycle})
 VSTROBE strobe_source 0 PULSE(0 {vdd} {strobe_start*cycle} {edge} {edge} {(frame_cycles-strobe_start)*cycle-edge} {frame_cycles*cycle})
 VSTARTUP startup_source 0 PWL(0 {vdd} {frame_cycles*cycle} {vdd} {frame_cycles*cycle+edge} 0)
