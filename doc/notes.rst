@@ -157,7 +157,31 @@ Benches
 -------
 
 Model bench
-   The model's full-code step agreed with the whole channel within 0.64% at every corner on the first run, so no attempt on the figure failed. The remaining difference is the charge of the steering edges, which the model does not carry: the CTIA-only steps of model and transistors differ by -0.70% to +0.38%, and the chain gains by 0.07% or less. A 2 ns time step moves the transistor step by 0.03% at tt, and a dark frame after a full-code frame sits 0.38 mV higher (0.13% of the step), a memory the model does not have. The first tests of the parameter arithmetic compared Cint and currents in farads and amperes with ``pytest.approx``, whose default absolute tolerance of 1e-12 let a planted 3% error in Cint pass. They now compare in fF and nA, and each of seven planted errors in the arithmetic fails at least one test.
+   The model's full-code step agreed with the whole channel within 0.64% at every corner on the first run. A 2 ns time step moves the transistor step by 0.03% at tt, and a dark frame after a full-code frame sits 0.38 mV higher (0.13% of the step), a memory the model does not have. The first tests of the parameter arithmetic compared Cint and currents in farads and amperes with ``pytest.approx``, whose default absolute tolerance of 1e-12 let a planted 3% error in Cint pass. They now compare in fF and nA, and each of seven planted errors in the arithmetic fails at least one test.
+
+Model staircase without the charge of the steering edges
+   model_inl read 0.0001 LSB against 0.22 to 0.27 LSB on the transistors, because the model carried no charge from the steering edges, so the row repeated dac_inl. The bench now runs the 16 codes on transistors as the sequencer gives them and holds the model's levels to them code by code (``levels_lsb``, in the transistors' end-point LSB). The model as it was read 0.31 LSB at tt at the CTIA output. The attempts, on the extracted DAC, read at tt unless a corner is named:
+
+   These attempts were run before the anti-blooming clamp was added to the CTIA.
+
+   1. Edge charges of each cell alone from the DAC into a source at the dump level, and the charge that each steered node keeps when IN sits above that level from a second run with the source 10 mV higher (51 to 201 fF): 0.24 LSB at code 15 at the CTIA output. The steered nodes keep about half of that in the channel (half the capacitance reads 0.07 LSB), and at the default reltol of 1e-3 the edge charges moved by up to 0.3 fC between 1 ns and 2 ns time steps. A 0 V source between the DAC and IN, tried as a direct reading of the charge, rang by 4.9 uA from one time step to the next under trapezoidal integration.
+   2. Edge charges of each cell alone taken in the channel itself, from the CTIA output's move against a dark frame over the effective Cint, and the steered capacitance from each cell over a 16 nA background bench current (32 to 124 fF), with the rise of IN per ampere from the bench-current frame (205 kOhm): 0.078 LSB at the CTIA output, growing with the number of cells. Backgrounds of 24 and 32 nA read 0.089 and 0.097 LSB.
+   3. The charge that cells switched together add in the DAC run, with the DAC run at reltol 1e-5 (1 ns and 2 ns steps then agree within 0.03 fC). Taken from all five cells at once as a product of the cell currents it read 0.030 LSB at tt but 0.11 LSB at ss_cold, where cells 0 and 1 together add 0.22 fC and the product gives 0.006 fC. Pairs show that only neighbouring cells interact (0.22, 0.17, 0.12 and 0.05 fC at ss_cold from cells 0 and 1 to cells 3 and 4, the other pairs within 0.01 fC), so the model carries the ten pair charges: 0.033 (tt), 0.080 (ss_hot), 0.068 (ss_cold), 0.010 (ff_cold) and 0.026 LSB (ff_hot).
+   4. At ss the model sat 0.3 to 0.7 mV above the transistors at every code. The chain run drives the row follower from an ideal source, and the real CTIA output leaves the held level a different offset. The chain's offset now comes from the dark frame of the CTIA run, where the whole channel runs without injection, and its gain and curvature from the chain run: 0.032 (tt), 0.039 (ss_hot), 0.023 (ss_cold), 0.024 (ff_cold) and 0.039 LSB (ff_hot).
+
+   The background still overstates the steered nodes' loss, by about 10% at tt and 25% at ss (a scale fitted to the transistors' staircase, not used in the model), and the top codes at ss are left up to 0.08 LSB short of charge at the CTIA output before the offset of attempt 4. A model whose pair charges came from the channel run itself (cells alone and in pairs, no background and no DAC run) read 0.024 to 0.040 LSB over the five corners, no better, and its pairs with cell 0 are codes 1, 2, 4 and 8 of the staircase it is judged against, so it was set aside.
+
+Anti-blooming clamp bent the CTIA's transfer
+   With the anti-blooming clamp in the CTIA the model bench read 0.061 LSB at tt and 0.159 LSB at ss_hot (``levels_lsb``), against 0.032 and 0.039 before, with the model's parameters taken as before. For the same charge the CTIA moved up to 3.0 mV further at code 15 at ss_hot than without the clamp, more with every code, which points to the clamp's channel forming as the output nears it (not traced further). A quadratic transfer through the moves at 16 and 32 nA of bench current read 0.073 LSB at the CTIA output at ss_hot, because the bend is sharper near the bottom. The model now carries the transfer piecewise through the moves at 8, 16, 24 and 32 nA, and the cells' charges are taken through the same transfer. The follower chain gained a cubic term from its five points, which brought the chain's answer to the transistors' CTIA moves at ss_cold from 0.021 LSB to 0.006 LSB off below code 15. Code 15 itself sits 0.01 to 0.04 LSB lower on the transistors than the chain gives for its move, at every corner. The sequencer starts full-code injection again on the clock edge that opens the code-15 frame's sample, and the charge of those start edges most likely reaches H before the sample switch is open. The model does not carry it.
+
+DAC run fell back to a transient operating point
+   At ss_cold, with reltol at 1e-5, the operating point of the DAC run failed every stepping and ngspice started from a transient operating point, so the cells carried 3 to 10% off their dc currents through the run. The pair charges read -8.0 to -0.05 fC and ``levels_lsb`` 3.8 LSB. The operating point now runs at the default reltol, and only the transient at 1e-5. The bench fails on a transient operating point in any of its logs, and when a cell's current late in its window of the DAC run is more than 1% off its dc current.
+
+Comparator decisions depend on the frames before
+   On a ramp falling 1 mV a frame through the threshold, with the test-mode strobe every 6.4 us, the comparator first trips at 0.267 to 0.333 V over the five corners (0.287 V at tt). Below that its decisions alternate over a band of 2 to 19 mV before it trips at every frame. The band at tt moved from 2 to 14 mV between 50 ns and 20 ns time steps, and with a strobe every 100 ns the decisions alternated over about 5 mV. The model takes the level of the first trip after frames that did not trip and prints the band (``trip_band_mv``) without using it. On the bench's transistor run the code-15 frame's CTIA output sits 22 mV above that level at the strobe at ss_cold (0.302 against 0.280 V), the least of the five corners, and the overrange frame 68 to 91 mV below it.
+
+Code-0 frame after the overrange frame
+   The model carries no memory of the overrange frame. While the sequencer reset the overrange frame from its cycle 55 and clamped the next frame from cycle 8, the code-0 frame after it read 0.19 (ss_cold) to 0.94 LSB (ff_hot) off the first code-0 frame of the bench's transistor run, and the model 0.19 to 0.95 LSB off the transistors there. With the reset right after the strobe (cycle 51) and the next frame clamped from cycle 0, the transistors' frame lies within 0.034 LSB of the first code-0 frame and the model within 0.012 to 0.045 LSB of the transistors (``recovery_lsb``, not part of ``levels_lsb``).
 
 Two planted faults missing from the configuration
    A scripted edit of ``signoff/channel.toml`` that was to add the faults ``dac_cell_model`` and ``code_restart`` matched no text and changed nothing, and a whole sign-off run on a clean clone reported 2 of 2 faults caught. The entries were added, and the next run caught all four.
@@ -312,6 +336,6 @@ Run times
 
 With the overrange cells the channel bench runs 122.9 us (codes 0 to 15, the overrange frame and code 0 again), 1 min 40 s to 2 min of wall time at tt on a lightly loaded machine. The overrange bench (78 us, one channel with its sequencer) takes 2.5 to 4 min a corner, about 2 s of simulation time a microsecond, against 0.8 s for test frames, because the frames at 60 and 100 times full scale slew and force. The trip bench takes 36 to 70 s a sample. In a whole ``signoff run signoff/channel.toml`` on 23 December with all eight cores busy, the rows took 1622 s, and the two-channel detector bench and the power-up bench did not finish in 20 minutes at a corner, where they had taken about 4 and 8 minutes before the overrange cells, so both now have 40 minutes. In the ``.ci/run`` of a clean clone with an empty HOME started at 05:00 UTC on 23 December (8 cores, with two other simulations running beside it), build, flow and tests took about 4 minutes and the rows of ``signoff run signoff/channel.toml`` 2335 s, every one of the 39 passed; the planted faults were still running 45 minutes after the start, so the whole run takes more than 45 minutes, over the 30-minute aim. The longest single runs are the power-up bench at ss_cold and the two-channel detector bench, and the 30 samples of the trip bench.
 
-One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes about 21 s a corner (four decks of 2 to 4 s and the model in Icarus), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
+One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes 3.5 to 7 minutes a corner (``signoff sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 23 December 2026, with a load average near 8 on the 8 cores from other work: at tt the DAC's cells 8 s, the cells alone and in pairs at reltol 1e-5 193 s, the CTIA run 89 s, the trip run 26 s, the chain run 22 s and the transistor run of the test frames 92 s, 7 min 11 s in all, and 5 min 28 s to 6 min 14 s at the other corners; an earlier run of the same decks at ff_hot on a lighter machine took 3 min 26 s), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
 
 A whole ``signoff run signoff/channel.toml`` took 626 s for the rows and 76 s for the four planted faults, and ``signoff run signoff/injection_dac.toml`` under a minute. The whole of ``.ci/run`` on a clean clone with an empty HOME (build, flow, tests and both sign-off runs) took 15 minutes 0 s of wall time and 54 minutes 29 s of CPU on 8 cores on 22 December 2026, against a budget of 30 minutes. Both configurations ended in SIGNOFF PASS.
