@@ -77,25 +77,25 @@ def measure(record, photo_time, photo_current):
     for index, multiple in enumerate(SCHEDULE):
         by_multiple.setdefault(multiple, []).append(index)
 
+    missed = sum(flags[index] != 1 for multiple in MUST_FLAG for index in by_multiple[multiple])
+    false = sum(flags[index] != 0 for multiple in MUST_NOT_FLAG for index in by_multiple[multiple])
+    figures = {"missed_flags": missed, "false_flags": false}
+
     dark = frames[REFERENCE_DARK]["level"]
     full = frames[by_multiple[1][0]]["level"]
     lsb = (dark - full) / CODES
-    if lsb <= 0:
-        raise OverrangeError(f"the full-scale frame holds {full:.4g} V, not below the dark frame's {dark:.4g} V")
+    if lsb > 0:
+        def beyond(multiple):
+            return (full - frames[by_multiple[multiple][0]]["level"]) / lsb
 
-    def beyond(multiple):
-        return (full - frames[by_multiple[multiple][0]]["level"]) / lsb
-
-    missed = sum(flags[index] != 1 for multiple in MUST_FLAG for index in by_multiple[multiple])
-    false = sum(flags[index] != 0 for multiple in MUST_NOT_FLAG for index in by_multiple[multiple])
-    figures = {
-        "missed_flags": missed,
-        "false_flags": false,
-        "margin_lsb": min(beyond(multiple) for multiple in BEYOND),
-        "margin_1p1_lsb": beyond(1.1),
-        "recovery_lsb": abs(frames[LAST_DARK]["level"] - dark) / lsb,
-        "lsb_mv": lsb * 1e3,
-    }
+        figures["margin_lsb"] = min(beyond(multiple) for multiple in BEYOND)
+        figures["margin_1p1_lsb"] = beyond(1.1)
+        figures["recovery_lsb"] = abs(frames[LAST_DARK]["level"] - dark) / lsb
+        figures["lsb_mv"] = lsb * 1e3
+    else:
+        # the flags stand without the levels; the rows judged in LSB get no value, and so fail
+        print(f"overrange_post: the full-scale frame holds {full:.4g} V, not below the dark frame's {dark:.4g} V;"
+              " no figure in LSB is printed", file=sys.stderr)
     for multiple in RISE_MULTIPLES:
         frame = frames[by_multiple[multiple][0]]
         moment = frame["rise"] - STROBE_LEAD

@@ -144,11 +144,24 @@ def test_wrong_schedule_fails():
         measure(currents=currents)
 
 
-def test_full_scale_above_dark_fails():
+def test_full_scale_above_dark_leaves_the_lsb_figures_out():
     levels = nominal_levels()
     levels[overrange_post.SCHEDULE.index(1)] = DARK + LSB
-    with pytest.raises(overrange_post.OverrangeError, match="full-scale"):
-        measure(levels=levels)
+    figures = measure(levels=levels)
+    assert figures["missed_flags"] == 0
+    for name in ("margin_lsb", "margin_1p1_lsb", "recovery_lsb", "lsb_mv"):
+        assert name not in figures
+
+
+def test_inverted_comparator_counts_every_flag():
+    # every valid frame flags and reads the forced level, every overrange frame reads unflagged
+    flags = [1 - flag for flag in nominal_flags()]
+    levels = [FORCED if flag else level for flag, level in zip(flags, nominal_levels())]
+    figures = measure(levels=levels, flags=flags)
+    assert figures["missed_flags"] == 3
+    # dark twice, half scale, full scale, and the closing dark frame
+    assert figures["false_flags"] == 5
+    assert "margin_lsb" not in figures
 
 
 def test_too_few_frames_fail():
