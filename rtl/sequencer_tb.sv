@@ -161,6 +161,7 @@ module sequencer_tb;
     outputs_t   full, short;
     real        out_level;
     logic       frame_flag;
+    logic       ovr_flag;
 
     sequencer_builds #(
         .BENCH_STARTUP_FRAMES  (BENCH_STARTUP_FRAMES),
@@ -183,7 +184,9 @@ module sequencer_tb;
         .photocurrent(0.0),
         .ctia_out    (),
         .out         (out_level),
-        .frame       (frame_flag)
+        .frame       (frame_flag),
+        .strobe      (full.strobe),
+        .ovr         (ovr_flag)
     );
 
     // failure log
@@ -306,19 +309,23 @@ module sequencer_tb;
 
         if (cycle_index == 16 && full.inject[0] === 1'b1) observed_code[frame_index] = full.inject[4:1];
 
-        // held OUT, read while the flag is high
+        // held OUT and OVR, read while the flag is high
         if (test_now && frame_flag === 1'b1) begin
+            if (ovr_flag !== overrange_now)
+                fail($sformatf("%s: OVR %b in %s", where, ovr_flag, overrange_now ? "an overrange frame" : "a code frame"));
             if (flag_cycles == 0) level = out_level;
             else if (out_level != level) fail($sformatf("%s: held OUT moved from %.6f to %.6f V", where, level, out_level));
             flag_cycles++;
         end
 
-        // The model has no overrange detector, so the level of the overrange
-        // frame is not judged.
+        // The overrange frame holds the model's forced level.
         if (cycle_index == CYCLES - 1 && test_now) begin
             if (flag_cycles == 0) begin
                 fail($sformatf("frame %0d: the flag never rose in a test frame", frame_index));
             end else if (overrange_now) begin
+                if (level != channel.FORCED_LEVEL)
+                    fail($sformatf("frame %0d, overrange frame: held OUT %.6f V, expected the forced %.6f V", frame_index,
+                                   level, channel.FORCED_LEVEL));
                 overrange_checked++;
             end else begin
                 real level_wanted;
