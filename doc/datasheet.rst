@@ -215,7 +215,7 @@ Above full scale the CTIA saturates, and three parts keep a saturated frame from
    * - Comparator (``circuit/overrange.spice``)
      - A PMOS-input latch that compares CTIA_OUT with VOVR on the rise of STROBE (cycle 40 in detector mode, 50 in test mode), holds its decision while STROBE is high and clears at the frame start. It draws no static current.
    * - Forced level
-     - When the comparator trips, FORCE pulls the buffer's P stage and OUT to 0 V, closes the clamp switch so X and H sit at the clamp level, and OVR rises. OUT reads 0 V for the rest of the frame, and OVR is high through the frame flag.
+     - When the comparator trips, FORCE pulls the buffer's P stage and OUT to 0 V, closes the clamp switch so X and H sit at the clamp level, lifts the column through a small NMOS follower so it has settled before the next frame's clamp opens, and OVR rises. OUT reads 0 V for the rest of the frame, and OVR is high through the frame flag.
 
 A frame between full scale and saturation at the strobe is not flagged, and reads beyond full scale by itself, compressed. Every frame at 1.5, 2, 10, 60 and 100 times full scale reads at least one LSB beyond the full-scale frame (row ``overrange_margin_lsb``), frames at 10 times full scale and above always raise OVR (row ``missed_flags``), and dark, half-scale and full-scale frames never do (row ``false_flags``). The held levels of the overrange bench (schematic, DAC extracted, detector attached; OVR marks a raised flag):
 
@@ -266,12 +266,12 @@ The injection DAC with its bias mirror is drawn and its area comes from its layo
 Real-number model
 -----------------
 
-``model/channel_model.sv`` models the channel for the chip's simulations. It takes the sequencer's outputs, the code bits and a photocurrent as a ``real``, and gives CTIA_OUT and the held OUT level as ``real`` and the frame flag. The CTIA output falls by the input charge over the effective Cint from its level after the reset release, and is clipped at the OTA's output floor, so the model folds back above full scale, though not at the transistors' levels. The CDS takes the move from the clamp opening to the sample opening, and the follower chain carries it to OUT with its gain and offset.
+``model/channel_model.sv`` models the channel for the chip's simulations. It takes the sequencer's outputs with the strobe, the code bits and a photocurrent as a ``real``, and gives CTIA_OUT and the held OUT level as ``real``, the frame flag and OVR. The CTIA output moves from its level after the reset release by the CTIA's transfer of the input charge, carried piecewise through the moves measured at four bench currents, because the anti-blooming clamp bends the transfer as the output nears it. The clamp holds the output where it carries the input current, linear in the log of that current between two measured points, and the excess charge leaves through it. Each DAC cell adds the net charge of its steering edges when it is steered back to the dump, less the charge its steered node keeps while IN sits above the virtual ground, and each pair of neighbouring cells steered in together adds the charge of their coupling. At the rise of the strobe the comparator sets OVR when the CTIA output lies below its measured trip level; while OVR is high OUT sits at the forced level and the clamp is closed. The CDS takes the move from the clamp opening to the sample opening, and the follower chain carries it to OUT as a cubic in that move.
 
-The model bench (``signoff run``, bench ``model``) measures the parameters at each corner from block runs: the current of each DAC cell from the DAC with its bias, the reset level, release step and effective Cint from the CTIA with its real load integrating a known bench current, and the chain gain and offset from the row follower and CDS driven from a bench source. The effective Cint is the charge over the output move from the clamp opening to the sample opening, so it holds the loss from finite loop gain and the settling left at the sample. The bench then runs the model in Icarus with those parameters and compares its full-code CDS output step with its own transistor run of the whole channel at full code, with bench-driven phases:
+The model bench (``signoff run``, bench ``model``) measures every parameter at each corner from block runs: the current of each DAC cell and the charge of its edges and of each pair from the DAC into the CTIA, the reset level, release step and transfer from the CTIA with its real load integrating known bench currents, the clamp's levels at 64 nA and 3.2 uA, the comparator's first trip on a slow ramp, the forced level, and the chain's offset, gain, curvature and cubic term from the row follower and CDS. It then runs the model in Icarus with those parameters against its own transistor run of the whole channel (two dark frames, codes 0 to 15 as the sequencer gives them, the overrange frame and code 0 after it) and compares the full-code step (``model_agreement``), the 16 levels code by code (``model_levels_lsb``, at most 0.1 LSB) and the flags of every frame (``model_flags``):
 
 .. include:: generated/model.rst
 
-The model carries no charge from the steering edges of the DAC cells, so its staircase is straighter than the channel's (row ``model_inl`` reads the model's INL, and the channel bench the transistors'). The output floor is the plan's 0.2 V, not a measured figure, so the model folds back above full scale in the right direction but not at the transistors' levels. It has no anti-blooming level, comparator or forced level, so it must not be used to judge overrange frames, and the sequencer's testbench leaves the overrange frame's level out of its fit. Both stand in ``signoff/pending``.
+The model has no memory of earlier frames beyond the clamp: the comparator's decisions near its trip level depend on the frames before (``signoff/pending``), and the model takes the level of the first trip. The charge that the sequencer's start of full-code injection at the code-15 frame's sample puts on H is not carried, which leaves code 15 0.01 to 0.04 LSB lower on the transistors than in the model.
 
 The parameter defaults of ``model/channel_model.sv`` are nominal design values (2 nA a unit, Cint 200 fF, chain gain 0.6), which the sequencer's own testbench uses.

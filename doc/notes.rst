@@ -103,11 +103,20 @@ IN still rises at a hundred times full scale
 Forcing H moved the next dark frame
    FORCE first pulled H to ground. With the sample switch still closed, X followed, and the next frame's clamp had to return about a picocoulomb through the clamp buffer, while the collapse of the output sink kicked VBN by 8 mV and VPB recovered with a time constant near 28 us. The dark frame after any forced frame read 7 mV low at ss_hot (0.46 LSB). Leaving H alone instead read 9 mV high after a hundred times full scale, because X then overshot by up to 0.46 V when the reset lifted the column. FORCE now pulls only the p follower's output and OUT to ground and closes the clamp through a kit NOR with CLAMP, so X and H sit at the clamp level through the reset. The dark frame after a forced frame reads 2 mV low at ss_hot and 1 mV at tt.
 
+Column slow to recover after a forced frame
+   The overrange bench at the eight crossings (``signoff sim crossings/crossings.toml overrange``, schematic, 23 December) met every row but one: at ff, 1.98 V, 70 C with high passives the dark frame after a hundred times full scale read 10.9 mV high, 0.70 LSB. A run with the inner nodes written showed the column at fault. In the frames at 60 and 100 times full scale COL follows CTIA_OUT down to 0.54 V, and after the reset only the 2 uA column source lifts its 4 pF back (Csmp, Ccol and the wire, with X held by the clamp), at 0.5 V/us; the column was still 100 mV low at the end of the next reset and rose 15 mV between the clamp opening and the sample. VREF, 27 mV low after the DAC's output switches conducted while IN was above VDD, recovered over about 10 us. Two fixes were tried (overrange bench, schematic):
+
+   1. A PMOS pull-up from VDD to COL, on FORCE through a minimum inverter, while FORCE is high. The crossing read 0.25 LSB, but the sign-off corners got worse (tt 0.13, ss_hot 0.26 LSB against 0.07 and 0.14 before): the pull-up lifted COL above its level, and when FORCE fell at the frame start the clamp was open until cycle 8, so X followed COL down and the clamp then pulled that charge back through the clamp buffer, the failure of forcing H above.
+   2. An NMOS follower from VDD to COL with its gate on FORCE (0.42/1 um). It lifts COL to VDD less its body-raised threshold, below COL's dark level at every corner, and the column source takes the last few hundred millivolts before the frame ends, so COL never overshoots. The crossing reads 0.073 LSB, and the five sign-off corners 0.063 to 0.160 LSB (ss_hot).
+
 Code 0 after the overrange frame read off the staircase
    In test mode the CTIA of the overrange frame left saturation only at the next frame's reset, and with 1 us of reset the column was still rising when the clamp opened, so that code-0 frame read 3.4 LSB high at tt. The overrange frame now resets from cycle 55, after its sample opens, and it then still read 0.4 LSB high and put the channel INL at 0.53 LSB, because the column lifted X 0.27 V above the clamp level after FORCE fell at the frame start. The frame after an overrange frame now clamps from cycle 0, so X follows the column at the clamp level.
 
 Planted clamp fault and the recovery row
    With the clamp left out, the dark frame after a hundred times full scale reads within 0.06 LSB of the one before (tt and ss_hot, bench phases), because the forced frame already holds X at the clamp level, so overrange_recovery_lsb cannot see the fault. IN at ten times full scale reads it at once (1.75 V at tt), so the planted fault is aimed at input_rise.
+
+Leakage into IN and the clamp near full scale
+   No bench read the leakage into IN once the anti-blooming clamp was in. The leakage bench holds the CTIA in closed loop at the dark level and at the end of a 32 nA detector frame (3.5 us, release to sample) and reads the drift of the charge on Cint over 10 us against the ramp's own step, so Cint need not be known. At ff_hot it reads 8.7 pA at the dark level and 9.8 pA at full scale (schematic, DAC extracted, run of 23 December): without the stand-in for the reset switch's well 3.0 pA, and without the clamp 7.0 pA, so the clamp adds 2.8 pA there and the well estimate most of the rest. The kit's combined models have no n-well to substrate diode, so the substrate to deep n-well diode stands in, with about 72 um2 and 36 um of edge for the two devices' well, an estimate from their sizes; the row in_leakage holds the larger of the two points at ff_hot within 10 pA, the budget the plan states at ff and 70 C. At the slow corners the figure is another matter: the full-scale detector frame ends at 0.27 V at ss_cold and 0.36 V at ss_hot, near the trip level, where the clamp carries 1.03 nA and 0.61 nA (same run). That current flows only in the last part of a frame near full scale; the row detector_gain, which compares a 32 nA detector frame with the test staircase, read +0.38% at ss_cold in the last run of the detector bench, within its 2%.
 
 Detector common on a fixed level
    The noise and detector benches tied the detector's common to VREF_F through an ideal copy, which removed VREF_F's noise from the charge the reset freezes on the detector. On a fixed bench level the reset charge at ss_hot reads 995 e- in place of about 530 e-, the uncancelled residue 186 e- in place of 99 e-, and the noise estimate 437 e- in place of 407 e- (noise bench, schematic with the DAC extracted).

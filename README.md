@@ -84,7 +84,7 @@ The figures below come from one run of `signoff run signoff/channel.toml` on 23 
 | Sequencer power (sequencer_power) | recorded | 9.63 uW | tt | routed sequencer, simulated activity, same flow run |
 | Channel power with the sequencer's (goal power_with_sequencer_uw) | 90 uW or less | 85.6 uW | tt | sum of the two rows |
 
-The planted faults of the configuration are `reset_switch_tenth` (ctia_pm_reset), `dac_cell_three_units` (dac_inl, 0.79 LSB at every corner in the run above), `dac_cell_model` (model_inl), `code_restart` (sequencer_failures), `comparator_inputs_swapped` (missed_flags: every dark frame is forced, so the bench's full-scale level is not below its dark level and the post script refuses the record) and `clamp_left_out` (input_rise, 548 mV at tt and 552 mV at ss_hot in the run above). `unit_drain_contact` is caught by `signoff run signoff/injection_dac.toml`. The run above was stopped during its faults; the CI run judges all of them.
+The planted faults of the configuration are `reset_switch_tenth` (ctia_pm_reset), `dac_cell_three_units` (dac_inl, 0.79 LSB at every corner in the run above), `dac_cell_model` (model_inl), `code_restart` (sequencer_failures), `comparator_inputs_swapped` (missed_flags: 3 at tt and false_flags 5 in a run of the overrange bench alone on 23 December; every valid frame is forced and no frame beyond full scale is flagged, so the post script prints the flags and leaves out the figures in LSB) and `clamp_left_out` (input_rise, 548 mV at tt and 552 mV at ss_hot in the run above). `unit_drain_contact` is caught by `signoff run signoff/injection_dac.toml`. The run above was stopped during its faults; the CI run judges all of them.
 
 The conversion gain in test mode, the end-point slope of the staircase, is -8.91 MOhm at tt, -7.63 to -7.67 MOhm at ss and -10.44 to -10.51 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows after the specification's (the mismatch rows of the DAC, supply_noise, the detector, power-up and VREF_F rows and every overrange row) are the project's own.
 
@@ -100,7 +100,7 @@ Both plots come from the schematic with the DAC extracted, from the same run. `m
 
 ## Model, sequencer and flow
 
-`model/channel_model.sv` is the real-number model that the chip's simulations use. It takes the sequencer's outputs and a photocurrent and gives CTIA_OUT and the held OUT level as `real`, with the DAC cell currents, the effective Cint, the reset level and release step, and the follower chain's gain and offset as parameters. The model bench (`model/bench.py`, with its decks in `model/`) measures those parameters at each corner from block runs of the DAC, of the CTIA with its real load, and of the row follower with the CDS, runs the model in Icarus, and compares its full-code CDS step with its own transistor run of the whole channel with bench-driven phases.
+`model/channel_model.sv` is the real-number model that the chip's simulations use. It takes the sequencer's outputs with the strobe and a photocurrent and gives CTIA_OUT, the held OUT level, the frame flag and OVR, with the DAC cell currents and the charge of their steering edges, the CTIA's transfer bent by the anti-blooming clamp, the clamp's levels, the comparator's trip level, the forced level and the follower chain's cubic as parameters. The model bench (`model/bench.py`, with its decks in `model/`) measures those parameters at each corner from block runs, runs the model in Icarus, and compares its full-code step, its 16 test levels code by code and its flags with its own transistor run of the whole channel.
 
 The sequencer's self-checking testbench (`rtl/sequencer_tb.sv`, run by `rtl/bench.py`) checks every output bit of both modes cycle by cycle against its own reading of the frame timing, the code order and its wraps, the restarts at TEST_EN including short lows, the start-up and precharge lengths, and the model's staircase as the tester fits it. Its reset test asserts rst_n from high and from unknown, mid-frame in both modes, and counts every unknown output. The frame-rate and phase registers run from two of the kit's clock gates.
 
