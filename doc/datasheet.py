@@ -46,8 +46,9 @@ class DatasheetError(ValueError):
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$)")
 
 
-def read_figures(path):
-    """Every `name = number` line of a run's log; a later line wins."""
+def read_figures(path, required=True):
+    """Every `name = number` line of a run's log; a later line wins. A log with none fails unless
+    the caller reads others beside it."""
     try:
         with open(path) as handle:
             lines = handle.readlines()
@@ -61,19 +62,20 @@ def read_figures(path):
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}: {match.group(1)} is not finite")
             figures[match.group(1)] = value
-    if not figures:
+    if required and not figures:
         raise DatasheetError(f"{path}: no figure printed")
     return figures
 
 
 def bench_figures(run, bench, corner, names):
-    """The named figures of one bench run, from its post log and its deck's log."""
+    """The named figures of one bench run, from its post log and its deck's log; a deck whose
+    figures all come from its post script prints none in its own log."""
     folder = os.path.join(run, "spec", bench, corner)
     figures = {}
     for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, log)
         if os.path.exists(path):
-            figures.update(read_figures(path))
+            figures.update(read_figures(path, required=False))
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{folder}: {', '.join(missing)} not printed")

@@ -225,7 +225,7 @@ A frame between full scale and saturation at the strobe is not flagged, and read
 
 The dark frame after a frame at a hundred times full scale reads within 0.5 LSB of the dark frame before it (row ``overrange_recovery_lsb``). At ten times full scale IN stays within 50 mV of VREF_F (row ``input_rise``). At a hundred times full scale the CTIA's output slews too slowly to hold IN at the release, and IN reaches about 2 V for the first 0.6 us and then stays 0.33 to 0.36 V above VREF_F, where CTIA_OUT sits in the output stage's floor. The channel's own rows are met there, but a bank of columns that shares VREF_F must budget for it.
 
-The comparator's trip level lies 324 mV below the full-scale detector frame's CTIA output at the strobe and 68 mV above the clamp's level at full-scale current (tt, bench ``overrange_trip``). Both margins hold at mean less three standard deviations of 30 samples (rows ``trip_margin_full_scale`` and ``trip_margin_clamp``).
+The comparator's trip level lies on average 320 mV below the full-scale detector frame's CTIA output at the strobe and 71 mV above the clamp's level at full-scale current, and 287 mV and 49 mV at mean less three standard deviations (30 mismatch samples at tt, bench ``overrange_trip``, schematic, in the clean-clone CI run of 23 December 2026; rows ``trip_margin_full_scale`` and ``trip_margin_clamp``).
 
 Power-up
 --------

@@ -189,6 +189,8 @@ DAC run fell back to a transient operating point
 Comparator decisions depend on the frames before
    On a ramp falling 1 mV a frame through the threshold, with the test-mode strobe every 6.4 us, the comparator first trips at 0.267 to 0.333 V over the five corners (0.287 V at tt). Below that its decisions alternate over a band of 2 to 19 mV before it trips at every frame. The band at tt moved from 2 to 14 mV between 50 ns and 20 ns time steps, and with a strobe every 100 ns the decisions alternated over about 5 mV. The model takes the level of the first trip after frames that did not trip and prints the band (``trip_band_mv``) without using it. On the bench's transistor run the code-15 frame's CTIA output sits 22 mV above that level at the strobe at ss_cold (0.302 against 0.280 V), the least of the five corners, and the overrange frame 68 to 91 mV below it.
 
+   Three runs of the model bench's trip deck at tt (schematic, 30 strobes on the same ramp, 23 December) looked for the memory. With VOVR from the bias, the 1 pF VOVR capacitor moves by -4 to +12 mV around a strobe and is back within 1 mV before the next, and the decisions ran 0000 0000 0000 1001 1111 ..., a band of 2 mV. With VOVR from an ideal source the band grew to 14 mV (a low decision 12 mV below the threshold), and with 4 pF on VOVR it was the same as with the ideal source, so the kickback on VOVR is not the memory. With the time step held to 0.5 ns the band with the ideal source fell to 4 mV (1 mV above to 3 mV below the threshold), and with the bias's VOVR the comparator tripped at 6 and 5 mV above the threshold, then left the flag low down to 1 mV and tripped at every strobe below that. Part of the band is therefore the simulator's step through the latch's regeneration, and what is left is 4 to 5 mV; no circuit change was made.
+
 Code-0 frame after the overrange frame
    The model carries no memory of the overrange frame. While the sequencer reset the overrange frame from its cycle 55 and clamped the next frame from cycle 8, the code-0 frame after it read 0.19 (ss_cold) to 0.94 LSB (ff_hot) off the first code-0 frame of the bench's transistor run, and the model 0.19 to 0.95 LSB off the transistors there. With the reset right after the strobe (cycle 51) and the next frame clamped from cycle 0, the transistors' frame lies within 0.034 LSB of the first code-0 frame and the model within 0.012 to 0.045 LSB of the transistors (``recovery_lsb``, not part of ``levels_lsb``).
 
@@ -343,7 +345,7 @@ Centroids of the unit array
 Run times
 ---------
 
-With the overrange cells the channel bench runs 122.9 us (codes 0 to 15, the overrange frame and code 0 again), 1 min 40 s to 2 min of wall time at tt on a lightly loaded machine. The overrange bench (78 us, one channel with its sequencer) takes 2.5 to 4 min a corner, about 2 s of simulation time a microsecond, against 0.8 s for test frames, because the frames at 60 and 100 times full scale slew and force. The trip bench takes 36 to 70 s a sample. In a whole ``signoff run signoff/channel.toml`` on 23 December with all eight cores busy, the rows took 1622 s, and the two-channel detector bench and the power-up bench did not finish in 20 minutes at a corner, where they had taken about 4 and 8 minutes before the overrange cells, so both now have 40 minutes. In the ``.ci/run`` of a clean clone with an empty HOME started at 05:00 UTC on 23 December (8 cores, with two other simulations running beside it), build, flow and tests took about 4 minutes and the rows of ``signoff run signoff/channel.toml`` 2335 s, every one of the 39 passed; the planted faults were still running 45 minutes after the start, so the whole run takes more than 45 minutes, over the 30-minute aim. The longest single runs are the power-up bench at ss_cold and the two-channel detector bench, and the 30 samples of the trip bench.
+With the overrange cells the channel bench runs 122.9 us (codes 0 to 15, the overrange frame and code 0 again), 1 min 40 s to 2 min of wall time at tt on a lightly loaded machine. The overrange bench (78 us, one channel with its sequencer) takes 2.5 to 4 min a corner, about 2 s of simulation time a microsecond, against 0.8 s for test frames, because the frames at 60 and 100 times full scale slew and force. The trip bench takes 36 to 70 s a sample. In a whole ``signoff run signoff/channel.toml`` on 23 December with all eight cores busy, the rows took 1622 s, and the two-channel detector bench and the power-up bench did not finish in 20 minutes at a corner, where they had taken about 4 and 8 minutes before the overrange cells, so both now have 40 minutes. In the ``.ci/run`` of a clean clone with an empty HOME started at 05:00 UTC on 23 December (8 cores, with two other simulations running beside it) the rows of ``signoff run signoff/channel.toml`` took 2335 s. The next one, started at 07:43 UTC with the model's block runs, the leakage bench and the column lift, took 74 min 28 s of wall time in all on 8 cores, with one or two other simulations beside it for most of the run: the rows 2848 s, the six planted faults 1353 s and ``signoff run signoff/injection_dac.toml`` about 1.5 minutes; both configurations ended in SIGNOFF PASS. That is more than twice the 30-minute aim. The longest single runs are the power-up bench at ss_cold and the two-channel detector bench, and the 30 samples of the trip bench.
 
 One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes 3.5 to 7 minutes a corner (``signoff sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 23 December 2026, with a load average near 8 on the 8 cores from other work: at tt the DAC's cells 8 s, the cells alone and in pairs at reltol 1e-5 193 s, the CTIA run 89 s, the trip run 26 s, the chain run 22 s and the transistor run of the test frames 92 s, 7 min 11 s in all, and 5 min 28 s to 6 min 14 s at the other corners; an earlier run of the same decks at ff_hot on a lighter machine took 3 min 26 s), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
 

@@ -51,6 +51,12 @@ def test_missing_figure_fails():
         datasheet.bench_figures(CASES, "detector", "tt", ["level_dark_v"])
 
 
+def test_figures_from_the_post_log_alone():
+    # the deck's own log prints no figure, its post script prints them all
+    figures = datasheet.bench_figures(CASES, "overrange", "tt", ["missed_flags", "margin_lsb"])
+    assert figures == {"missed_flags": 0.0, "margin_lsb": pytest.approx(7.78215)}
+
+
 @pytest.mark.parametrize("entries", [
     [("tt", 0.2), ("ss_hot", 0.3)],
     [("ss_hot", 0.3), ("tt", 0.2)],

@@ -36,7 +36,7 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is rese
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/channel.toml` on 23 December 2026 (started 04:18 UTC, after `make build` and `make flow`), except where a row says otherwise. Every bench holds the injection DAC and simulates the netlist extracted from its layout, with `mult` on every merged device; the bias, CTIA, row follower, CDS, overrange comparator and kit drivers are schematics, with junction areas and estimated wire loads. Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds. In that run the two-channel detector bench and the power-up bench ran past their time limits under the full load of the run, and the flow bench read a flow older than the sequencer's last change, so those rows stand with the figure of the run named beside them; the CI run judges all of them.
+The figures below come from the `.ci/run` of a clean clone with an empty HOME, started at 07:43 UTC on 23 December 2026, with the circuits, benches and configuration as they stand here. Every bench holds the injection DAC and simulates the netlist extracted from its layout, with `mult` on every merged device; the bias, CTIA, row follower, CDS, overrange comparator and kit drivers are schematics, with junction areas and estimated wire loads. Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -53,42 +53,45 @@ The figures below come from one run of `signoff run signoff/channel.toml` on 23 
 | Phase margin in reset (ctia_pm_reset) | 60 deg or more | 67.6 deg | ff_cold | schematic, DAC extracted, every corner |
 | Phase margin in integration (ctia_pm_integrate) | 60 deg or more | 78.4 deg | ff_cold | schematic, DAC extracted, every corner |
 | Channel power (power) | 90 uW or less | 76.0 uW | tt | schematic, DAC extracted, one code order with its overrange frame |
-| Channel INL of 16 sampled levels (channel_tt) | 0.5 LSB or less | 0.239 LSB | tt | schematic, DAC extracted |
-| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.300 LSB | ff_hot | schematic, DAC extracted, every corner |
-| Detector-mode against test-mode gain (detector_gain) | within 2% | -0.38% at tt | tt | schematic, DAC extracted; one bench run at tt before the strobe was wired, 23 December |
-| Dark frame after ten times full scale (detector_recovery) | 0.5 LSB or less | 0.071 LSB at tt | tt | as above |
-| Held level at the flag's rise against late in the flag (detector_flag_settling) | 0.5 LSB or less | 0.246 LSB at tt | tt | as above |
+| Channel INL of 16 sampled levels (channel_tt) | 0.5 LSB or less | 0.238 LSB | tt | schematic, DAC extracted |
+| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.289 LSB | ff_hot | schematic, DAC extracted, every corner |
+| Detector-mode against test-mode gain (detector_gain) | within 2% | -1.28% | ff_hot | schematic, DAC extracted, every corner |
+| Dark frame after ten times full scale (detector_recovery) | 0.5 LSB or less | 0.176 LSB | ss_hot | schematic, DAC extracted, every corner |
+| Held level at the flag's rise against late in the flag (detector_flag_settling) | 0.5 LSB or less | 0.142 LSB | ff_cold | schematic, DAC extracted, every corner |
 | VREF_F filter corner (vref_filter_corner) | 1000 Hz or less | 34.9 Hz | ff_hot | schematic, every corner |
 | VREF_F offset from VREF (vref_f_offset) | within 100 uV | 20.3 uV | ss_cold | schematic, every corner |
-| Injection current after power-up (powerup_current) | within 1% | 0.062% | ss_cold | schematic, DAC extracted; one bench run before the strobe was wired, 23 December |
-| VREF_F after power-up (powerup_vref_f) | within 1% | 0.224% | ss_cold | as above |
-| Model against transistors, full-code CDS step (model_agreement) | within 3% | -0.71% | ff_cold | model against schematic, DAC extracted, every corner |
-| Model's staircase INL (model_inl) | 0.5 LSB or less | 0.0001 LSB | ss_hot | model, parameters from the block runs, every corner |
+| Injection current after power-up (powerup_current) | within 1% | 0.160% | ss_cold | schematic, DAC extracted |
+| VREF_F after power-up (powerup_vref_f) | within 1% | 0.347% | ss_cold | schematic, DAC extracted |
+| Leakage into IN at the dark level and at full scale (in_leakage) | 10 pA or less | 9.82 pA | ff_hot | schematic, DAC extracted, a stand-in diode for the reset switch's well |
+| Model against transistors, full-code CDS step (model_agreement) | within 3% | +0.32% | ss_cold | model against schematic, DAC extracted, every corner |
+| Model's staircase INL (model_inl) | 0.5 LSB or less | 0.286 LSB | ff_hot | model, parameters from the block runs, every corner |
+| Model's 16 test levels against the transistors', code by code (model_levels_lsb) | 0.1 LSB or less | 0.059 LSB | ss_cold | model against schematic, DAC extracted, every corner |
+| Frames whose OVR differs between model and transistors (model_flags) | 0 | 0 | every corner | model against schematic, DAC extracted |
 | Detector frames at 10, 60, 100 x full scale without OVR (missed_flags) | 0 | 0 | every corner | schematic, DAC extracted |
 | Dark, half and full-scale frames with OVR (false_flags) | 0 | 0 | every corner | schematic, DAC extracted |
 | Least distance beyond full scale at 1.5 to 100 x full scale (overrange_margin_lsb) | 1 LSB or more | 7.78 LSB | tt | schematic, DAC extracted, every corner |
-| Dark frame after 100 x full scale (overrange_recovery_lsb) | 0.5 LSB or less | 0.142 LSB | ss_hot | schematic, DAC extracted, every corner |
+| Dark frame after 100 x full scale (overrange_recovery_lsb) | 0.5 LSB or less | 0.160 LSB | ss_hot | schematic, DAC extracted, every corner |
 | IN against VREF_F at 10 x full scale (input_rise) | 50 mV or less | 10.9 mV | ff_hot | schematic, DAC extracted, every corner |
 | Test frames of codes 0 to 15 with OVR (test_false_flags) | 0 | 0 | every corner | schematic, DAC extracted |
 | Overrange test frame without OVR (test_missed_flags) | 0 | 0 | every corner | schematic, DAC extracted |
-| Code 0 after the overrange test frame (test_overrange_recovery_lsb) | 0.5 LSB or less | 0.044 LSB | ss_hot | schematic, DAC extracted, every corner |
-| Full-scale level at the strobe less trip level, mean less 3 sigma (trip_margin_full_scale) | 0 mV or more | 283 mV | tt, 30 samples | schematic, DAC extracted |
-| Trip level less clamp level at full scale, mean less 3 sigma (trip_margin_clamp) | 0 mV or more | 48 mV | tt, 30 samples | schematic, DAC extracted |
+| Code 0 after the overrange test frame (test_overrange_recovery_lsb) | 0.5 LSB or less | 0.045 LSB | ss_hot | schematic, DAC extracted, every corner |
+| Full-scale level at the strobe less trip level, mean less 3 sigma (trip_margin_full_scale) | 0 mV or more | 287 mV | tt, 30 samples | schematic, DAC extracted |
+| Trip level less clamp level at full scale, mean less 3 sigma (trip_margin_clamp) | 0 mV or more | 49 mV | tt, 30 samples | schematic, DAC extracted |
 | Sequencer bench failures (sequencer_failures) | 0 | 0 | | RTL in Icarus |
 | Test frames checked (sequencer_frames) | 16 or more | 185 | | RTL in Icarus |
 | Unknown outputs after reset (reset_unknowns) | 0 | 0 | | RTL in Icarus |
 | Outputs away from their reset values in reset (sequencer_reset_values) | 0 | 0 | | RTL in Icarus |
-| Routing violations (flow_route_violations) | 0 | 0 | | routed sequencer, `signoff sim signoff/channel.toml flow` after `make flow` of the final RTL, 23 December |
+| Routing violations (flow_route_violations) | 0 | 0 | | routed sequencer after `make flow` |
 | Setup slack with 5% derate (flow_setup_slack) | 0 ns or more | 9.38 ns | ss, 0 C | as above |
 | Hold slack with 5% derate (flow_hold_slack) | 0 ns or more | 0.130 ns | ff, 0 C | as above |
 | Sequencer power (sequencer_power) | recorded | 9.63 uW | tt | routed sequencer, simulated activity, same flow run |
 | Channel power with the sequencer's (goal power_with_sequencer_uw) | 90 uW or less | 85.6 uW | tt | sum of the two rows |
 
-The planted faults of the configuration are `reset_switch_tenth` (ctia_pm_reset), `dac_cell_three_units` (dac_inl, 0.79 LSB at every corner in the run above), `dac_cell_model` (model_inl), `code_restart` (sequencer_failures), `comparator_inputs_swapped` (missed_flags: 3 at tt and false_flags 5 in a run of the overrange bench alone on 23 December; every valid frame is forced and no frame beyond full scale is flagged, so the post script prints the flags and leaves out the figures in LSB) and `clamp_left_out` (input_rise, 548 mV at tt and 552 mV at ss_hot in the run above). `unit_drain_contact` is caught by `signoff run signoff/injection_dac.toml`. The run above was stopped during its faults; the CI run judges all of them.
+The planted faults of the configuration, each caught in the run above, are `reset_switch_tenth` (ctia_pm_reset, 45.4 deg at ss_cold), `dac_cell_three_units` (dac_inl, 0.79 LSB at every corner), `dac_cell_model` (model_inl, 0.83 to 0.85 LSB), `code_restart` (sequencer_failures), `comparator_inputs_swapped` (missed_flags, 3 at every corner: no frame beyond full scale is flagged and every valid frame is forced, so the post script prints the flags and leaves out the figures in LSB) and `clamp_left_out` (input_rise, 481 to 568 mV). `unit_drain_contact` is caught by `signoff run signoff/injection_dac.toml`.
 
-The conversion gain in test mode, the end-point slope of the staircase, is -8.91 MOhm at tt, -7.63 to -7.67 MOhm at ss and -10.44 to -10.51 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows after the specification's (the mismatch rows of the DAC, supply_noise, the detector, power-up and VREF_F rows and every overrange row) are the project's own.
+The conversion gain in test mode, the end-point slope of the staircase, is -8.89 MOhm at tt, -7.61 to -7.66 MOhm at ss and -10.29 to -10.39 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows after the specification's (the mismatch rows of the DAC, supply_noise, the detector, power-up and VREF_F rows and every overrange row) are the project's own.
 
-A frame beyond full scale never reads inside the valid range. The anti-blooming clamp holds a saturated CTIA where it carries the photocurrent, and a comparator strobed against VOVR at cycle 40 (detector mode) or 50 (test mode) forces OUT to 0 V and raises OVR through the frame flag. Frames at 1.5 times full scale and above read at least 7.8 LSB beyond the full-scale frame at every corner, and the dark frame after a hundred times full scale is within 0.15 LSB (overrange bench, same run). At a hundred times full scale IN still rises about 0.35 V above VREF_F, which `signoff/pending` lists.
+A frame beyond full scale never reads inside the valid range. The anti-blooming clamp holds a saturated CTIA where it carries the photocurrent, and a comparator strobed against VOVR at cycle 40 (detector mode) or 50 (test mode) forces OUT to 0 V and raises OVR through the frame flag. Frames at 1.5 times full scale and above read at least 7.8 LSB beyond the full-scale frame at every corner, and the dark frame after a hundred times full scale is within 0.16 LSB (overrange bench, same run). At a hundred times full scale IN still rises about 0.35 V above VREF_F, which `signoff/pending` lists.
 
 Every part of the specification is built and every binding row is met. The noise stretch goal of 300 e- is missed. `signoff/pending` lists that goal and the items outside the specification that are still open, each with its best figure. `make crossings` runs each block's shortest bench, the overrange bench included, at eight crossing corners outside CI and writes `doc/crossings.rst`.
 
