@@ -155,7 +155,7 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). The sequencer's outputs chang
 
 The CDS window runs from the clamp opening (cycle 15) to the sample opening, cycle 45 in detector mode. In test mode the charge is set by the 30 injection cycles, and the sample opens at cycle 54, so the CTIA settles for 8 cycles after the injection ends. The held output is valid while the frame flag is high. The output falls as the input charge rises.
 
-In test mode the frame after code 15 is the overrange test frame. All five cells inject in every cycle of it, after the 10 cycles of full code at the end of the code-15 frame, and the CTIA is not reset until cycle 55, so it reaches its anti-blooming level before the strobe at cycle 50 at every corner. Clamp, sample, frame and strobe keep their test-mode timing. The frame after the overrange frame clamps from cycle 0 to 14, so the column, still rising from saturation, carries X at the clamp level rather than past it.
+In test mode the frame after code 15 is the overrange test frame. All five cells inject in every cycle of it, after the 10 cycles of full code at the end of the code-15 frame, and the CTIA is not reset until cycle 51, right after the strobe, so it reaches its anti-blooming level before the strobe at cycle 50 at every corner. Clamp, sample, frame and strobe keep their test-mode timing. The frame after the overrange frame clamps from cycle 0 to 14, so the column, still rising from saturation, carries X at the clamp level rather than past it.
 
 Sequencer
 ---------

@@ -232,10 +232,10 @@ Review of the plan beyond the specification
    * - P3
      - At a hundred times full scale IN rose to 2.03 V, the DAC's switches conducted into DUMP, VREF rose and the next dark frame read 0.63 LSB off.
      - serious
-     - The anti-blooming clamp, and FORCE, which holds X at the clamp level through the reset. IN still rises to about 2 V during the release slew and stays 0.33 to 0.36 V high at a hundred times full scale, which stands in ``signoff/pending``.
-     - Rows ``overrange_recovery_lsb`` (dark after a hundred times full scale) and ``input_rise`` (IN at ten times full scale); the planted fault ``clamp_left_out`` fails ``input_rise``.
+     - The anti-blooming clamp, and FORCE, which holds X at the clamp level through the reset and lifts the column through an NMOS follower (without the lift the dark frame after a hundred times full scale read 0.70 LSB at ff, 1.98 V, 70 C with high passives). IN still rises to about 2 V during the release slew and stays 0.33 to 0.36 V high at a hundred times full scale, which stands in ``signoff/pending``.
+     - Rows ``overrange_recovery_lsb`` (dark after a hundred times full scale) and ``input_rise`` (IN at ten times full scale), also run at the eight crossings (design notes, Column slow to recover after a forced frame); the planted fault ``clamp_left_out`` fails ``input_rise``.
    * - P6
      - The overrange test frame, its place in the code order, the recovery of the code-0 frame after it, the strobe's kickback and a gain change at the frame start.
      - minor
-     - The overrange frame follows code 15, injects for the whole frame with no reset until cycle 55, after 10 cycles of full code late in the code-15 frame. The frame after it clamps from cycle 0. The strobe rises 4 cycles (test) and 5 cycles (detector) before the sample opens; its kickback on CTIA_OUT reads 0.1 mV at tt. The gain change belongs to the low-gain mode.
+     - The overrange frame follows code 15, injects for the whole frame with no reset until cycle 51, right after the strobe, after 10 cycles of full code late in the code-15 frame. The frame after it clamps from cycle 0. The strobe rises 4 cycles (test) and 5 cycles (detector) before the sample opens; its kickback on CTIA_OUT reads 0.1 mV at tt. The gain change belongs to the low-gain mode.
      - Sequencer bench, channel bench (``test_overrange_recovery_lsb``, ``channel``), overrange bench.

@@ -110,7 +110,7 @@ Column slow to recover after a forced frame
    2. An NMOS follower from VDD to COL with its gate on FORCE (0.42/1 um). It lifts COL to VDD less its body-raised threshold, below COL's dark level at every corner, and the column source takes the last few hundred millivolts before the frame ends, so COL never overshoots. The crossing reads 0.073 LSB, and the five sign-off corners 0.063 to 0.160 LSB (ss_hot).
 
 Code 0 after the overrange frame read off the staircase
-   In test mode the CTIA of the overrange frame left saturation only at the next frame's reset, and with 1 us of reset the column was still rising when the clamp opened, so that code-0 frame read 3.4 LSB high at tt. The overrange frame now resets from cycle 55, after its sample opens, and it then still read 0.4 LSB high and put the channel INL at 0.53 LSB, because the column lifted X 0.27 V above the clamp level after FORCE fell at the frame start. The frame after an overrange frame now clamps from cycle 0, so X follows the column at the clamp level.
+   In test mode the CTIA of the overrange frame left saturation only at the next frame's reset, and with 1 us of reset the column was still rising when the clamp opened, so that code-0 frame read 3.4 LSB high at tt. The overrange frame now resets from cycle 55, after its sample opens, and it then still read 0.4 LSB high and put the channel INL at 0.53 LSB, because the column lifted X 0.27 V above the clamp level after FORCE fell at the frame start. The frame after an overrange frame now clamps from cycle 0, so X follows the column at the clamp level. The overrange frame's reset later moved to cycle 51, right after the strobe (Code-0 frame after the overrange frame, under Benches).
 
 Planted clamp fault and the recovery row
    With the clamp left out, the dark frame after a hundred times full scale reads within 0.06 LSB of the one before (tt and ss_hot, bench phases), because the forced frame already holds X at the clamp level, so overrange_recovery_lsb cannot see the fault. IN at ten times full scale reads it at once (1.75 V at tt), so the planted fault is aimed at input_rise.
@@ -154,7 +154,7 @@ Restart missed in the last cycle of a frame
    With test_rise taken from the second and third synchroniser stages, a low of TEST_EN caught only at the edge that starts cycle 61 reaches the third stage in cycle 63. That cycle is the frame start, where the restart flip-flop is cleared, so the rise would have been lost and the code would have stepped on. The code decision at the frame start takes the rise directly as well as the held one. A low caught at any edge from one mode sample up to the edge before the next therefore still restarts the code at 0, as before the third stage was added. The sequencer bench puts a 20 ns low across that edge in a code-15 frame, and with the direct term removed it reads 1113 failures.
 
 Overrange frame held at the dark level in the model
-   ``model/channel_model.sv`` has no anti-blooming clamp and no overrange comparator. In the overrange frame its CTIA, which is not reset after the code-15 frame, reaches the 0.2 V floor before the clamp closes at cycle 8, so the CDS sees no step and the held OUT sits at the chain offset of 0.850 V, the dark level. This is the fold-back that the overrange detector is there to flag. The sequencer bench checks the overrange frame's phases cycle by cycle and that its held level stays put through the flag, but does not judge the level.
+   ``model/channel_model.sv`` has no anti-blooming clamp and no overrange comparator. In the overrange frame its CTIA, which is not reset after the code-15 frame, reaches the 0.2 V floor before the clamp closes at cycle 8, so the CDS sees no step and the held OUT sits at the chain offset of 0.850 V, the dark level. This is the fold-back that the overrange detector is there to flag. The sequencer bench checks the overrange frame's phases cycle by cycle and that its held level stays put through the flag, but does not judge the level. The model now carries the clamp, the comparator and the forced level, and the sequencer bench holds the overrange frame's OVR and its forced level.
 
 Decks with 12 sequencer outputs
    With the wrapper's vector at 13 bits, the channel, detector and power-up decks still listed 12 output nodes. ngspice ran on with a warning (``mismatched XSPICE/co-simulator output counts: 12/13``) and gave the listed nodes the most significant bits, so only the strobe was dropped, but the sign-off takes no value from a run that prints that warning, and the channel rows at tt read "not measured". Each deck now lists the 13 nodes in the wrapper's order, with dstrobe last and not bridged to any analog node.

@@ -23,7 +23,7 @@ The blocks are one SPICE subcircuit each in `circuit/`, with the reason for each
 
 ## Operation
 
-A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is reset in cycles 0 to 9, the clamp closes in cycles 8 to 14, the cells selected by the code inject in cycles 16 to 45 (exactly 3.0 us), the sample gate opens at cycle 54 and the frame flag marks the held output in cycles 56 to 63. The code steps 0 to 15, then comes the overrange test frame, in which the CTIA is not reset until cycle 55 and every cell injects in every cycle (with 10 more cycles of full code at the end of the code-15 frame, after its sample), so the CTIA saturates and the tester sees OVR rise in every channel; the code then starts again at 0, and that frame clamps from cycle 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge, so a low of one clock period plus the setup and hold of a flip-flop is always seen. The mode of each frame is TEST_EN, through the second stage of its synchroniser, at the edge that starts cycle 62 of the frame before, and a rise is taken from the second and a third stage. The comparator's STROBE rises at cycle 50 in test mode and 40 in detector mode and falls at the frame start, so OVR is valid with FRAME and clears at the next frame. In detector mode the CTIA is reset from cycle 46 to cycle 9, the clamp closes in cycles 8 to 14 and the sample opens at cycle 45, so the CDS window is the same 3.0 us. STARTUP (32 frames after reset) shorts the VREF_F filter, and PRECHARGE (12 frames) pulls the DAC unit gate line down from VDD. The output falls as the input charge rises.
+A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is reset in cycles 0 to 9, the clamp closes in cycles 8 to 14, the cells selected by the code inject in cycles 16 to 45 (exactly 3.0 us), the sample gate opens at cycle 54 and the frame flag marks the held output in cycles 56 to 63. The code steps 0 to 15, then comes the overrange test frame, in which the CTIA is not reset until cycle 51, right after the strobe, and every cell injects in every cycle (with 10 more cycles of full code at the end of the code-15 frame, after its sample), so the CTIA saturates and the tester sees OVR rise in every channel; the code then starts again at 0, and that frame clamps from cycle 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge, so a low of one clock period plus the setup and hold of a flip-flop is always seen. The mode of each frame is TEST_EN, through the second stage of its synchroniser, at the edge that starts cycle 62 of the frame before, and a rise is taken from the second and a third stage. The comparator's STROBE rises at cycle 50 in test mode and 40 in detector mode and falls at the frame start, so OVR is valid with FRAME and clears at the next frame. In detector mode the CTIA is reset from cycle 46 to cycle 9, the clamp closes in cycles 8 to 14 and the sample opens at cycle 45, so the CDS window is the same 3.0 us. STARTUP (32 frames after reset) shorts the VREF_F filter, and PRECHARGE (12 frames) pulls the DAC unit gate line down from VDD. The output falls as the input charge rises.
 
 | Port | Direction | Function |
 |---|---|---|
