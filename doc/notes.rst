@@ -100,6 +100,8 @@ Clamp at the photocurrent's own level
 IN still rises at a hundred times full scale
    The clamp holds only once CTIA_OUT is low, and at 3.2 uA the CTIA's 6 pF output slews at about 1.6 V/us against the 16 V/us that IN would need, so IN rises to 1.8 to 2.1 V during the first 0.6 us after the release at every corner. Once the clamp carries the photocurrent, CTIA_OUT sits in the output stage's floor, and IN stays 0.33 to 0.36 V above VREF_F at a hundred times and 0.14 to 0.15 V at sixty times full scale (overrange bench, schematic). At ten times full scale the loop stays closed and IN sits within 11 mV of VREF_F. The row input_rise holds the ten-times frame within 50 mV, and the hundred-times case stands in signoff/pending.
 
+   Two operating-point sweeps at ff_hot (schematic, 23 December) show where the loop gives up. With IN held at VREF_F the clamp carries 3.2 uA with CTIA_OUT at 0.06 V (4.3 uA at 0.05 V, 2.2 uA at 0.075 V). Without the clamp and with IN 0.3 V high, so that the input pair is fully steered, the OTA's output sinks 1.8 uA at 0.05 V, 3.5 uA at 0.075 V and at most 5.6 uA, because the output cascode and the sink stack are in triode there. The two curves cross near 0.065 V with about 2.9 uA, short of 3.2 uA, so IN rises until the clamp's drain takes the rest. A clamp that carries 3.2 uA higher up, or a sink stack with more current at 0.06 V, would close the loop; the first raises the leakage at full scale (the clamp's 2.8 pA of the 9.8 pA at ff_hot, 1.0 nA at ss_cold), the second the sink's gm and the noise, and neither was tried.
+
 Forcing H moved the next dark frame
    FORCE first pulled H to ground. With the sample switch still closed, X followed, and the next frame's clamp had to return about a picocoulomb through the clamp buffer, while the collapse of the output sink kicked VBN by 8 mV and VPB recovered with a time constant near 28 us. The dark frame after any forced frame read 7 mV low at ss_hot (0.46 LSB). Leaving H alone instead read 9 mV high after a hundred times full scale, because X then overshot by up to 0.46 V when the reset lifted the column. FORCE now pulls only the p follower's output and OUT to ground and closes the clamp through a kit NOR with CLAMP, so X and H sit at the clamp level through the reset. The dark frame after a forced frame reads 2 mV low at ss_hot and 1 mV at tt.
 
