@@ -53,10 +53,10 @@ Cw_force FORCE VSS 10f ; wire estimate
 * At sixty times full scale and more the column follows CTIA_OUT down to about 0.5 V, and the 2 uA
 * column source alone lifts its 4 pF back at 0.5 V/us, too slowly to settle before the next frame's
 * clamp opens. While FORCE is high, through the reset that ends the forced frame, an NMOS follower
-* lifts COL to about VDD less its threshold, below COL's dark level at every corner, and the column
-* source takes it the last few hundred millivolts before the frame ends. It never lifts COL above its
-* level, so the clamp that opens at the frame start sees no step on X.
-XMPU VDD FORCE COL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tens of uA while COL is low, off once COL nears VDD less its body-raised threshold
+* lifts COL to about VDD less its body-raised threshold, which by estimate (not read from a run) lies
+* below COL's dark level at every corner, and the column source takes it the rest of the way. A lift
+* above that level would step X when the clamp opens at the frame start.
+XMPU VDD FORCE COL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long and narrow: a strong lift while COL is low, off once COL nears VDD less its threshold
 XCOUT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=44 L=44 m=2 mult=2 ; 8 pF sets the buffer noise bandwidth
 Cw_out OUT VSS 50f ; wire estimate
 .ends cds

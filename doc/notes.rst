@@ -109,7 +109,7 @@ Column slow to recover after a forced frame
    The overrange bench at the eight crossings (``signoff sim crossings/crossings.toml overrange``, schematic, 23 December) met every row but one: at ff, 1.98 V, 70 C with high passives the dark frame after a hundred times full scale read 10.9 mV high, 0.70 LSB. A run with the inner nodes written showed the column at fault. In the frames at 60 and 100 times full scale COL follows CTIA_OUT down to 0.54 V, and after the reset only the 2 uA column source lifts its 4 pF back (Csmp, Ccol and the wire, with X held by the clamp), at 0.5 V/us; the column was still 100 mV low at the end of the next reset and rose 15 mV between the clamp opening and the sample. VREF, 27 mV low after the DAC's output switches conducted while IN was above VDD, recovered over about 10 us. Two fixes were tried (overrange bench, schematic):
 
    1. A PMOS pull-up from VDD to COL, on FORCE through a minimum inverter, while FORCE is high. The crossing read 0.25 LSB, but the sign-off corners got worse (tt 0.13, ss_hot 0.26 LSB against 0.07 and 0.14 before): the pull-up lifted COL above its level, and when FORCE fell at the frame start the clamp was open until cycle 8, so X followed COL down and the clamp then pulled that charge back through the clamp buffer, the failure of forcing H above.
-   2. An NMOS follower from VDD to COL with its gate on FORCE (0.42/1 um). It lifts COL to VDD less its body-raised threshold, below COL's dark level at every corner, and the column source takes the last few hundred millivolts before the frame ends, so COL never overshoots. The crossing reads 0.073 LSB, and the five sign-off corners 0.063 to 0.160 LSB (ss_hot).
+   2. An NMOS follower from VDD to COL with its gate on FORCE (0.42/1 um). It lifts COL towards VDD less its body-raised threshold, which by estimate lies below COL's dark level at every corner (the level was not read from a run), and the column source takes it the rest of the way, so COL should not overshoot. The crossing reads 0.073 LSB, and the five sign-off corners 0.063 to 0.160 LSB (ss_hot).
 
 Code 0 after the overrange frame read off the staircase
    In test mode the CTIA of the overrange frame left saturation only at the next frame's reset, and with 1 us of reset the column was still rising when the clamp opened, so that code-0 frame read 3.4 LSB high at tt. The overrange frame now resets from cycle 55, after its sample opens, and it then still read 0.4 LSB high and put the channel INL at 0.53 LSB, because the column lifted X 0.27 V above the clamp level after FORCE fell at the frame start. The frame after an overrange frame now clamps from cycle 0, so X follows the column at the clamp level. The overrange frame's reset later moved to cycle 51, right after the strobe (Code-0 frame after the overrange frame, under Benches).
@@ -347,7 +347,7 @@ Centroids of the unit array
 Run times
 ---------
 
-With the overrange cells the channel bench runs 122.9 us (codes 0 to 15, the overrange frame and code 0 again), 1 min 40 s to 2 min of wall time at tt on a lightly loaded machine. The overrange bench (78 us, one channel with its sequencer) takes 2.5 to 4 min a corner, about 2 s of simulation time a microsecond, against 0.8 s for test frames, because the frames at 60 and 100 times full scale slew and force. The trip bench takes 36 to 70 s a sample. In a whole ``signoff run signoff/channel.toml`` on 23 December with all eight cores busy, the rows took 1622 s, and the two-channel detector bench and the power-up bench did not finish in 20 minutes at a corner, where they had taken about 4 and 8 minutes before the overrange cells, so both now have 40 minutes. In the ``.ci/run`` of a clean clone with an empty HOME started at 05:00 UTC on 23 December (8 cores, with two other simulations running beside it) the rows of ``signoff run signoff/channel.toml`` took 2335 s. The next one, started at 07:43 UTC with the model's block runs, the leakage bench and the column lift, took 74 min 28 s of wall time in all on 8 cores, with one or two other simulations beside it for most of the run: the rows 2848 s, the six planted faults 1353 s and ``signoff run signoff/injection_dac.toml`` about 1.5 minutes; both configurations ended in SIGNOFF PASS. That is more than twice the 30-minute aim. The longest single runs are the power-up bench at ss_cold and the two-channel detector bench, and the 30 samples of the trip bench.
+With the overrange cells the channel bench runs 122.9 us (codes 0 to 15, the overrange frame and code 0 again), 1 min 40 s to 2 min of wall time at tt on a lightly loaded machine. The overrange bench (78 us, one channel with its sequencer) takes 2.5 to 4 min a corner, about 2 s of simulation time a microsecond, against 0.8 s for test frames, because the frames at 60 and 100 times full scale slew and force. The trip bench takes 36 to 70 s a sample. In a whole ``signoff run signoff/channel.toml`` on 23 December with all eight cores busy, the rows took 1622 s, and the two-channel detector bench and the power-up bench did not finish in 20 minutes at a corner, where they had taken about 4 and 8 minutes before the overrange cells, so both now have 40 minutes. In the ``.ci/run`` of a clean clone with an empty HOME started at 05:00 UTC on 23 December (8 cores, with two other simulations running beside it) the rows of ``signoff run signoff/channel.toml`` took 2335 s. The next one, started at 07:43 UTC with the model's block runs, the leakage bench and the column lift, took 74 min 28 s of wall time in all on 8 cores, with one or two other simulations beside it for most of the run: the rows 2848 s, the six planted faults 1353 s and ``signoff run signoff/injection_dac.toml`` about 1.5 minutes; both configurations ended in SIGNOFF PASS. The run of 09:09 UTC, on an otherwise idle machine and with only documents changed, took 59 min 11 s (rows 2008 s, faults 1277 s, 273 min of CPU), again SIGNOFF PASS. Both are far over the 30-minute aim. The two runs, on the same circuits, agree in every row but the model bench's, which read model_agreement +0.32% and model_levels_lsb 0.059 LSB in the first and +0.35% and 0.063 LSB in the second (ss_cold in both); the cause was not traced. The longest single runs are the power-up bench at ss_cold and the two-channel detector bench, and the 30 samples of the trip bench.
 
 One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes 3.5 to 7 minutes a corner (``signoff sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 23 December 2026, with a load average near 8 on the 8 cores from other work: at tt the DAC's cells 8 s, the cells alone and in pairs at reltol 1e-5 193 s, the CTIA run 89 s, the trip run 26 s, the chain run 22 s and the transistor run of the test frames 92 s, 7 min 11 s in all, and 5 min 28 s to 6 min 14 s at the other corners; an earlier run of the same decks at ff_hot on a lighter machine took 3 min 26 s), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
 

@@ -36,7 +36,7 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is rese
 
 ## Results
 
-The figures below come from the `.ci/run` of a clean clone with an empty HOME, started at 07:43 UTC on 23 December 2026, with the circuits, benches and configuration as they stand here. Every bench holds the injection DAC and simulates the netlist extracted from its layout, with `mult` on every merged device; the bias, CTIA, row follower, CDS, overrange comparator and kit drivers are schematics, with junction areas and estimated wire loads. Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds.
+The figures below come from the `.ci/run` of a clean clone with an empty HOME, started at 09:09 UTC on 23 December 2026, with the circuits and benches as they stand here (only comments and row descriptions have changed since). An earlier run of the same circuits at 07:43 UTC gave the same figures except the model bench's: model_agreement +0.32% and model_levels_lsb 0.059 LSB, where this run reads +0.35% and 0.063 LSB, so the model bench is not repeatable to the last few hundredths of an LSB. Every bench holds the injection DAC and simulates the netlist extracted from its layout, with `mult` on every merged device; the bias, CTIA, row follower, CDS, overrange comparator and kit drivers are schematics, with junction areas and estimated wire loads. Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -63,9 +63,9 @@ The figures below come from the `.ci/run` of a clean clone with an empty HOME, s
 | Injection current after power-up (powerup_current) | within 1% | 0.160% | ss_cold | schematic, DAC extracted |
 | VREF_F after power-up (powerup_vref_f) | within 1% | 0.347% | ss_cold | schematic, DAC extracted |
 | Leakage into IN at the dark level and at full scale (in_leakage) | 10 pA or less | 9.82 pA | ff_hot | schematic, DAC extracted, a stand-in diode for the reset switch's well |
-| Model against transistors, full-code CDS step (model_agreement) | within 3% | +0.32% | ss_cold | model against schematic, DAC extracted, every corner |
+| Model against transistors, full-code CDS step (model_agreement) | within 3% | +0.35% | ss_cold | model against schematic, DAC extracted, every corner |
 | Model's staircase INL (model_inl) | 0.5 LSB or less | 0.286 LSB | ff_hot | model, parameters from the block runs, every corner |
-| Model's 16 test levels against the transistors', code by code (model_levels_lsb) | 0.1 LSB or less | 0.059 LSB | ss_cold | model against schematic, DAC extracted, every corner |
+| Model's 16 test levels against the transistors', code by code (model_levels_lsb) | 0.1 LSB or less | 0.063 LSB | ss_cold | model against schematic, DAC extracted, every corner |
 | Frames whose OVR differs between model and transistors (model_flags) | 0 | 0 | every corner | model against schematic, DAC extracted |
 | Detector frames at 10, 60, 100 x full scale without OVR (missed_flags) | 0 | 0 | every corner | schematic, DAC extracted |
 | Dark, half and full-scale frames with OVR (false_flags) | 0 | 0 | every corner | schematic, DAC extracted |
