@@ -3,11 +3,16 @@ detector-mode frames of a channel with its detector against the test staircase o
 
 VDD vdd 0 {vdd}
 
-* bench clock and control, 1 ns edges through 50 Ohm
+* bench control, 1 ns edges through 50 Ohm
 * test_en falls in frame 16, so frames 1 to 16 are test frames (codes 0 to 15) and frames 17 to 23 detector frames
-VCLK clk_source 0 PULSE(0 {vdd} 20n 1n 1n 49n 100n)
-RCLK clk_source clk 50
-CCLK clk 0 5f
+* bench clock: a digital oscillator at 10 MHz that rises 5.7 ns into every cycle after the first. An
+* analog clock source's edges each restart the time step, which cost a run three times the time
+* points of the circuit's own activity. The sequencer's outputs follow each edge by the cosim's
+* delay of 15 ns, at 20.7 ns into each cycle as with the analog clock, and since that delay is longer
+* than the largest time step the cosim never needs a step cut back to before its own time
+VCLKRATE clk_rate 0 1
+ACLK clk_rate dclk clock
+.model clock d_osc cntl_array=[0 2] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=159.48 rise_delay=1p fall_delay=1p
 VRST rst_source 0 PWL(0 0 0.5u 0 0.501u {vdd})
 RRST rst_source rst_n 50
 CRST rst_n 0 5f
@@ -17,8 +22,8 @@ CTEST test_en 0 5f
 
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim_bench.vvp"] delay=10p
-ABRIDGE_IN [clk rst_n test_en] [dclk drst_n dtest_en] bridge_in
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim_bench.vvp"] delay=15n
+ABRIDGE_IN [rst_n test_en] [drst_n dtest_en] bridge_in
 ASEQ [dclk drst_n dtest_en] [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe dstrobe] sequencer
 ABRIDGE_OUT [dreset_n dclamp dsample drow dstartup dprecharge dinj4 dinj3 dinj2 dinj1 dinj0 dframe dstrobe] [reset_n clamp sample row startup precharge inj4 inj3 inj2 inj1 inj0 frame_in strobe] bridge_out
 

@@ -164,6 +164,11 @@ Decks with 12 sequencer outputs
 Channel bench reads the overrange frame as a second code 15
    The channel bench runs 116.5 us, so its last test frame was the wrap to code 0 after code 15. With the overrange frame in its place, the injection lines read code 15 in both of the last two test frames, and ``signoff sim signoff/channel.toml channel --corner tt`` stops in its post script (``codes of the last 16 test frames [1, 2, ..., 15, 15]: missing [0], repeated [15]``), so the rows power, channel_tt and channel give no value. The deck must run one frame longer so that its 16 measured frames still hold the wrap, the post script must leave out the overrange frame (its injection lines are high from the frame start), and the power window, which ends with that frame, must be chosen again, since the CTIA saturates there. None of this is done yet, so those three rows fail until it is.
 
+Clock edges set the time step of the co-simulated benches
+   At tt the channel bench took 8,671 time points for its first 20 us, 36 a cycle in the quiet cycles, and 26 of those sat within 5 ns of the two clock edges. Each corner of the 1 ns analog clock source is a breakpoint, after which ngspice restarts at a tenth of its step and doubles it back up to 10 ns, whether or not the sequencer's outputs change. The four co-simulated benches (channel, detector, overrange and power-up) now clock the sequencer from a digital oscillator (d_osc at 10 MHz), which costs the analog side no time point, and the same 20 us took 3,153. A first cut with the oscillator's edge at 20.5 ns and the cosim's delay of 10 ps failed with ``time reversal`` in the Icarus shim: d_cosim advances Icarus only after a step has been accepted, and when Icarus then answers earlier than the step's end by more than the delay, it cuts the step back to that time, and a rejected retry of that shorter step can land before it. The oscillator now rises 5.7 ns into each cycle, and the cosim's delay is 15 ns, longer than any time step (the power-up bench's largest step is held to 10 ns), so Icarus always answers within the delay and no step is cut back. The sequencer's outputs change 20.7 ns into each cycle as before. The bench inputs RST_N and TEST_EN change 0.5 ns into a cycle, before the oscillator's edge, so every edge samples them as before. Each run alone on an idle machine (``signoff sim signoff/channel.toml BENCH --corner C``, 23 December): channel at tt 149 s against 353 s in the last CI, overrange at tt 92 s against 186 s, detector at tt 388 s against 973 s, power-up at ss_cold 586 s against 1525 s. Their figures moved by less than their own run-to-run spread: channel INL 0.2385 against 0.2382 LSB, detector_gain -0.467 against -0.445%, overrange_recovery_lsb 0.102 against 0.097 LSB, powerup_current 0.124 against 0.160%.
+
+   The model bench's edge run stays at a step of 2 ns: at 10 ns and 4 ns its check that each cell carries its dc current late in the window failed (2.069 and 1.986 nA against 2.016 nA at tt).
+
 Benches
 -------
 
