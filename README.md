@@ -123,7 +123,7 @@ The second installs the Python packages and passes the tests:
 
     make test
 
-`make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing, and `make signoff` runs the whole sign-off, the flow included. CI (`.ci/run`) builds everything, runs the flow and the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing, and `make signoff` runs the whole sign-off, the flow included. CI (`.ci/run`) builds everything, runs the flow and the tests, runs `signoff run` on each configuration in `signoff/` side by side, prints each log once its run ends, and prints `signoff/pending`.
 
 ## Documents
 
