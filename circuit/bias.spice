@@ -134,7 +134,7 @@ Xvcncap VCN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=2 mult=2 ; 4 pF
 * A follower and a sink, both on VBN and in weak inversion, set VOVR where the anti-blooming
 * clamp would carry 1/3000 of its current at VBN, a few thermal voltages above its level at full
 * scale, so the threshold tracks the clamp over process and temperature and loads nothing else.
-Xovrfollow VDD VBN VOVR VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; three times the clamp
+Xovrfollow VDD VBN VOVR VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; ten times the clamp
 Xovrsink1 VOVR VBN ovrsink1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit of a tenth of the vbn unit, twenty in series carry 10 nA
 Xovrsink2 ovrsink1 VBN ovrsink2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xovrsink3 ovrsink2 VBN ovrsink3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -38,10 +38,13 @@ Xresetp reset RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 Xresetn reset RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * anti-blooming clamp
-* On VBN the clamp is a copy of the bias's sink stack, so it carries 10 uA at a source of 0 V and
+* On VBN the clamp is a copy of the bias's sink stack, so it carries 3 uA at a source of 0 V and
 * about 1 decade less for every 60 to 70 mV above that. A saturating CTIA output stops where the
-* clamp takes the photocurrent (about 0.05 V at 3.2 uA, 0.17 V at 32 nA), and the loop stays closed.
-Xab IN VBN OUT VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; a hundred vbn units, femtoamps at the lowest valid output
+* clamp takes the photocurrent, and up to ten times full scale the loop stays closed. A stronger
+* clamp would hold more, but at ss, 1.62 V, 0 C with low passives the code-15 frame ends within a
+* decade of the clamp's ten-times level, and a clamp of three times this width took enough of its
+* charge to put the staircase's INL at 0.85 LSB.
+Xab IN VBN OUT VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; thirty vbn units
 
 * load
 Xload OUT VSS sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25 m=8 mult=8 ; 6 pF sets the noise bandwidth with the tail gm

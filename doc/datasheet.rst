@@ -141,7 +141,7 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). The sequencer's outputs chang
      - 16 to 45, and all cells 54 to 63 in the code-15 frame
      - never
    * - strobe
-     - 50 to 63
+     - 40 to 63
      - 40 to 63
    * - sample
      - 0 to 53
@@ -155,7 +155,7 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). The sequencer's outputs chang
 
 The CDS window runs from the clamp opening (cycle 15) to the sample opening, cycle 45 in detector mode. In test mode the charge is set by the 30 injection cycles, and the sample opens at cycle 54, so the CTIA settles for 8 cycles after the injection ends. The held output is valid while the frame flag is high. The output falls as the input charge rises.
 
-In test mode the frame after code 15 is the overrange test frame. All five cells inject in every cycle of it, after the 10 cycles of full code at the end of the code-15 frame, and the CTIA is not reset until cycle 51, right after the strobe, so it reaches its anti-blooming level before the strobe at cycle 50 at every corner. Clamp, sample, frame and strobe keep their test-mode timing. The frame after the overrange frame clamps from cycle 0 to 14, so the column, still rising from saturation, carries X at the clamp level rather than past it.
+In test mode the frame after code 15 is the overrange test frame. All five cells inject in every cycle of it, after the 10 cycles of full code at the end of the code-15 frame, and the CTIA is not reset until cycle 51, after the strobe, so it reaches its anti-blooming level before the strobe at cycle 40 at every corner. Clamp, sample, frame and strobe keep their test-mode timing. The frame after the overrange frame clamps from cycle 0 to 14, so the column, still rising from saturation, carries X at the clamp level rather than past it.
 
 Sequencer
 ---------
@@ -213,7 +213,7 @@ Above full scale the CTIA saturates, and three parts keep a saturated frame from
    * - Threshold VOVR
      - Made in the bias from a follower and a sink on VBN, at the clamp's level for a current 3000 times below its full current: 0.26 to 0.32 V over the corners. It draws nothing from VREF_F.
    * - Comparator (``circuit/overrange.spice``)
-     - A PMOS-input latch that compares CTIA_OUT with VOVR on the rise of STROBE (cycle 40 in detector mode, 50 in test mode), holds its decision while STROBE is high and clears at the frame start. It draws no static current.
+     - A PMOS-input latch that compares CTIA_OUT with VOVR on the rise of STROBE (cycle 40 in both modes), holds its decision while STROBE is high and clears at the frame start. It draws no static current.
    * - Forced level
      - When the comparator trips, FORCE pulls the buffer's P stage and OUT to 0 V, closes the clamp switch so X and H sit at the clamp level, lifts the column through a small NMOS follower so it has settled before the next frame's clamp opens, and OVR rises. OUT reads 0 V for the rest of the frame, and OVR is high through the frame flag.
 

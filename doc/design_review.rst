@@ -237,5 +237,5 @@ Review of the plan beyond the specification
    * - P6
      - The overrange test frame, its place in the code order, the recovery of the code-0 frame after it, the strobe's kickback and a gain change at the frame start.
      - minor
-     - The overrange frame follows code 15, injects for the whole frame with no reset until cycle 51, right after the strobe, after 10 cycles of full code late in the code-15 frame. The frame after it clamps from cycle 0. The strobe rises 4 cycles (test) and 5 cycles (detector) before the sample opens; its kickback on CTIA_OUT reads 0.1 mV at tt. The gain change belongs to the low-gain mode.
+     - The overrange frame follows code 15, injects for the whole frame with no reset until cycle 51, after the strobe, after 10 cycles of full code late in the code-15 frame. The frame after it clamps from cycle 0. The strobe rises 14 cycles (test) and 5 cycles (detector) before the sample opens; its kickback on CTIA_OUT reads 0.1 mV at tt. The gain change belongs to the low-gain mode.
      - Sequencer bench, channel bench (``test_overrange_recovery_lsb``, ``channel``), overrange bench.

@@ -102,6 +102,16 @@ IN still rises at a hundred times full scale
 
    Two operating-point sweeps at ff_hot (schematic, 23 December) show where the loop gives up. With IN held at VREF_F the clamp carries 3.2 uA with CTIA_OUT at 0.06 V (4.3 uA at 0.05 V, 2.2 uA at 0.075 V). Without the clamp and with IN 0.3 V high, so that the input pair is fully steered, the OTA's output sinks 1.8 uA at 0.05 V, 3.5 uA at 0.075 V and at most 5.6 uA, because the output cascode and the sink stack are in triode there. The two curves cross near 0.065 V with about 2.9 uA, short of 3.2 uA, so IN rises until the clamp's drain takes the rest. A clamp that carries 3.2 uA higher up, or a sink stack with more current at 0.06 V, would close the loop; the first raises the leakage at full scale (the clamp's 2.8 pA of the 9.8 pA at ff_hot, 1.0 nA at ss_cold), the second the sink's gm and the noise, and neither was tried.
 
+Valid test frames flagged at the slow low-supply crossings
+   ``make crossings`` with the channel bench in its list (23 December, schematic, DAC extracted) found the test staircase broken at ss, 1.62 V, 0 C with low passives and at sf, 1.62 V, 70 C with low passives. Codes 14 and 15 (and code 15 at sf) tripped the comparator and read as forced frames, so the channel's INL read 8.03 and 9.35 LSB, and detector_gain, which compares the detector frames with that staircase, -61% and -65%. The overrange bench at the same crossings met every row, because a detector frame is strobed at cycle 40 with 25 of its 30 cycles of charge, while a test frame was strobed at cycle 50 with all of it. Four attempts were run (channel bench at ss, 1.62 V, 0 C with low passives unless stated):
+
+   1. The test-mode strobe moved to cycle 40, as in detector mode. No frame is flagged, but the top codes crowd together (steps of 14 and 7 mV from code 13, against about 20 mV) and the INL reads 0.85 LSB, at sf 0.499 LSB. Without the clamp the same run reads 0.32 LSB, so the clamp takes a large part of the code-15 charge. There the frame ends about 0.15 V above ground, within one decade of the clamp's level at ten times full scale.
+   2. With the clamp at a tenth of its width the INL reads 0.36 LSB, but IN departs from VREF_F by 107 to 217 mV at ten times full scale (overrange bench at that crossing, tt and ff, 1.98 V, 70 C with high passives), against the row input_rise's 50 mV.
+   3. At half its width the INL reads 0.501 LSB, and IN rises 366 mV at a hundred times full scale.
+   4. At 0.3 of its width (w=3, m=2) the INL reads 0.42 LSB, and at ten times full scale IN stays within 5.8 to 13.8 mV at the five sign-off corners, that crossing and ff, 1.98 V, 70 C with high passives. At a hundred times full scale IN now rises 0.55 to 1.15 V above VREF_F (overrange bench, sign-off corners), against 0.33 to 0.36 V with the first clamp, so it goes above VDD at ss_cold. The flags, the margin and the recovery rows still hold there, and the leakage into IN falls to 7.9 pA at ff_hot.
+
+   The strobe at cycle 40 in both modes and the clamp at 0.3 are kept. The follower that sets VOVR is unchanged, so VOVR keeps its level and now lies 140 mV above the clamp's level at 64 nA and 263 mV above it at 3.2 uA at ss_cold (model bench, clamp 0.139 and 0.016 V, trip 0.279 V). The clamp levels and the figures at a hundred times full scale in the two entries above were read with the first clamp. With these changes the sign-off corners read (one run each, schematic, DAC extracted): channel INL 0.21 to 0.27 LSB, detector_gain -0.27% at ss_cold, model_levels_lsb 0.033 LSB at ss_cold, overrange_recovery_lsb at most 0.144 LSB, in_leakage 7.91 pA.
+
 Forcing H moved the next dark frame
    FORCE first pulled H to ground. With the sample switch still closed, X followed, and the next frame's clamp had to return about a picocoulomb through the clamp buffer, while the collapse of the output sink kicked VBN by 8 mV and VPB recovered with a time constant near 28 us. The dark frame after any forced frame read 7 mV low at ss_hot (0.46 LSB). Leaving H alone instead read 9 mV high after a hundred times full scale, because X then overshot by up to 0.46 V when the reset lifted the column. FORCE now pulls only the p follower's output and OUT to ground and closes the clamp through a kit NOR with CLAMP, so X and H sit at the clamp level through the reset. The dark frame after a forced frame reads 2 mV low at ss_hot and 1 mV at tt.
 

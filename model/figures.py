@@ -26,7 +26,7 @@ class FrameTiming:
     clamp_end: int = 15
     inject_start: int = 16
     inject_end: int = 46
-    strobe_start: int = 50
+    strobe_start: int = 40
     sample_end: int = 54
     late_inject: int = 54
     overrange_reset: int = 51

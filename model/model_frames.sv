@@ -62,7 +62,7 @@ module model_frames #(
     parameter int  INJECT_END         = 46,
     parameter int  SAMPLE_END         = 54,
     parameter int  READ_CYCLE         = 62,
-    parameter int  STROBE_START       = 50,
+    parameter int  STROBE_START       = 40,
     parameter int  LATE_INJECT        = 54,
     parameter int  OVERRANGE_RESET    = 51
 );

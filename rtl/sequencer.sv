@@ -143,7 +143,7 @@ module sequencer #(
     // phase decode for the coming cycle
     // The overrange frame keeps the CTIA out of reset and injects full code
     // from the end of the code-15 frame's sample, so the CTIA saturates before
-    // the strobe at every corner. Its reset starts at cycle 51, right after its
+    // the strobe at every corner. Its reset starts at cycle 51, after its
     // strobe. The column is still rising from saturation when the next
     // frame starts, so that frame clamps from cycle 0 and X follows the column
     // at the clamp level instead of overshooting it.
@@ -153,20 +153,22 @@ module sequencer #(
 
     assign late_inject = next_test_mode && next_code == 4'd15 && !next_overrange && next_cycle >= 6'd54;
 
+    // The strobe comes at cycle 40 in both modes, before a code-15 frame has
+    // its whole move, so a valid test frame stays clear of VOVR at the slow,
+    // low-supply corners with low passives.
     always_comb begin
-        in_clamp_window = (next_cycle >= 6'd8 || next_after_overrange) && next_cycle <= 6'd14;
+        in_clamp_window  = (next_cycle >= 6'd8 || next_after_overrange) && next_cycle <= 6'd14;
+        in_strobe_window = next_cycle >= 6'd40;
         if (next_test_mode) begin
             in_reset_window  = next_overrange ? next_cycle >= 6'd51 : next_cycle <= 6'd9;
             in_inject_window = next_cycle >= 6'd16 && next_cycle <= 6'd45 || late_inject || next_overrange;
             in_sample_window = next_cycle <= 6'd53;
             in_frame_window  = next_cycle >= 6'd56;
-            in_strobe_window = next_cycle >= 6'd50;
         end else begin
             in_reset_window  = next_cycle <= 6'd9 || next_cycle >= 6'd46;
             in_inject_window = 1'b0;
             in_sample_window = next_cycle <= 6'd44;
             in_frame_window  = next_cycle >= 6'd47;
-            in_strobe_window = next_cycle >= 6'd40;
         end
     end
 

@@ -41,14 +41,14 @@ package sequencer_bench;
             value.sample       = in_window(cycle, 0, 53);
             value.inject       = 5'b11111;
             value.frame        = in_window(cycle, 56, 63);
-            value.strobe       = in_window(cycle, 50, 63);
+            value.strobe       = in_window(cycle, 40, 63);
         end else if (test) begin
             value.ctia_reset_n = !in_window(cycle, 0, 9);
             value.sample       = in_window(cycle, 0, 53);
             value.inject       = in_window(cycle, 16, 45) || code == 15 && in_window(cycle, 54, 63)
                                  ? {4'(code), 1'b1} : 5'd0;
             value.frame        = in_window(cycle, 56, 63);
-            value.strobe       = in_window(cycle, 50, 63);
+            value.strobe       = in_window(cycle, 40, 63);
         end else begin
             value.ctia_reset_n = !(in_window(cycle, 0, 9) || in_window(cycle, 46, 63));
             value.sample       = in_window(cycle, 0, 44);

@@ -91,7 +91,7 @@ The planted faults of the configuration, each caught in the run above, are `rese
 
 The conversion gain in test mode, the end-point slope of the staircase, is -8.89 MOhm at tt, -7.61 to -7.66 MOhm at ss and -10.29 to -10.39 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows after the specification's (the mismatch rows of the DAC, supply_noise, the detector, power-up and VREF_F rows and every overrange row) are the project's own.
 
-A frame beyond full scale never reads inside the valid range. The anti-blooming clamp holds a saturated CTIA where it carries the photocurrent, and a comparator strobed against VOVR at cycle 40 (detector mode) or 50 (test mode) forces OUT to 0 V and raises OVR through the frame flag. Frames at 1.5 times full scale and above read at least 7.8 LSB beyond the full-scale frame at every corner, and the dark frame after a hundred times full scale is within 0.16 LSB (overrange bench, same run). At a hundred times full scale IN still rises about 0.35 V above VREF_F, which `signoff/pending` lists.
+A frame beyond full scale never reads inside the valid range. The anti-blooming clamp holds a saturated CTIA where it carries the photocurrent, and a comparator strobed against VOVR at cycle 40 forces OUT to 0 V and raises OVR through the frame flag. Frames at 1.5 times full scale and above read at least 7.8 LSB beyond the full-scale frame at every corner, and the dark frame after a hundred times full scale is within 0.16 LSB (overrange bench, same run). At a hundred times full scale IN still rises about 0.35 V above VREF_F, which `signoff/pending` lists.
 
 Every part of the specification is built and every binding row is met. The noise stretch goal of 300 e- is missed. `signoff/pending` lists that goal and the items outside the specification that are still open, each with its best figure. `make crossings` runs each block's shortest bench, the overrange bench included, at eight crossing corners outside CI and writes `doc/crossings.rst`.
 
