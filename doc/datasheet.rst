@@ -173,7 +173,7 @@ Each row below is a row of the specification or one of the project's own, with t
 
 .. include:: generated/rows.rst
 
-The noise stretch goal of 300 e- is not met. At a hundred times full scale IN rises about 0.35 V above VREF_F, which stands in ``signoff/pending``. Rows that are still open stand in ``signoff/pending`` with their best figure and their reason.
+The noise stretch goal of 300 e- is not met. At a hundred times full scale IN rises 0.55 to 1.15 V above VREF_F, which stands in ``signoff/pending``. Rows that are still open stand in ``signoff/pending`` with their best figure and their reason.
 
 Test mode and the production test
 ---------------------------------
@@ -209,7 +209,7 @@ Above full scale the CTIA saturates, and three parts keep a saturated frame from
    * - Part
      - Function
    * - Anti-blooming clamp
-     - An NMOS from IN to CTIA_OUT on VBN, a scaled copy of the bias's sink stack. It holds a saturated CTIA where it carries the photocurrent, about 0.2 V at 32 nA, 0.10 to 0.15 V at 320 nA and 0.05 to 0.07 V at 3.2 uA, and carries femtoamps at the lowest valid level.
+     - An NMOS from IN to CTIA_OUT on VBN, a scaled copy of the bias's sink stack. It holds a saturated CTIA where it carries the photocurrent (0.14 V at 64 nA and 0.02 V at 3.2 uA at ss_cold, model bench) and holds the loop closed up to ten times full scale. Its width is set so that it takes little of the code-15 frame's charge at ss, 1.62 V, 0 C with low passives, where that frame ends about 0.15 V above ground.
    * - Threshold VOVR
      - Made in the bias from a follower and a sink on VBN, at the clamp's level for a current 3000 times below its full current: 0.26 to 0.32 V over the corners. It draws nothing from VREF_F.
    * - Comparator (``circuit/overrange.spice``)
@@ -223,7 +223,7 @@ A frame between full scale and saturation at the strobe is not flagged, and read
 
 .. image:: transfer.png
 
-The dark frame after a frame at a hundred times full scale reads within 0.5 LSB of the dark frame before it (row ``overrange_recovery_lsb``). At ten times full scale IN stays within 50 mV of VREF_F (row ``input_rise``). At a hundred times full scale the CTIA's output slews too slowly to hold IN at the release, and IN reaches about 2 V for the first 0.6 us and then stays 0.33 to 0.36 V above VREF_F, where CTIA_OUT sits in the output stage's floor. The channel's own rows are met there, but a bank of columns that shares VREF_F must budget for it.
+The dark frame after a frame at a hundred times full scale reads within 0.5 LSB of the dark frame before it (row ``overrange_recovery_lsb``). At ten times full scale IN stays within 50 mV of VREF_F (row ``input_rise``). At a hundred times full scale the clamp carries about 3 uA at most, with CTIA_OUT at 0 V, so IN rises 0.55 to 1.15 V above VREF_F, above VDD at ss_cold. The channel's own rows are met there, but a bank of columns that shares VREF_F must budget for it.
 
 The comparator's trip level lies on average 320 mV below the full-scale detector frame's CTIA output at the strobe and 71 mV above the clamp's level at full-scale current, and 287 mV and 49 mV at mean less three standard deviations (30 mismatch samples at tt, bench ``overrange_trip``, schematic, in the clean-clone CI run of 23 December 2026; rows ``trip_margin_full_scale`` and ``trip_margin_clamp``).
 

@@ -227,12 +227,12 @@ Review of the plan beyond the specification
    * - P1
      - An overrange threshold at a fixed offset below VREF_F has no valid setting, because the full-scale detector frame at ff_cold falls further than a 44-cycle test frame at ss_hot.
      - serious
-     - Overrange is judged by saturation. The clamp's gate sits on VBN and VOVR is the clamp's own level at a 3000 times smaller current, 0.26 to 0.32 V over the corners, against 0.19 to 0.22 V for the clamp at full-scale current and 0.34 V or more for the full-scale detector frame at the strobe.
-     - Rows ``missed_flags``, ``false_flags`` (detector frames), ``test_false_flags`` and ``test_missed_flags`` (codes 0 to 15 and the overrange test frame), ``trip_margin_full_scale`` and ``trip_margin_clamp`` (30 samples at tt).
+     - Overrange is judged by saturation. The clamp's gate sits on VBN and VOVR is the clamp's own level at a 3000 times smaller current, 0.26 to 0.32 V over the corners. Both modes strobe at cycle 40, where a valid test frame has at most 25 of its 30 cycles of charge, because a test-mode strobe at cycle 50 flagged codes 14 and 15 at ss, 1.62 V, 0 C with low passives.
+     - Rows ``missed_flags``, ``false_flags`` (detector frames), ``test_false_flags`` and ``test_missed_flags`` (codes 0 to 15 and the overrange test frame), ``trip_margin_full_scale`` and ``trip_margin_clamp`` (30 samples at tt), and the channel and overrange benches at the eight crossings (``doc/crossings.rst``).
    * - P3
      - At a hundred times full scale IN rose to 2.03 V, the DAC's switches conducted into DUMP, VREF rose and the next dark frame read 0.63 LSB off.
      - serious
-     - The anti-blooming clamp, and FORCE, which holds X at the clamp level through the reset and lifts the column through an NMOS follower (without the lift the dark frame after a hundred times full scale read 0.70 LSB at ff, 1.98 V, 70 C with high passives). IN still rises to about 2 V during the release slew and stays 0.33 to 0.36 V high at a hundred times full scale, which stands in ``signoff/pending``.
+     - The anti-blooming clamp, and FORCE, which holds X at the clamp level through the reset and lifts the column through an NMOS follower (without the lift the dark frame after a hundred times full scale read 0.70 LSB at ff, 1.98 V, 70 C with high passives). The clamp is at 0.3 of its first width, so that it leaves the code-15 frame alone at ss, 1.62 V, 0 C with low passives (design notes, Valid test frames flagged at the slow low-supply crossings), and IN rises 0.55 to 1.15 V above VREF_F at a hundred times full scale, which stands in ``signoff/pending``.
      - Rows ``overrange_recovery_lsb`` (dark after a hundred times full scale) and ``input_rise`` (IN at ten times full scale), also run at the eight crossings (design notes, Column slow to recover after a forced frame); the planted fault ``clamp_left_out`` fails ``input_rise``.
    * - P6
      - The overrange test frame, its place in the code order, the recovery of the code-0 frame after it, the strobe's kickback and a gain change at the frame start.
