@@ -130,7 +130,7 @@ The second installs the Python packages and passes the tests:
 - `doc/datasheet.rst`: the channel's reference manual, with tables written by `doc/datasheet.py` from the last sign-off run.
 - `doc/design_review.rst`: the failing cases found in the plan, their fixes and the runs that cover them.
 - `doc/notes.rst`: the failures met while designing, with cause and fix, and the run times.
-- `doc/crossings.rst`: every figure of the block benches at the eight crossing corners, written by `crossings/run.py` (`make crossings`, outside CI, about 10 minutes on 8 cores).
+- `doc/crossings.rst`: every figure of the block benches at the eight crossing corners, written by `crossings/run.py` (`make crossings`, outside CI, 17.5 minutes with three corners at a time on two cores each, 23 December).
 
 ## Layout
 
