@@ -100,7 +100,14 @@ Clamp at the photocurrent's own level
 IN still rises at a hundred times full scale
    The clamp holds only once CTIA_OUT is low, and at 3.2 uA the CTIA's 6 pF output slews at about 1.6 V/us against the 16 V/us that IN would need, so IN rises to 1.8 to 2.1 V during the first 0.6 us after the release at every corner. Once the clamp carries the photocurrent, CTIA_OUT sits in the output stage's floor, and IN stays 0.33 to 0.36 V above VREF_F at a hundred times and 0.14 to 0.15 V at sixty times full scale (overrange bench, schematic). At ten times full scale the loop stays closed and IN sits within 11 mV of VREF_F. The row input_rise holds the ten-times frame within 50 mV, and the hundred-times case stands in signoff/pending.
 
-   Two operating-point sweeps at ff_hot (schematic, 23 December) show where the loop gives up. With IN held at VREF_F the clamp carries 3.2 uA with CTIA_OUT at 0.06 V (4.3 uA at 0.05 V, 2.2 uA at 0.075 V). Without the clamp and with IN 0.3 V high, so that the input pair is fully steered, the OTA's output sinks 1.8 uA at 0.05 V, 3.5 uA at 0.075 V and at most 5.6 uA, because the output cascode and the sink stack are in triode there. The two curves cross near 0.065 V with about 2.9 uA, short of 3.2 uA, so IN rises until the clamp's drain takes the rest. A clamp that carries 3.2 uA higher up, or a sink stack with more current at 0.06 V, would close the loop; the first raises the leakage at full scale (the clamp's 2.8 pA of the 9.8 pA at ff_hot, 1.0 nA at ss_cold), the second the sink's gm and the noise, and neither was tried.
+   Two operating-point sweeps at ff_hot (schematic, 23 December) show where the loop gives up. With IN held at VREF_F the clamp carries 3.2 uA with CTIA_OUT at 0.06 V (4.3 uA at 0.05 V, 2.2 uA at 0.075 V). Without the clamp and with IN 0.3 V high, so that the input pair is fully steered, the OTA's output sinks 1.8 uA at 0.05 V, 3.5 uA at 0.075 V and at most 5.6 uA, because the output cascode and the sink stack are in triode there. The two curves cross near 0.065 V with about 2.9 uA, short of 3.2 uA, so IN rises until the clamp's drain takes the rest. A clamp that carries 3.2 uA higher up, or a sink stack with more current at 0.06 V, would close the loop; the first raises the leakage at full scale (the clamp's 2.8 pA of the 9.8 pA at ff_hot, 1.0 nA at ss_cold), the second the sink's gm and the noise. The second was tried next (Low-voltage sink on the CTIA output).
+
+Low-voltage sink on the CTIA output
+   Operating points of the CTIA with IN held at VREF_F and OUT forced (ff_hot and ss_cold, schematic, DAC extracted) show that the folded output stage cannot keep its input pair balanced once OUT is below about 0.2 V, whatever it has to sink: at 0.06 V with the pair balanced it sources 3.7 uA at ff_hot, because the fold sink under IN's half is in triode and that half's current reaches OUT backwards through the output cascode. A clamp lifted 0.12 V, which keeps the stage in saturation, rang at about 3 MHz with no decay over 4 us after a step from 3.2 to 3.3 uA, so a fix must also damp the clamp loop. A clamp that carries 3.2 uA higher up was ruled out without a bench run, because set for 3.2 uA at 0.15 V it would carry about 70 nA where the full-scale detector frame ends at ss_cold.
+
+   One attempt was built with the first, full-width clamp. A copy of one PMOS load unit senses the mirror branch and holds a node BOOST at ground in every valid frame (0.6 to 0.7 uA against 0.33 uA from three VPB source units). When the mirror branch falls below about half its current, BOOST rises on a long diode (W=0.42, L=16) and a 1.4 pF capacitor, helped by a minimum follower from the mirror-side fold node while the pair is fully steered, and eight W=0.42, L=2 devices sink from OUT in strong-inversion triode (3.3 uA at 0.06 V, about 40 uS, which damps the clamp loop). Without the capacitor, or with the sink in weak inversion, the loop oscillated at 2 to 3 MHz, and without the follower IN still read 0.31 V high at the strobe. With it, IN at a hundred times full scale read 16.2 mV from VREF_F at tt, 13.8 mV at ss_cold and 19.9 mV at ff_hot (overrange bench, which met every row), in_leakage 9.84 pA, phase margins 68.4 and 79.5 deg at ss_cold, channel INL 0.240 LSB and power 77.7 uW at tt, noise 437.0 e- at ss_hot, detector_gain +0.39% at ss_cold, and trip margins 278 and 40 mV (30 samples at tt). IN still peaked 0.53 to 0.88 V high in the first 0.3 us after the release. The crossings, the model bench and the planted faults were not run with it.
+
+   It was not merged, because the clamp was then cut to 0.3 of its width (next entry). That clamp needs 3.2 uA at about 0.02 V, where the eight sink devices would carry roughly a third of it (an estimate from their conductance, not run), so the sink must be widened and judged again with the crossings.
 
 Valid test frames flagged at the slow low-supply crossings
    ``make crossings`` with the channel bench in its list (23 December, schematic, DAC extracted) found the test staircase broken at ss, 1.62 V, 0 C with low passives and at sf, 1.62 V, 70 C with low passives. Codes 14 and 15 (and code 15 at sf) tripped the comparator and read as forced frames, so the channel's INL read 8.03 and 9.35 LSB, and detector_gain, which compares the detector frames with that staircase, -61% and -65%. The overrange bench at the same crossings met every row, because a detector frame is strobed at cycle 40 with 25 of its 30 cycles of charge, while a test frame was strobed at cycle 50 with all of it. Four attempts were run (channel bench at ss, 1.62 V, 0 C with low passives unless stated):
