@@ -22,6 +22,7 @@ LAST_DARK = len(SCHEDULE) - 1
 # the detector-mode strobe comes 7 cycles before the frame flag rises
 STROBE_LEAD = 0.7e-6
 RISE_MULTIPLES = (10, 60, 100)
+PEAK_MULTIPLES = (100,)
 
 OverrangeError = records.RecordError
 
@@ -102,6 +103,11 @@ def measure(record, photo_time, photo_current):
         rise = np.interp(moment, record["time"], record["in"]) - np.interp(moment, record["time"], record["vref_f"])
         figures[f"input_rise_{multiple}_mv"] = abs(rise) * 1e3
     figures["input_rise_mv"] = figures["input_rise_10_mv"]
+    # the highest IN reaches above VREF_F from the frame's start to its flag, the slew after the release
+    for multiple in PEAK_MULTIPLES:
+        frame = frames[by_multiple[multiple][0]]
+        window = (record["time"] >= frame["start"]) & (record["time"] <= frame["rise"])
+        figures[f"input_peak_{multiple}_mv"] = float(np.max(record["in"][window] - record["vref_f"][window])) * 1e3
 
     names = {0: "dark_first", REFERENCE_DARK: "dark", LAST_DARK: "dark_after"}
     for index, multiple in enumerate(SCHEDULE):

@@ -173,7 +173,7 @@ Each row below is a row of the specification or one of the project's own, with t
 
 .. include:: generated/rows.rst
 
-The noise stretch goal of 300 e- is not met. At a hundred times full scale IN rises 0.55 to 1.15 V above VREF_F, which stands in ``signoff/pending``. Rows that are still open stand in ``signoff/pending`` with their best figure and their reason.
+The noise stretch goal of 300 e- is not met. Just after the release of a frame at a hundred times full scale IN peaks up to 0.90 V above VREF_F for about 0.3 us, which stands in ``signoff/pending``. Rows that are still open stand in ``signoff/pending`` with their best figure and their reason.
 
 Test mode and the production test
 ---------------------------------
@@ -209,7 +209,9 @@ Above full scale the CTIA saturates, and three parts keep a saturated frame from
    * - Part
      - Function
    * - Anti-blooming clamp
-     - An NMOS from IN to CTIA_OUT on VBN, a scaled copy of the bias's sink stack. It holds a saturated CTIA where it carries the photocurrent (0.14 V at 64 nA and 0.02 V at 3.2 uA at ss_cold, model bench) and holds the loop closed up to ten times full scale. Its width is set so that it takes little of the code-15 frame's charge at ss, 1.62 V, 0 C with low passives, where that frame ends about 0.15 V above ground.
+     - An NMOS from IN to CTIA_OUT on VBN, a scaled copy of the bias's sink stack. It holds a saturated CTIA where it carries the photocurrent and holds the loop closed on its own up to ten times full scale. Its width is set so that it takes little of the code-15 frame's charge at ss, 1.62 V, 0 C with low passives, where that frame ends about 0.15 V above ground. With its source at ground it carries only about 3 uA, so further up an overrange path takes over.
+   * - Overrange path
+     - A copy of the CTIA's PMOS load senses the mirror branch and holds BOOST at ground in every valid frame. When the input pair is steered far enough that the mirror branch falls below about half its current, BOOST rises, a second NMOS clamp from IN to CTIA_OUT on BOOST takes the photocurrent, and a triode sink on BOOST takes it from CTIA_OUT to ground. A 1.4 pF capacitor with 35 kohm in series and 0.34 pF beside it sets the path's speed and keeps it from oscillating. The saturated CTIA sits at 0.14 to 0.17 V at 64 nA and 0.03 V at 3.2 uA (model bench, every corner).
    * - Threshold VOVR
      - Made in the bias from a follower and a sink on VBN, at the clamp's level for a current 3000 times below its full current: 0.26 to 0.32 V over the corners. It draws nothing from VREF_F.
    * - Comparator (``circuit/overrange.spice``)
@@ -223,7 +225,7 @@ A frame between full scale and saturation at the strobe is not flagged, and read
 
 .. image:: transfer.png
 
-The dark frame after a frame at a hundred times full scale reads within 0.5 LSB of the dark frame before it (row ``overrange_recovery_lsb``). At ten times full scale IN stays within 50 mV of VREF_F (row ``input_rise``). At a hundred times full scale the clamp carries about 3 uA at most, with CTIA_OUT at 0 V, so IN rises 0.55 to 1.15 V above VREF_F, above VDD at ss_cold. The channel's own rows are met there, but a bank of columns that shares VREF_F must budget for it.
+The dark frame after a frame at a hundred times full scale reads within 0.5 LSB of the dark frame before it (row ``overrange_recovery_lsb``). At ten times full scale IN stays within 50 mV of VREF_F at the strobe (row ``input_rise``), and so it does at a hundred times full scale (row ``input_rise_100x``). Just after the release of a frame at a hundred times full scale, while CTIA_OUT slews down to the clamp at about 1.6 V/us, IN peaks 0.34 to 0.90 V above VREF_F for about 0.3 us, up to 1.75 V at ss_hot, above VDD (figure ``input_peak_100_mv`` of the overrange bench, schematic, sign-off run of 23 December 19:05 UTC; ``signoff/pending``). The channel's own rows are met there, but a bank of columns that shares VREF_F must budget for that peak.
 
 The comparator's trip level lies on average 320 mV below the full-scale detector frame's CTIA output at the strobe and 71 mV above the clamp's level at full-scale current, and 287 mV and 49 mV at mean less three standard deviations (30 mismatch samples at tt, bench ``overrange_trip``, schematic, in the clean-clone CI run of 23 December 2026; rows ``trip_margin_full_scale`` and ``trip_margin_clamp``).
 

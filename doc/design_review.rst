@@ -232,8 +232,8 @@ Review of the plan beyond the specification
    * - P3
      - At a hundred times full scale IN rose to 2.03 V, the DAC's switches conducted into DUMP, VREF rose and the next dark frame read 0.63 LSB off.
      - serious
-     - The anti-blooming clamp, and FORCE, which holds X at the clamp level through the reset and lifts the column through an NMOS follower (without the lift the dark frame after a hundred times full scale read 0.70 LSB at ff, 1.98 V, 70 C with high passives). The clamp is at 0.3 of its first width, so that it leaves the code-15 frame alone at ss, 1.62 V, 0 C with low passives (design notes, Valid test frames flagged at the slow low-supply crossings), and IN rises 0.55 to 1.15 V above VREF_F at a hundred times full scale, which stands in ``signoff/pending``.
-     - Rows ``overrange_recovery_lsb`` (dark after a hundred times full scale) and ``input_rise`` (IN at ten times full scale), also run at the eight crossings (design notes, Column slow to recover after a forced frame); the planted fault ``clamp_left_out`` fails ``input_rise``.
+     - The anti-blooming clamp, and FORCE, which holds X at the clamp level through the reset and lifts the column through an NMOS follower (without the lift the dark frame after a hundred times full scale read 0.70 LSB at ff, 1.98 V, 70 C with high passives). The clamp is at 0.3 of its first width, so that it leaves the code-15 frame alone at ss, 1.62 V, 0 C with low passives (design notes, Valid test frames flagged at the slow low-supply crossings), so beyond ten times full scale an overrange path in the CTIA opens a second clamp on BOOST and a triode sink, which hold IN within 50 mV of VREF_F at the strobe up to a hundred times full scale (design notes, Second clamp on the overrange path). IN still peaks up to 0.90 V above VREF_F for about 0.3 us after the release, which stands in ``signoff/pending``.
+     - Rows ``overrange_recovery_lsb`` (dark after a hundred times full scale), ``input_rise`` (IN at ten times full scale) and ``input_rise_100x`` (IN at a hundred times full scale), also run at the eight crossings (design notes, Column slow to recover after a forced frame); the planted fault ``clamp_left_out`` fails ``input_rise``.
    * - P6
      - The overrange test frame, its place in the code order, the recovery of the code-0 frame after it, the strobe's kickback and a gain change at the frame start.
      - minor

@@ -98,7 +98,7 @@ Clamp at the photocurrent's own level
    A clamp from IN to CTIA_OUT on a fixed gate cannot both carry 3.2 uA above the OTA's floor and leave the full-scale detector frame alone at every crossing: its current falls by a decade for every 55 mV (0 C) to 68 mV (70 C) that its source rises, and at ss, 1.62 V, 0 C with low passives the full-scale detector frame ends at 0.15 V, only about 0.1 V above the floor. The clamp's gate therefore sits on VBN, so it is a scaled copy of the bias's sink stack (10 uA at a source of 0 V) and its levels track the kit's corner, and VOVR is made in the bias from a follower and a sink on the same line, at the clamp's level for a current 3000 times below full. Bench-phase runs at every sign-off corner hold a saturated CTIA at 0.10 to 0.15 V at ten times full scale and 0.05 to 0.07 V at a hundred times, against VOVR of 0.26 to 0.32 V.
 
 IN still rises at a hundred times full scale
-   The clamp holds only once CTIA_OUT is low, and at 3.2 uA the CTIA's 6 pF output slews at about 1.6 V/us against the 16 V/us that IN would need, so IN rises to 1.8 to 2.1 V during the first 0.6 us after the release at every corner. Once the clamp carries the photocurrent, CTIA_OUT sits in the output stage's floor, and IN stays 0.33 to 0.36 V above VREF_F at a hundred times and 0.14 to 0.15 V at sixty times full scale (overrange bench, schematic). At ten times full scale the loop stays closed and IN sits within 11 mV of VREF_F. The row input_rise holds the ten-times frame within 50 mV, and the hundred-times case stands in signoff/pending.
+   The clamp holds only once CTIA_OUT is low, and at 3.2 uA the CTIA's 6 pF output slews at about 1.6 V/us against the 16 V/us that IN would need, so IN rises to 1.8 to 2.1 V during the first 0.6 us after the release at every corner. Once the clamp carries the photocurrent, CTIA_OUT sits in the output stage's floor, and IN stays 0.33 to 0.36 V above VREF_F at a hundred times and 0.14 to 0.15 V at sixty times full scale (overrange bench, schematic). At ten times full scale the loop stays closed and IN sits within 11 mV of VREF_F. The row input_rise holds the ten-times frame within 50 mV; the hundred-times case stood in signoff/pending until the second clamp (Second clamp on the overrange path).
 
    Two operating-point sweeps at ff_hot (schematic, 23 December) show where the loop gives up. With IN held at VREF_F the clamp carries 3.2 uA with CTIA_OUT at 0.06 V (4.3 uA at 0.05 V, 2.2 uA at 0.075 V). Without the clamp and with IN 0.3 V high, so that the input pair is fully steered, the OTA's output sinks 1.8 uA at 0.05 V, 3.5 uA at 0.075 V and at most 5.6 uA, because the output cascode and the sink stack are in triode there. The two curves cross near 0.065 V with about 2.9 uA, short of 3.2 uA, so IN rises until the clamp's drain takes the rest. A clamp that carries 3.2 uA higher up, or a sink stack with more current at 0.06 V, would close the loop; the first raises the leakage at full scale (the clamp's 2.8 pA of the 9.8 pA at ff_hot, 1.0 nA at ss_cold), the second the sink's gm and the noise. The second was tried next (Low-voltage sink on the CTIA output).
 
@@ -107,7 +107,7 @@ Low-voltage sink on the CTIA output
 
    One attempt was built with the first, full-width clamp. A copy of one PMOS load unit senses the mirror branch and holds a node BOOST at ground in every valid frame (0.6 to 0.7 uA against 0.33 uA from three VPB source units). When the mirror branch falls below about half its current, BOOST rises on a long diode (W=0.42, L=16) and a 1.4 pF capacitor, helped by a minimum follower from the mirror-side fold node while the pair is fully steered, and eight W=0.42, L=2 devices sink from OUT in strong-inversion triode (3.3 uA at 0.06 V, about 40 uS, which damps the clamp loop). Without the capacitor, or with the sink in weak inversion, the loop oscillated at 2 to 3 MHz, and without the follower IN still read 0.31 V high at the strobe. With it, IN at a hundred times full scale read 16.2 mV from VREF_F at tt, 13.8 mV at ss_cold and 19.9 mV at ff_hot (overrange bench, which met every row), in_leakage 9.84 pA, phase margins 68.4 and 79.5 deg at ss_cold, channel INL 0.240 LSB and power 77.7 uW at tt, noise 437.0 e- at ss_hot, detector_gain +0.39% at ss_cold, and trip margins 278 and 40 mV (30 samples at tt). IN still peaked 0.53 to 0.88 V high in the first 0.3 us after the release. The crossings, the model bench and the planted faults were not run with it.
 
-   It was not merged, because the clamp was then cut to 0.3 of its width (next entry). That clamp needs 3.2 uA at about 0.02 V, where the eight sink devices would carry roughly a third of it (an estimate from their conductance, not run), so the sink must be widened and judged again with the crossings.
+   It was not merged, because the clamp was then cut to 0.3 of its width (next entry). That clamp needs 3.2 uA at about 0.02 V, where the eight sink devices would carry roughly a third of it (an estimate from their conductance, not run), so the sink must be widened and judged again with the crossings. It was, and more was needed (Second clamp on the overrange path).
 
 Valid test frames flagged at the slow low-supply crossings
    ``make crossings`` with the channel bench in its list (23 December, schematic, DAC extracted) found the test staircase broken at ss, 1.62 V, 0 C with low passives and at sf, 1.62 V, 70 C with low passives. Codes 14 and 15 (and code 15 at sf) tripped the comparator and read as forced frames, so the channel's INL read 8.03 and 9.35 LSB, and detector_gain, which compares the detector frames with that staircase, -61% and -65%. The overrange bench at the same crossings met every row, because a detector frame is strobed at cycle 40 with 25 of its 30 cycles of charge, while a test frame was strobed at cycle 50 with all of it. Four attempts were run (channel bench at ss, 1.62 V, 0 C with low passives unless stated):
@@ -118,6 +118,17 @@ Valid test frames flagged at the slow low-supply crossings
    4. At 0.3 of its width (w=3, m=2) the INL reads 0.42 LSB, and at ten times full scale IN stays within 5.8 to 13.8 mV at the five sign-off corners, that crossing and ff, 1.98 V, 70 C with high passives. At a hundred times full scale IN now rises 0.55 to 1.15 V above VREF_F (overrange bench, sign-off corners), against 0.33 to 0.36 V with the first clamp, so it goes above VDD at ss_cold. The flags, the margin and the recovery rows still hold there, and the leakage into IN falls to 7.9 pA at ff_hot.
 
    The strobe at cycle 40 in both modes and the clamp at 0.3 are kept. The follower that sets VOVR is unchanged, so VOVR keeps its level and now lies 140 mV above the clamp's level at 64 nA and 263 mV above it at 3.2 uA at ss_cold (model bench, clamp 0.139 and 0.016 V, trip 0.279 V). The clamp levels and the figures at a hundred times full scale in the two entries above were read with the first clamp. With these changes the sign-off corners read (one run each, schematic, DAC extracted): channel INL 0.21 to 0.27 LSB, detector_gain -0.27% at ss_cold, model_levels_lsb 0.033 LSB at ss_cold, overrange_recovery_lsb at most 0.144 LSB, in_leakage 7.91 pA.
+
+Second clamp on the overrange path
+   With the clamp at 0.3 of its width, the low-voltage sink built as it stood left IN 1121 mV above VREF_F at a hundred times full scale at ss_cold (overrange bench, schematic, DAC extracted). Operating points of the whole channel in integration with the photocurrent swept from 0 to 3.4 uA (scratch decks, schematic, DAC extracted, 23 December) showed why: with six times the sink, OUT fell to 5 mV and IN still rose 0.28 to 0.47 V at 3.2 uA at the five sign-off corners and ss, 1.62 V, 0 C with low passives. The clamp on VBN, not the sink, was the limit: with its source at ground it carries about 3 uA, and IN rises until the clamp's drain gives it the rest.
+
+   A second clamp from IN to OUT, on BOOST (W=0.42, L=2, four devices), takes the photocurrent once the path opens. In valid frames its gate sits near ground below a source at OUT, so it adds only a junction to IN. With it, and the triode sink four times wider (32 devices) so that it carries 3.2 uA with OUT at 31 to 36 mV, the operating points hold IN within 16 to 27 mV of VREF_F at 3.2 uA at the five sign-off corners and the eight crossings. Three attempts followed on the overrange deck (schematic, DAC extracted):
+
+   1. Sinks of 8, 16 and 32 devices at ss_cold: after the release IN rang for about 1.5 us with 32 devices and longer with fewer, and its peak fell from 924 to 819 mV.
+   2. With 32 devices, the sign-off run of 23 December 18:49 UTC read IN 105.6 mV from VREF_F at the strobe of the hundred-times frame at ff_cold, and the model bench stopped at ff_cold and ff_hot because its clamp frame was not held. At ff the path and IN's node, two integrators in one loop, oscillated at 2.5 MHz with IN swinging about 200 mV either way. Without the follower the path stayed stable but slow, with IN 0.78 V high for 2 us.
+   3. A 50 kohm resistor in series with BOOST's capacitor, a zero near 2 MHz, stopped the oscillation at ff_cold. At ff_hot 100 and 200 kohm, or the capacitor halved, left a sawtooth of 60 to 110 mV on IN, and 20 kohm rang at ff_cold. 35 kohm with 0.34 pF straight on BOOST holds IN within -20 to +38 mV of VREF_F from 1.5 us after the release at the five sign-off corners (an ideal resistor in the scratch deck, then the kit's high-resistance poly at ff_hot and ff_cold, within 2 mV of it).
+
+   The sign-off run of 23 December 19:05 UTC (schematic, DAC extracted) met every row with this circuit: IN at the strobe of the hundred-times frame 0.4 to 30.9 mV from VREF_F (new row input_rise_100x, 50 mV), input_rise at most 10.9 mV, in_leakage 8.22 pA at ff_hot, power 77.7 uW at tt, noise 433 e- at ss_hot, phase margins 66.5 and 77.4 deg at ff_cold, channel INL at most 0.268 LSB, detector_gain -1.50% at ff_hot, model_levels_lsb at most 0.052 LSB and overrange_recovery_lsb at most 0.21 LSB. IN still peaks 338 to 898 mV above VREF_F in the first 0.3 us after the release (figure input_peak_100_mv), while the CTIA's 6 pF output slews down to the clamp, so it passes VDD briefly at ss_cold and ss_hot; that stands in signoff/pending. ``make crossings`` on the same circuit (23 December, 19:35 UTC, schematic, DAC extracted) met every row at the eight crossings but the noise stretch goal, with IN at the strobe of the hundred-times frame 1.2 to 28.8 mV from VREF_F and its peak after the release 345 to 781 mV.
 
 Forcing H moved the next dark frame
    FORCE first pulled H to ground. With the sample switch still closed, X followed, and the next frame's clamp had to return about a picocoulomb through the clamp buffer, while the collapse of the output sink kicked VBN by 8 mV and VPB recovered with a time constant near 28 us. The dark frame after any forced frame read 7 mV low at ss_hot (0.46 LSB). Leaving H alone instead read 9 mV high after a hundred times full scale, because X then overshot by up to 0.46 V when the reset lifted the column. FORCE now pulls only the p follower's output and OUT to ground and closes the clamp through a kit NOR with CLAMP, so X and H sit at the clamp level through the reset. The dark frame after a forced frame reads 2 mV low at ss_hot and 1 mV at tt.

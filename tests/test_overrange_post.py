@@ -27,12 +27,14 @@ def nominal_flags():
     return [1 if multiple >= 2 else 0 for multiple in overrange_post.SCHEDULE]
 
 
-def synthetic(levels=None, flags=None, glitch=None, currents=None, rises=None):
+def synthetic(levels=None, flags=None, glitch=None, currents=None, rises=None, peaks=None):
     """A start-up frame and the schedule's detector frames, flag 47 to 63, OVR over each flag."""
     levels = nominal_levels() if levels is None else levels
     flags = nominal_flags() if flags is None else flags
     currents = [m * overrange_post.FULL_SCALE_AMPS for m in overrange_post.SCHEDULE] if currents is None else currents
     rises = rises or {}
+    # a peak is IN's rise over cycles 21 and 22, after the release and before the strobe
+    peaks = peaks or {}
     states = []
     for index, (level, flag, current) in enumerate(zip([DARK] + list(levels), [0] + list(flags), [0.0] + list(currents))):
         for cycle in range(64):
@@ -42,6 +44,8 @@ def synthetic(levels=None, flags=None, glitch=None, currents=None, rises=None):
             if glitch == index - 1 and cycle == 55:
                 ovr = not ovr
             rise = rises.get(index - 1, 0.0) if 20 <= cycle < 47 else 0.0
+            if cycle in (21, 22):
+                rise = peaks.get(index - 1, rise)
             states.append((frame, out, ovr, current, rise))
     states.append((False, 1.2, False, 0.0, 0.0))
 
@@ -135,6 +139,24 @@ def test_input_rise_read_at_the_strobe():
     assert figures["input_rise_mv"] == pytest.approx(20.0, abs=0.01)
     assert figures["input_rise_100_mv"] == pytest.approx(400.0, abs=0.01)
     assert figures["input_rise_60_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_input_peak_read_over_the_frame():
+    hundred = overrange_post.SCHEDULE.index(100)
+    figures = measure(rises={hundred: 0.02}, peaks={hundred: 0.7})
+    assert figures["input_peak_100_mv"] == pytest.approx(700.0, abs=0.01)
+    # the strobe comes after the peak, so the rise reads the settled level
+    assert figures["input_rise_100_mv"] == pytest.approx(20.0, abs=0.01)
+    # a peak in the frame before counts for that frame only
+    figures = measure(rises={hundred: 0.02}, peaks={hundred - 1: 0.9})
+    assert figures["input_peak_100_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_input_peak_is_signed():
+    # IN below VREF_F is no rise: a dip of 0.3 V leaves the settled 20 mV as the peak
+    hundred = overrange_post.SCHEDULE.index(100)
+    figures = measure(rises={hundred: 0.02}, peaks={hundred: -0.3})
+    assert figures["input_peak_100_mv"] == pytest.approx(20.0, abs=0.01)
 
 
 def test_wrong_schedule_fails():

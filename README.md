@@ -72,6 +72,7 @@ The figures below come from the `.ci/run` of a clean clone with an empty HOME, s
 | Least distance beyond full scale at 1.5 to 100 x full scale (overrange_margin_lsb) | 1 LSB or more | 7.78 LSB | tt | schematic, DAC extracted, every corner |
 | Dark frame after 100 x full scale (overrange_recovery_lsb) | 0.5 LSB or less | 0.160 LSB | ss_hot | schematic, DAC extracted, every corner |
 | IN against VREF_F at 10 x full scale (input_rise) | 50 mV or less | 10.9 mV | ff_hot | schematic, DAC extracted, every corner |
+| IN against VREF_F at 100 x full scale (input_rise_100x) | 50 mV or less | 30.9 mV | ff_hot | schematic, DAC extracted, every corner |
 | Test frames of codes 0 to 15 with OVR (test_false_flags) | 0 | 0 | every corner | schematic, DAC extracted |
 | Overrange test frame without OVR (test_missed_flags) | 0 | 0 | every corner | schematic, DAC extracted |
 | Code 0 after the overrange test frame (test_overrange_recovery_lsb) | 0.5 LSB or less | 0.045 LSB | ss_hot | schematic, DAC extracted, every corner |
@@ -91,7 +92,7 @@ The planted faults of the configuration, each caught in the run above, are `rese
 
 The conversion gain in test mode, the end-point slope of the staircase, is -8.89 MOhm at tt, -7.61 to -7.66 MOhm at ss and -10.29 to -10.39 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows after the specification's (the mismatch rows of the DAC, supply_noise, the detector, power-up and VREF_F rows and every overrange row) are the project's own.
 
-A frame beyond full scale never reads inside the valid range. The anti-blooming clamp holds a saturated CTIA where it carries the photocurrent, and a comparator strobed against VOVR at cycle 40 forces OUT to 0 V and raises OVR through the frame flag. Frames at 1.5 times full scale and above read at least 7.8 LSB beyond the full-scale frame at every corner, and the dark frame after a hundred times full scale is within 0.16 LSB (overrange bench, same run). At a hundred times full scale IN still rises about 0.35 V above VREF_F, which `signoff/pending` lists.
+A frame beyond full scale never reads inside the valid range. The anti-blooming clamp holds a saturated CTIA where it carries the photocurrent, and a comparator strobed against VOVR at cycle 40 forces OUT to 0 V and raises OVR through the frame flag. Frames at 1.5 times full scale and above read at least 7.8 LSB beyond the full-scale frame at every corner, and the dark frame after a hundred times full scale is within 0.16 LSB (overrange bench, same run). Beyond ten times full scale an overrange path opens a second clamp, so IN stays within 50 mV of VREF_F at the strobe up to a hundred times full scale; just after the release IN still peaks up to 0.90 V above VREF_F for about 0.3 us, which `signoff/pending` lists.
 
 Every part of the specification is built and every binding row is met. The noise stretch goal of 300 e- is missed. `signoff/pending` lists that goal and the items outside the specification that are still open, each with its best figure. `make crossings` runs each block's shortest bench, the overrange bench included, at eight crossing corners outside CI and writes `doc/crossings.rst`.
 
@@ -130,7 +131,7 @@ The second installs the Python packages and passes the tests:
 - `doc/datasheet.rst`: the channel's reference manual, with tables written by `doc/datasheet.py` from the last sign-off run.
 - `doc/design_review.rst`: the failing cases found in the plan, their fixes and the runs that cover them.
 - `doc/notes.rst`: the failures met while designing, with cause and fix, and the run times.
-- `doc/crossings.rst`: every figure of the block benches at the eight crossing corners, written by `crossings/run.py` (`make crossings`, outside CI, 17.5 minutes with three corners at a time on two cores each, 23 December).
+- `doc/crossings.rst`: every figure of the block benches at the eight crossing corners, written by `crossings/run.py` (`make crossings`, outside CI, 9 minutes 15 s with four corners at a time on two cores each, 23 December).
 
 ## Layout
 
