@@ -227,7 +227,7 @@ A frame between full scale and saturation at the strobe is not flagged, and read
 
 The dark frame after a frame at a hundred times full scale reads within 0.5 LSB of the dark frame before it (row ``overrange_recovery_lsb``). At ten times full scale IN stays within 50 mV of VREF_F at the strobe (row ``input_rise``), and so it does at a hundred times full scale (row ``input_rise_100x``). Just after the release of a frame at a hundred times full scale, while CTIA_OUT slews down to the clamp at about 1.6 V/us, IN peaks 0.34 to 0.90 V above VREF_F for about 0.3 us, up to 1.75 V at ss_hot, above VDD (figure ``input_peak_100_mv`` of the overrange bench, schematic, sign-off run of 23 December 19:05 UTC; ``signoff/pending``). The channel's own rows are met there, but a bank of columns that shares VREF_F must budget for that peak.
 
-The comparator's trip level lies on average 320 mV below the full-scale detector frame's CTIA output at the strobe and 71 mV above the clamp's level at full-scale current, and 287 mV and 49 mV at mean less three standard deviations (30 mismatch samples at tt, bench ``overrange_trip``, schematic, in the clean-clone CI run of 23 December 2026; rows ``trip_margin_full_scale`` and ``trip_margin_clamp``).
+The comparator's trip level lies on average 321 mV below the full-scale detector frame's CTIA output at the strobe and 114 mV above the clamp's level at full-scale current, and 287 mV and 90 mV at mean less three standard deviations (30 mismatch samples at tt, bench ``overrange_trip``, schematic, in the clean-clone CI run of 23 December 2026 at 19:49 UTC; rows ``trip_margin_full_scale`` and ``trip_margin_clamp``).
 
 Power-up
 --------

@@ -380,7 +380,7 @@ Centroids of the unit array
 Run times
 ---------
 
-With the overrange cells the channel bench runs 122.9 us (codes 0 to 15, the overrange frame and code 0 again), 1 min 40 s to 2 min of wall time at tt on a lightly loaded machine. The overrange bench (78 us, one channel with its sequencer) takes 2.5 to 4 min a corner, about 2 s of simulation time a microsecond, against 0.8 s for test frames, because the frames at 60 and 100 times full scale slew and force. The trip bench takes 36 to 70 s a sample. In a whole ``signoff run signoff/channel.toml`` on 23 December with all eight cores busy, the rows took 1622 s, and the two-channel detector bench and the power-up bench did not finish in 20 minutes at a corner, where they had taken about 4 and 8 minutes before the overrange cells, so both now have 40 minutes. In the ``.ci/run`` of a clean clone with an empty HOME started at 05:00 UTC on 23 December (8 cores, with two other simulations running beside it) the rows of ``signoff run signoff/channel.toml`` took 2335 s. The next one, started at 07:43 UTC with the model's block runs, the leakage bench and the column lift, took 74 min 28 s of wall time in all on 8 cores, with one or two other simulations beside it for most of the run: the rows 2848 s, the six planted faults 1353 s and ``signoff run signoff/injection_dac.toml`` about 1.5 minutes; both configurations ended in SIGNOFF PASS. The run of 09:09 UTC, on an otherwise idle machine and with only documents changed, took 59 min 11 s (rows 2008 s, faults 1277 s, 273 min of CPU), again SIGNOFF PASS. Both are far over the 30-minute aim. The two runs, on the same circuits, agree in every row but the model bench's, which read model_agreement +0.32% and model_levels_lsb 0.059 LSB in the first and +0.35% and 0.063 LSB in the second (ss_cold in both); the cause was not traced. The longest single runs are the power-up bench at ss_cold and the two-channel detector bench, and the 30 samples of the trip bench.
+With the overrange cells the channel bench runs 122.9 us (codes 0 to 15, the overrange frame and code 0 again), 1 min 40 s to 2 min of wall time at tt on a lightly loaded machine. The overrange bench (78 us, one channel with its sequencer) takes 2.5 to 4 min a corner, about 2 s of simulation time a microsecond, against 0.8 s for test frames, because the frames at 60 and 100 times full scale slew and force. The trip bench takes 36 to 70 s a sample. In a whole ``signoff run signoff/channel.toml`` on 23 December with all eight cores busy, the rows took 1622 s, and the two-channel detector bench and the power-up bench did not finish in 20 minutes at a corner, where they had taken about 4 and 8 minutes before the overrange cells, so both now have 40 minutes. In the ``.ci/run`` of a clean clone with an empty HOME started at 05:00 UTC on 23 December (8 cores, with two other simulations running beside it) the rows of ``signoff run signoff/channel.toml`` took 2335 s. The next one, started at 07:43 UTC with the model's block runs, the leakage bench and the column lift, took 74 min 28 s of wall time in all on 8 cores, with one or two other simulations beside it for most of the run: the rows 2848 s, the six planted faults 1353 s and ``signoff run signoff/injection_dac.toml`` about 1.5 minutes; both configurations ended in SIGNOFF PASS. The run of 09:09 UTC, on an otherwise idle machine and with only documents changed, took 59 min 11 s (rows 2008 s, faults 1277 s, 273 min of CPU), again SIGNOFF PASS. Both are far over the 30-minute aim. The two runs, on the same circuits, agree in every row but the model bench's, which read model_agreement +0.32% and model_levels_lsb 0.059 LSB in the first and +0.35% and 0.063 LSB in the second (ss_cold in both); the cause was not traced. The longest single runs are the power-up bench at ss_cold and the two-channel detector bench, and the 30 samples of the trip bench. With the co-simulated benches clocked by the digital oscillator (Clock edges set the time step of the co-simulated benches) and the two configurations run side by side, the ``.ci/run`` of a clean clone with an empty HOME started at 19:49 UTC on 23 December, on an otherwise idle machine with 8 cores, took 25 min 28 s of wall time and 87 min of CPU: the rows of ``signoff run signoff/channel.toml`` 483 s, its six planted faults 846 s (the longest, dac_cell_model, reruns the model bench at every corner in 830 s), and ``signoff run signoff/injection_dac.toml`` under 2 minutes beside them. Both configurations ended in SIGNOFF PASS. That is within the 30-minute aim.
 
 One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes 3.5 to 7 minutes a corner (``signoff sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 23 December 2026, with a load average near 8 on the 8 cores from other work: at tt the DAC's cells 8 s, the cells alone and in pairs at reltol 1e-5 193 s, the CTIA run 89 s, the trip run 26 s, the chain run 22 s and the transistor run of the test frames 92 s, 7 min 11 s in all, and 5 min 28 s to 6 min 14 s at the other corners; an earlier run of the same decks at ff_hot on a lighter machine took 3 min 26 s), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
 

@@ -36,7 +36,7 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is rese
 
 ## Results
 
-The figures below come from the `.ci/run` of a clean clone with an empty HOME, started at 09:09 UTC on 23 December 2026, with the circuits and benches as they stand here (only comments and row descriptions have changed since). An earlier run of the same circuits at 07:43 UTC gave the same figures except the model bench's: model_agreement +0.32% and model_levels_lsb 0.059 LSB, where this run reads +0.35% and 0.063 LSB, so the model bench is not repeatable to the last few hundredths of an LSB. Every bench holds the injection DAC and simulates the netlist extracted from its layout, with `mult` on every merged device; the bias, CTIA, row follower, CDS, overrange comparator and kit drivers are schematics, with junction areas and estimated wire loads. Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds.
+The figures below come from the `.ci/run` of a clean clone with an empty HOME, started at 19:49 UTC on 23 December 2026 on an otherwise idle machine, with the circuits and benches as they stand here (only documents have changed since); it took 25 min 28 s and both configurations ended in SIGNOFF PASS. The model bench is not repeatable to the last few hundredths of an LSB from run to run (design notes, Run times). Every bench holds the injection DAC and simulates the netlist extracted from its layout, with `mult` on every merged device; the bias, CTIA, row follower, CDS, overrange comparator and kit drivers are schematics, with junction areas and estimated wire loads. Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -46,53 +46,53 @@ The figures below come from the `.ci/run` of a clean clone with an empty HOME, s
 | DAC DNL, mean less 3 sigma (dac_dnl_mismatch) | -0.5 LSB or more | -0.13 LSB | tt, 30 samples | extracted DAC |
 | Full-scale current (dac_full_scale) | 28.8 to 35.2 nA | 32.17 to 32.38 nA | ss_cold, ff_hot | extracted DAC, every corner |
 | Full-scale error, mean and 3 sigma (full_scale_mismatch) | within 10% | -4.0 to +6.1% | ff_cold, 30 samples | extracted DAC, every corner |
-| Full-code CTIA step against I*Tint/Cint (ctia_step) | within 5% | -1.20% | tt | schematic, DAC extracted, every corner |
-| Input-referred noise (noise) | 500 e- or less | 437 e- | ss_hot | estimate from .noise, schematic, DAC extracted |
-| Input-referred noise, stretch (noise_stretch) | 300 e- or less | 437 e-, missed | ss_hot | estimate from .noise, schematic, DAC extracted |
+| Full-code CTIA step against I*Tint/Cint (ctia_step) | within 5% | -1.57% | ss_hot | schematic, DAC extracted, every corner |
+| Input-referred noise (noise) | 500 e- or less | 433 e- | ss_hot | estimate from .noise, schematic, DAC extracted |
+| Input-referred noise, stretch (noise_stretch) | 300 e- or less | 433 e-, missed | ss_hot | estimate from .noise, schematic, DAC extracted |
 | Supply noise at the input, CDS applied (supply_noise) | 100 e- per mV rms or less | 95 e- per mV | ss_cold | schematic, DAC extracted, every corner |
-| Phase margin in reset (ctia_pm_reset) | 60 deg or more | 67.6 deg | ff_cold | schematic, DAC extracted, every corner |
-| Phase margin in integration (ctia_pm_integrate) | 60 deg or more | 78.4 deg | ff_cold | schematic, DAC extracted, every corner |
-| Channel power (power) | 90 uW or less | 76.0 uW | tt | schematic, DAC extracted, one code order with its overrange frame |
-| Channel INL of 16 sampled levels (channel_tt) | 0.5 LSB or less | 0.238 LSB | tt | schematic, DAC extracted |
-| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.289 LSB | ff_hot | schematic, DAC extracted, every corner |
-| Detector-mode against test-mode gain (detector_gain) | within 2% | -1.28% | ff_hot | schematic, DAC extracted, every corner |
-| Dark frame after ten times full scale (detector_recovery) | 0.5 LSB or less | 0.176 LSB | ss_hot | schematic, DAC extracted, every corner |
-| Held level at the flag's rise against late in the flag (detector_flag_settling) | 0.5 LSB or less | 0.142 LSB | ff_cold | schematic, DAC extracted, every corner |
+| Phase margin in reset (ctia_pm_reset) | 60 deg or more | 66.5 deg | ff_cold | schematic, DAC extracted, every corner |
+| Phase margin in integration (ctia_pm_integrate) | 60 deg or more | 77.4 deg | ff_cold | schematic, DAC extracted, every corner |
+| Channel power (power) | 90 uW or less | 77.7 uW | tt | schematic, DAC extracted, one code order with its overrange frame |
+| Channel INL of 16 sampled levels (channel_tt) | 0.5 LSB or less | 0.210 LSB | tt | schematic, DAC extracted |
+| Channel INL of 16 sampled levels (channel) | 0.5 LSB or less | 0.263 LSB | ff_hot | schematic, DAC extracted, every corner |
+| Detector-mode against test-mode gain (detector_gain) | within 2% | -1.52% | ff_hot | schematic, DAC extracted, every corner |
+| Dark frame after ten times full scale (detector_recovery) | 0.5 LSB or less | 0.189 LSB | ss_hot | schematic, DAC extracted, every corner |
+| Held level at the flag's rise against late in the flag (detector_flag_settling) | 0.5 LSB or less | 0.160 LSB | ff_cold | schematic, DAC extracted, every corner |
 | VREF_F filter corner (vref_filter_corner) | 1000 Hz or less | 34.9 Hz | ff_hot | schematic, every corner |
 | VREF_F offset from VREF (vref_f_offset) | within 100 uV | 20.3 uV | ss_cold | schematic, every corner |
-| Injection current after power-up (powerup_current) | within 1% | 0.160% | ss_cold | schematic, DAC extracted |
-| VREF_F after power-up (powerup_vref_f) | within 1% | 0.347% | ss_cold | schematic, DAC extracted |
-| Leakage into IN at the dark level and at full scale (in_leakage) | 10 pA or less | 9.82 pA | ff_hot | schematic, DAC extracted, a stand-in diode for the reset switch's well |
-| Model against transistors, full-code CDS step (model_agreement) | within 3% | +0.35% | ss_cold | model against schematic, DAC extracted, every corner |
-| Model's staircase INL (model_inl) | 0.5 LSB or less | 0.286 LSB | ff_hot | model, parameters from the block runs, every corner |
-| Model's 16 test levels against the transistors', code by code (model_levels_lsb) | 0.1 LSB or less | 0.063 LSB | ss_cold | model against schematic, DAC extracted, every corner |
+| Injection current after power-up (powerup_current) | within 1% | 0.055% | ss_cold | schematic, DAC extracted |
+| VREF_F after power-up (powerup_vref_f) | within 1% | 0.215% | ss_cold | schematic, DAC extracted |
+| Leakage into IN at the dark level and at full scale (in_leakage) | 10 pA or less | 8.22 pA | ff_hot | schematic, DAC extracted, a stand-in diode for the reset switch's well |
+| Model against transistors, full-code CDS step (model_agreement) | within 3% | -0.38% | tt | model against schematic, DAC extracted, every corner |
+| Model's staircase INL (model_inl) | 0.5 LSB or less | 0.270 LSB | ff_hot | model, parameters from the block runs, every corner |
+| Model's 16 test levels against the transistors', code by code (model_levels_lsb) | 0.1 LSB or less | 0.051 LSB | ss_hot | model against schematic, DAC extracted, every corner |
 | Frames whose OVR differs between model and transistors (model_flags) | 0 | 0 | every corner | model against schematic, DAC extracted |
 | Detector frames at 10, 60, 100 x full scale without OVR (missed_flags) | 0 | 0 | every corner | schematic, DAC extracted |
 | Dark, half and full-scale frames with OVR (false_flags) | 0 | 0 | every corner | schematic, DAC extracted |
-| Least distance beyond full scale at 1.5 to 100 x full scale (overrange_margin_lsb) | 1 LSB or more | 7.78 LSB | tt | schematic, DAC extracted, every corner |
-| Dark frame after 100 x full scale (overrange_recovery_lsb) | 0.5 LSB or less | 0.160 LSB | ss_hot | schematic, DAC extracted, every corner |
-| IN against VREF_F at 10 x full scale (input_rise) | 50 mV or less | 10.9 mV | ff_hot | schematic, DAC extracted, every corner |
+| Least distance beyond full scale at 1.5 to 100 x full scale (overrange_margin_lsb) | 1 LSB or more | 7.69 LSB | tt | schematic, DAC extracted, every corner |
+| Dark frame after 100 x full scale (overrange_recovery_lsb) | 0.5 LSB or less | 0.210 LSB | ss_hot | schematic, DAC extracted, every corner |
+| IN against VREF_F at 10 x full scale (input_rise) | 50 mV or less | 10.9 mV | ss_hot | schematic, DAC extracted, every corner |
 | IN against VREF_F at 100 x full scale (input_rise_100x) | 50 mV or less | 30.9 mV | ff_hot | schematic, DAC extracted, every corner |
 | Test frames of codes 0 to 15 with OVR (test_false_flags) | 0 | 0 | every corner | schematic, DAC extracted |
 | Overrange test frame without OVR (test_missed_flags) | 0 | 0 | every corner | schematic, DAC extracted |
-| Code 0 after the overrange test frame (test_overrange_recovery_lsb) | 0.5 LSB or less | 0.045 LSB | ss_hot | schematic, DAC extracted, every corner |
+| Code 0 after the overrange test frame (test_overrange_recovery_lsb) | 0.5 LSB or less | 0.061 LSB | ss_hot | schematic, DAC extracted, every corner |
 | Full-scale level at the strobe less trip level, mean less 3 sigma (trip_margin_full_scale) | 0 mV or more | 287 mV | tt, 30 samples | schematic, DAC extracted |
-| Trip level less clamp level at full scale, mean less 3 sigma (trip_margin_clamp) | 0 mV or more | 49 mV | tt, 30 samples | schematic, DAC extracted |
+| Trip level less clamp level at full scale, mean less 3 sigma (trip_margin_clamp) | 0 mV or more | 90 mV | tt, 30 samples | schematic, DAC extracted |
 | Sequencer bench failures (sequencer_failures) | 0 | 0 | | RTL in Icarus |
 | Test frames checked (sequencer_frames) | 16 or more | 185 | | RTL in Icarus |
 | Unknown outputs after reset (reset_unknowns) | 0 | 0 | | RTL in Icarus |
 | Outputs away from their reset values in reset (sequencer_reset_values) | 0 | 0 | | RTL in Icarus |
 | Routing violations (flow_route_violations) | 0 | 0 | | routed sequencer after `make flow` |
-| Setup slack with 5% derate (flow_setup_slack) | 0 ns or more | 9.38 ns | ss, 0 C | as above |
-| Hold slack with 5% derate (flow_hold_slack) | 0 ns or more | 0.130 ns | ff, 0 C | as above |
-| Sequencer power (sequencer_power) | recorded | 9.63 uW | tt | routed sequencer, simulated activity, same flow run |
-| Channel power with the sequencer's (goal power_with_sequencer_uw) | 90 uW or less | 85.6 uW | tt | sum of the two rows |
+| Setup slack with 5% derate (flow_setup_slack) | 0 ns or more | 9.37 ns | ss, 0 C | as above |
+| Hold slack with 5% derate (flow_hold_slack) | 0 ns or more | 0.126 ns | ff, 0 C | as above |
+| Sequencer power (sequencer_power) | recorded | 9.62 uW | tt | routed sequencer, simulated activity, same flow run |
+| Channel power with the sequencer's (goal power_with_sequencer_uw) | 90 uW or less | 87.3 uW | tt | sum of the two rows |
 
-The planted faults of the configuration, each caught in the run above, are `reset_switch_tenth` (ctia_pm_reset, 45.4 deg at ss_cold), `dac_cell_three_units` (dac_inl, 0.79 LSB at every corner), `dac_cell_model` (model_inl, 0.83 to 0.85 LSB), `code_restart` (sequencer_failures), `comparator_inputs_swapped` (missed_flags, 3 at every corner: no frame beyond full scale is flagged and every valid frame is forced, so the post script prints the flags and leaves out the figures in LSB) and `clamp_left_out` (input_rise, 481 to 568 mV). `unit_drain_contact` is caught by `signoff run signoff/injection_dac.toml`.
+The planted faults of the configuration, each caught in the run above, are `reset_switch_tenth` (ctia_pm_reset, 44.8 deg at ss_cold), `dac_cell_three_units` (dac_inl, 0.79 LSB at every corner), `dac_cell_model` (model_inl, 0.84 to 0.87 LSB), `code_restart` (sequencer_failures), `comparator_inputs_swapped` (missed_flags, 3 at every corner: no frame beyond full scale is flagged and every valid frame is forced, so the post script prints the flags and leaves out the figures in LSB) and `clamp_left_out` (input_rise, 480 to 568 mV). `unit_drain_contact` is caught by `signoff run signoff/injection_dac.toml`.
 
-The conversion gain in test mode, the end-point slope of the staircase, is -8.89 MOhm at tt, -7.61 to -7.66 MOhm at ss and -10.29 to -10.39 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows after the specification's (the mismatch rows of the DAC, supply_noise, the detector, power-up and VREF_F rows and every overrange row) are the project's own.
+The conversion gain in test mode, the end-point slope of the staircase, is -8.91 MOhm at tt, -7.60 to -7.65 MOhm at ss and -10.31 to -10.42 MOhm at ff (channel bench, same run). It follows Cint, which moves with the kit's capacitor corner, so the tester reads each channel's own gain. The rows after the specification's (the mismatch rows of the DAC, supply_noise, the detector, power-up and VREF_F rows and every overrange row) are the project's own.
 
-A frame beyond full scale never reads inside the valid range. The anti-blooming clamp holds a saturated CTIA where it carries the photocurrent, and a comparator strobed against VOVR at cycle 40 forces OUT to 0 V and raises OVR through the frame flag. Frames at 1.5 times full scale and above read at least 7.8 LSB beyond the full-scale frame at every corner, and the dark frame after a hundred times full scale is within 0.16 LSB (overrange bench, same run). Beyond ten times full scale an overrange path opens a second clamp, so IN stays within 50 mV of VREF_F at the strobe up to a hundred times full scale; just after the release IN still peaks up to 0.90 V above VREF_F for about 0.3 us, which `signoff/pending` lists.
+A frame beyond full scale never reads inside the valid range. The anti-blooming clamp holds a saturated CTIA where it carries the photocurrent, and a comparator strobed against VOVR at cycle 40 forces OUT to 0 V and raises OVR through the frame flag. Frames at 1.5 times full scale and above read at least 7.7 LSB beyond the full-scale frame at every corner, and the dark frame after a hundred times full scale is within 0.21 LSB (overrange bench, same run). Beyond ten times full scale an overrange path opens a second clamp, so IN stays within 50 mV of VREF_F at the strobe up to a hundred times full scale; just after the release IN still peaks up to 0.90 V above VREF_F for about 0.3 us, which `signoff/pending` lists.
 
 Every part of the specification is built and every binding row is met. The noise stretch goal of 300 e- is missed. `signoff/pending` lists that goal and the items outside the specification that are still open, each with its best figure. `make crossings` runs each block's shortest bench, the overrange bench included, at eight crossing corners outside CI and writes `doc/crossings.rst`.
 
