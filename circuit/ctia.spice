@@ -40,7 +40,7 @@ Xboostsource1 boostsource1 VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 a
 Xboostsource2 boostsource2 VPB boostsource1 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xboostsource3 boost VPB boostsource2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xboostdiode boost boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, so BOOST stops near 0.9 V with the copy off, and at 0.65 to 0.76 V at a hundred times full scale the sink runs in strong-inversion triode
-Xboostsink OUT boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3.2 uA with OUT at 31 to 36 mV, and about 100 uS of drain conductance, which damps the clamp loop; a quarter of this rang three times as long
+Xboostsink OUT boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 3.2 uA with OUT at 31 to 36 mV, and about 100 uS of drain conductance, which damps the clamp loop; with a quarter of this IN rang longer after the release at ss_cold
 Xboostcap boostcap VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=1 mult=1 ; 1.4 pF, the path's dominant pole against the pole on IN
 Xboostzero boost boostcap VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 35 kohm puts a zero near 3 MHz; without it the path and IN's node, two integrators, oscillated at 2.5 MHz at ff
 Xboostfilter boost VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13 m=1 mult=1 ; 0.34 pF, a quarter of the main capacitor, tames the fast gain that the resistor gives

@@ -211,7 +211,7 @@ Above full scale the CTIA saturates, and three parts keep a saturated frame from
    * - Anti-blooming clamp
      - An NMOS from IN to CTIA_OUT on VBN, a scaled copy of the bias's sink stack. It holds a saturated CTIA where it carries the photocurrent and holds the loop closed on its own up to ten times full scale. Its width is set so that it takes little of the code-15 frame's charge at ss, 1.62 V, 0 C with low passives, where that frame ends about 0.15 V above ground. With its source at ground it carries only about 3 uA, so further up an overrange path takes over.
    * - Overrange path
-     - A copy of the CTIA's PMOS load senses the mirror branch and holds BOOST at ground in every valid frame. When the input pair is steered far enough that the mirror branch falls below about half its current, BOOST rises, a second NMOS clamp from IN to CTIA_OUT on BOOST takes the photocurrent, and a triode sink on BOOST takes it from CTIA_OUT to ground. A 1.4 pF capacitor with 35 kohm in series and 0.34 pF beside it sets the path's speed and keeps it from oscillating. The saturated CTIA sits at 0.14 to 0.17 V at 64 nA and 0.03 V at 3.2 uA (model bench, every corner).
+     - A copy of the CTIA's PMOS load senses the mirror branch and holds BOOST at ground in every valid frame. When the input pair is steered far enough that the mirror branch falls below about half its current, BOOST rises, a second NMOS clamp from IN to CTIA_OUT on BOOST takes the photocurrent, and a triode sink on BOOST takes it from CTIA_OUT to ground. A 1.4 pF capacitor with 35 kohm in series and 0.34 pF beside it sets the path's speed and keeps it from oscillating. The saturated CTIA sits at 0.14 to 0.17 V at 64 nA and 0.030 to 0.035 V at 3.2 uA (model bench's block runs of the CTIA, schematic, every corner, sign-off run of 23 December 19:05 UTC).
    * - Threshold VOVR
      - Made in the bias from a follower and a sink on VBN, at the clamp's level for a current 3000 times below its full current: 0.26 to 0.32 V over the corners. It draws nothing from VREF_F.
    * - Comparator (``circuit/overrange.spice``)

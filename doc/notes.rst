@@ -126,7 +126,7 @@ Second clamp on the overrange path
 
    1. Sinks of 8, 16 and 32 devices at ss_cold: after the release IN rang for about 1.5 us with 32 devices and longer with fewer, and its peak fell from 924 to 819 mV.
    2. With 32 devices, the sign-off run of 23 December 18:49 UTC read IN 105.6 mV from VREF_F at the strobe of the hundred-times frame at ff_cold, and the model bench stopped at ff_cold and ff_hot because its clamp frame was not held. At ff the path and IN's node, two integrators in one loop, oscillated at 2.5 MHz with IN swinging about 200 mV either way. Without the follower the path stayed stable but slow, with IN 0.78 V high for 2 us.
-   3. A 50 kohm resistor in series with BOOST's capacitor, a zero near 2 MHz, stopped the oscillation at ff_cold. At ff_hot 100 and 200 kohm, or the capacitor halved, left a sawtooth of 60 to 110 mV on IN, and 20 kohm rang at ff_cold. 35 kohm with 0.34 pF straight on BOOST holds IN within -20 to +38 mV of VREF_F from 1.5 us after the release at the five sign-off corners (an ideal resistor in the scratch deck, then the kit's high-resistance poly at ff_hot and ff_cold, within 2 mV of it).
+   3. A 50 kohm resistor in series with BOOST's capacitor, a zero near 2 MHz, stopped the oscillation at ff_cold. At ff_hot 100 and 200 kohm, or the capacitor halved with 50 kohm, left a sawtooth on IN that peaked 67 to 113 mV above VREF_F, and 20 kohm rang at ff_cold. 35 kohm with 0.34 pF straight on BOOST holds IN within -20 to +38 mV of VREF_F from 1.5 us after the release at the five sign-off corners (an ideal resistor in the scratch deck, then the kit's high-resistance poly at ff_hot and ff_cold, within 2 mV of it).
 
    The sign-off run of 23 December 19:05 UTC (schematic, DAC extracted) met every row with this circuit: IN at the strobe of the hundred-times frame 0.4 to 30.9 mV from VREF_F (new row input_rise_100x, 50 mV), input_rise at most 10.9 mV, in_leakage 8.22 pA at ff_hot, power 77.7 uW at tt, noise 433 e- at ss_hot, phase margins 66.5 and 77.4 deg at ff_cold, channel INL at most 0.268 LSB, detector_gain -1.50% at ff_hot, model_levels_lsb at most 0.052 LSB and overrange_recovery_lsb at most 0.21 LSB. IN still peaks 338 to 898 mV above VREF_F in the first 0.3 us after the release (figure input_peak_100_mv), while the CTIA's 6 pF output slews down to the clamp, so it passes VDD briefly at ss_cold and ss_hot; that stands in signoff/pending. ``make crossings`` on the same circuit (23 December, 19:35 UTC, schematic, DAC extracted) met every row at the eight crossings but the noise stretch goal, with IN at the strobe of the hundred-times frame 1.2 to 28.8 mV from VREF_F and its peak after the release 345 to 781 mV.
 
