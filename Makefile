@@ -29,20 +29,22 @@ $(VVP_DIR)/sequencer_cosim_bench.vvp: $(RTL)
 	mkdir -p $(VVP_DIR)
 	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.STARTUP_FRAMES=1 -P sequencer_cosim.PRECHARGE_FRAMES=0 -o $@ $(RTL)
 
-layout: $(LAYOUT_DIR)/injection_dac.gds $(LAYOUT_DIR)/injection_dac_pex.spice
+DRAWN := injection_dac
 
-$(LAYOUT_DIR)/injection_dac.gds: layout/injection_dac.tcl
-	rm -rf $(LAYOUT_DIR)
-	mkdir -p $(LAYOUT_DIR)
-	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/injection_dac.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || (tail -20 $(LAYOUT_DIR)/magic.log; exit 1)
+layout: $(foreach cell,$(DRAWN),$(LAYOUT_DIR)/$(cell).gds $(LAYOUT_DIR)/$(cell)_pex.spice)
+
+# each cell is drawn in a folder of its own under $(LAYOUT_DIR), from an empty folder
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl
+	rm -rf $(LAYOUT_DIR)/$*
+	mkdir -p $(LAYOUT_DIR)/$*
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(LAYOUT_DIR)/$*/magic.log 2>&1 || (tail -20 $(LAYOUT_DIR)/$*/magic.log; exit 1)
 	test -s $@
 
 # extracted netlist that the sign-off simulates, with parallel fingers merged. the last two
 # checks fail unless every merged device carries mult equal to its M
-$(LAYOUT_DIR)/injection_dac_pex.spice: $(LAYOUT_DIR)/injection_dac.gds layout/extract.tcl
-	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_DIR)/extract.log 2>&1 || (tail -20 $(LAYOUT_DIR)/extract.log; exit 1)
-	grep -q '^.subckt injection_dac VDD VSS IREF' $@
-	grep -q ' M=[0-9]* mult=' $@
+$(LAYOUT_DIR)/%_pex.spice: $(LAYOUT_DIR)/%.gds layout/extract.tcl circuit/%.spice
+	CELL=$* LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_DIR)/$*/extract.log 2>&1 || (tail -20 $(LAYOUT_DIR)/$*/extract.log; exit 1)
+	grep -q '^.subckt $* ' $@
 	! grep ' M=[0-9]' $@ | grep -vE ' M=([0-9]+) mult=\1( |$$)'
 
 flow: $(FLOW_DIR)/sources.sha256

@@ -1,23 +1,29 @@
-# extraction of the drawn injection dac for simulation, run after layout/injection_dac.tcl
+# extraction of one drawn cell for simulation, run after its drawing script, with CELL set
 #
 # the cell is flattened so that Magic sees the coupling between the generators' devices
 # and the wiring above them; parallel fingers with the same terminals merge into one
-# device with M, which is what makes the extracted dac about as quick to simulate as its
+# device with M, which keeps the extracted cell about as quick to simulate as its
 # schematic. every coupling capacitance is kept (no threshold).
 
-set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-cd $build
+set top $env(CELL)
 
-load injection_dac -silent
-select top cell
 # ports in the order of the schematic's subcircuit line
+set in [open circuit/$top.spice]
+regexp -line "^\\.subckt $top (.*)\$" [read $in] -> ports
+close $in
+
+set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+cd $build/$top
+
+load $top -silent
+select top cell
 set index 1
-foreach port {VDD VSS IREF VBP VBPC PRECHARGE INJ0 INJ1 INJ2 INJ3 INJ4 OUT DUMP} {
+foreach port $ports {
     port $port index $index
     incr index
 }
-flatten injection_dac_flat
-load injection_dac_flat
+flatten ${top}_flat
+load ${top}_flat
 extract do local
 extract all
 ext2spice lvs
@@ -25,11 +31,11 @@ ext2spice format ngspice
 ext2spice merge aggressive
 ext2spice cthresh 0
 ext2spice subcircuit top on
-ext2spice -o injection_dac_flat.spice
+ext2spice -o ${top}_flat.spice
 
 # the flattened copy's name back to the schematic's
-set in [open injection_dac_flat.spice]
-set text [string map {injection_dac_flat injection_dac} [read $in]]
+set in [open ${top}_flat.spice]
+set text [string map [list ${top}_flat $top] [read $in]]
 close $in
 
 # mult equal to M on every merged device, because the kit scales mismatch by the root of
@@ -37,7 +43,7 @@ close $in
 # finger's, which ngspice multiplies by M
 regsub -all {( M=(\d+))(?=\s)} $text {\1 mult=\2} text
 
-set out [open injection_dac_pex.spice w]
+set out [open ../${top}_pex.spice w]
 puts -nonewline $out $text
 close $out
 quit -noprompt

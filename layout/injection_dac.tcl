@@ -5,14 +5,9 @@
 # channel under its row, and nets that reach more than one channel share a metal3 trunk
 # left of the rows.
 
-set build [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $build
-cd $build
-
-# cells left from an earlier run would be read back in place of new ones
-foreach file [glob -nocomplain *.mag] {file delete $file}
-load injection_dac -silent
-box values 0 0 0 0
+set top injection_dac
+source layout/common.tcl
+start_cell
 
 # unit array, top row first
 # 0 to 4 steered cells, d unit diode, p precharge replica, x dummy unit. the 26 live units
@@ -31,89 +26,7 @@ set pitch_riser 160
 set pitch_bus 180
 set pitch_trunk 160
 
-# generator cells
-
-set generator(pmos) sky130::sky130_fd_pr__pfet_01v8
-set generator(pmos_lvt) sky130::sky130_fd_pr__pfet_01v8_lvt
-set generator(nmos) sky130::sky130_fd_pr__nfet_01v8
-set generator(res) sky130::sky130_fd_pr__res_high_po_0p35
-
-proc read_rects {file} {
-    set rects [dict create]
-    set layer ""
-    set channel [open $file]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $channel
-    return $rects
-}
-
-# the generator is run once for each size, and its cell is read back for contact places
-proc device_cell {kind parameters} {
-    global generator cells
-    set key "$kind $parameters"
-    if {[info exists cells($key)]} {return $cells($key)}
-    if {$kind eq "res"} {
-        set extra {guard 1 viagt 100}
-    } else {
-        set extra {guard 1 botc 0 viagt 100}
-    }
-    set name [magic::gencell_makecell $generator($kind) {*}$parameters {*}$extra]
-    load $name
-    save $name
-    load injection_dac
-    set rects [read_rects $name.mag]
-    set shape [dict create name $name]
-    set xs {}
-    set ys {}
-    dict for {layer list} $rects {
-        if {$layer in {checkpaint}} continue
-        foreach r $list {
-            lappend xs [lindex $r 0] [lindex $r 2]
-            lappend ys [lindex $r 1] [lindex $r 3]
-        }
-    }
-    dict set shape bbox [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-    set ring {}
-    foreach layer {nsubdiffcont psubdiffcont} {
-        if {[dict exists $rects $layer]} {set ring [dict get $rects $layer]}
-    }
-    set top [lindex [lsort -integer -decreasing -index 3 $ring] 0]
-    dict set shape ring_y [expr {([lindex $top 1] + [lindex $top 3]) / 2}]
-    dict set shape ring_x [list [lindex $top 0] [lindex $top 2]]
-    dict set shape ring_bottom [tcl::mathfunc::min {*}[lmap r $ring {lindex $r 1}]]
-    if {$kind eq "res"} {
-        set ends [lsort -integer -decreasing -index 1 [dict get $rects xpolycontact]]
-        dict set shape ends [lmap r $ends {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] \
-            [expr {([lindex $r 1] + [lindex $r 3]) / 2}]}]
-    } else {
-        set layer [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
-        dict set shape stripes [lsort -integer -index 0 [dict get $rects $layer]]
-        set gates [dict get $rects polycont]
-        dict set shape gate_y [expr {([lindex $gates 0 1] + [lindex $gates 0 3]) / 2}]
-        dict set shape gate_x [tcl::mathfunc::min {*}[lmap r $gates {lindex $r 0}]]
-    }
-    return $shape
-}
-
 # painting
-
-set vias {}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via {layer x y half} {
-    global vias
-    lappend vias [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-}
 
 # metal1 up to a metal3 riser
 proc stack_m1 {x y} {
@@ -469,13 +382,5 @@ dict for {net range} $span {
     paint_rect metal3 [expr {$tx - 40}] [expr {$low - 40}] [expr {$tx + 40}] [expr {$high + 40}]
 }
 
-foreach v $vias {
-    lassign $v layer x1 y1 x2 y2
-    paint_rect $layer $x1 $y1 $x2 $y2
-}
-
-select top cell
-puts "injection_dac bbox [box values]"
-save injection_dac
-gds write injection_dac.gds
+finish_cell
 quit -noprompt
