@@ -29,13 +29,15 @@ $(VVP_DIR)/sequencer_cosim_bench.vvp: $(RTL)
 	mkdir -p $(VVP_DIR)
 	iverilog -g2012 -s sequencer_cosim -P sequencer_cosim.STARTUP_FRAMES=1 -P sequencer_cosim.PRECHARGE_FRAMES=0 -o $@ $(RTL)
 
-DRAWN := injection_dac
+DRAWN := injection_dac ctia overrange row_follower cds
 
 layout: $(foreach cell,$(DRAWN),$(LAYOUT_DIR)/$(cell).gds $(LAYOUT_DIR)/$(cell)_pex.spice)
 
-# each cell is drawn in a folder of its own under $(LAYOUT_DIR), from an empty folder
+# each cell is drawn in a folder of its own under $(LAYOUT_DIR), from an empty folder. the GDS
+# is kept when only the extraction is asked for, because the sign-off reads it
+.PRECIOUS: $(LAYOUT_DIR)/%.gds
 $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl
-	rm -rf $(LAYOUT_DIR)/$*
+	rm -rf $@ $(LAYOUT_DIR)/$*
 	mkdir -p $(LAYOUT_DIR)/$*
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(LAYOUT_DIR)/$*/magic.log 2>&1 || (tail -20 $(LAYOUT_DIR)/$*/magic.log; exit 1)
 	test -s $@
@@ -56,6 +58,8 @@ $(FLOW_DIR)/sources.sha256: $(FLOW_SOURCES)
 # layout picture for the documentation, from the built gds
 picture: layout
 	klayout -zz -rd gds=$(LAYOUT_DIR)/injection_dac.gds -rd png=doc/injection_dac_layout.png -r doc/layout_picture.py
+	klayout -zz -rd gds=$(LAYOUT_DIR)/ctia.gds,$(LAYOUT_DIR)/overrange.gds,$(LAYOUT_DIR)/row_follower.gds,$(LAYOUT_DIR)/cds.gds \
+		-rd png=doc/strip_layout.png -rd width=1600 -rd height=220 -rd turned=1 -r doc/layout_picture.py
 
 channel: deps build
 	signoff sim $(CONFIG) channel --corner tt

@@ -39,7 +39,8 @@ EVR vr 0 xc.vref 0 1
 VCOPYOUT copyout vg 0
 VCOPYDUMP copydump vr 0
 
-* cint copy on a 1 V/us ramp; its size must stay that of the ctia's Cint
+* the 200 fF of Cint as a 9.85 um plate on a 1 V/us ramp; the drawn plate is smaller by the
+* coupling that the extraction adds between IN and FB or OUT (circuit/ctia.spice)
 XCINT ramp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=1 mult=1
 VRAMP ramp_source 0 PWL(0 0 6u 6)
 VCINT ramp_source ramp 0

@@ -18,7 +18,6 @@ RLOW low_source low 50
 VRST rst_source 0 pwl(0 0 1u 0 1.01u {vdd})
 RRST rst_source rst_n 50
 Cw_in in 0 20f
-Cw_ctia_out ctia_out 0 20f
 
 * the photocurrent flows into IN, which moves CTIA_OUT down
 IPHOTO 0 in pwl(0 0 13u 0 13.001u 32n 16.5u 32n 16.501u 0)

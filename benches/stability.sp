@@ -33,7 +33,6 @@ XDINJ4 LOW 0 0 VDD VDD INJ4_D sky130_fd_sc_hd__buf_1
 
 * wire estimates
 Cw_in IN 0 20f
-Cw_ctia_out OUT 0 20f
 Cw_vref VREF 0 20f
 Cw_vref_f VREF_F 0 30f
 Cw_bias_p VPB 0 30f

@@ -27,8 +27,9 @@ XDSTROBE STROBE VSS VSS VDD VDD STROBE_D sky130_fd_sc_hd__buf_1
 XDOVR OVR_CELL VSS VSS VDD VDD OVR sky130_fd_sc_hd__buf_1
 
 * wire estimates
+* the strip draws CTIA_OUT, COL and every rail inside its cells; these are the runs from the DAC
+* and the detector pad to IN, and from the bias block and the drivers to the strip
 Cw_in IN VSS 20f
-Cw_ctia_out CTIA_OUT VSS 20f
 Cw_vref VREF VSS 20f
 Cw_vref_f VREF_F VSS 30f
 Cw_bias_p VPB VSS 30f

@@ -47,7 +47,7 @@ Xboostfilter boost VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13 m=1 mult=1 ; 0.34 pF
 Xboostcharge VDD foldmirror boost VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum follower, charges BOOST while the pair is fully steered after the release
 
 * integrating capacitor and reset switch
-Xcint IN FB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=1 mult=1 ; 200 fF, top plate on IN
+Xcint IN FB sky130_fd_pr__cap_mim_m3_1 w=9.47 l=9.47 m=1 mult=1 ; 187 fF, top plate on IN; with the 15 fF that the extraction adds between IN and FB or OUT it makes the 200 fF of a 9.85 um plate
 Xreset FB RST_N IN IN sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; well on IN for full overdrive at the reset level, 4.6 kohm at ss and 0 C
 
 * release charge compensation
@@ -70,16 +70,5 @@ Xabboost IN boost OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=4 mult=4 ad=0.121
 
 * load
 Xload OUT VSS sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25 m=8 mult=8 ; 6 pF sets the noise bandwidth with the tail gm
-
-* wire estimates
-Cw_tail tail VSS 10f
-Cw_foldout foldout VSS 5f
-Cw_foldmirror foldmirror VSS 5f
-Cw_mirror mirror VSS 10f
-Cw_fb FB VSS 10f
-Cw_reset reset VSS 2f
-Cw_out OUT VSS 10f
-Cw_boost boost VSS 5f
-Cw_sense sense VSS 5f
 
 .ends ctia

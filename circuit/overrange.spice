@@ -39,12 +39,4 @@ XFN FORCE ovrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XOP OVR ovrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XON OVR ovrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimates
-Cw_tail tail VSS 2f
-Cw_dp dp VSS 2f
-Cw_dn dn VSS 2f
-Cw_ovrp ovrp VSS 2f
-Cw_ovrn ovrn VSS 2f
-Cw_ovrb ovrb VSS 2f
-Cw_strobe_n strobe_n VSS 2f
 .ends overrange

@@ -1,23 +1,48 @@
-"""Generates doc/injection_dac_layout.png, the picture of the injection DAC layout, from the GDS that make layout writes.
+"""Draws a PNG of one layout, or of several abutted from the top down, from the GDS that make layout writes.
 
-Run by make picture: klayout -zz -rd gds=GDS -rd png=PNG -r doc/layout_picture.py
+Run by make picture: klayout -zz -rd gds=GDS[,GDS...] -rd png=PNG [-rd width=W -rd height=H -rd turned=1]
+-r doc/layout_picture.py. Several files are first joined into build/layout/strip.gds.
 """
 
 import os
 
 import pya
 
-WIDTH = 900
-HEIGHT = 1100
-
 # the substrate, well and implant layers would hide the devices, so only these are shown
-SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44)}
+SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (89, 44)}
+
+
+def stacked(paths, turned):
+    """One layout holding each file's top cell, the first at the top, each abutting the one above;
+    turned a quarter turn anticlockwise, so the first lies at the left, for a landscape picture."""
+    layout = pya.Layout()
+    top = layout.create_cell("strip")
+    y = 0
+    for path in paths:
+        part = pya.Layout()
+        part.read(path)
+        source = part.top_cell()
+        box = source.bbox()
+        cell = layout.create_cell(source.name)
+        cell.copy_tree(source)
+        y -= box.top
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(-box.left, y)))
+        y += box.bottom
+    if turned:
+        view = layout.create_cell("strip_turned")
+        view.insert(pya.CellInstArray(top.cell_index(), pya.Trans(pya.Trans.R90, 0, 0)))
+    return layout
 
 
 def main():
+    paths = gds.split(",")
+    if len(paths) > 1:
+        merged = os.path.join("build", "layout", "strip.gds")
+        stacked(paths, globals().get("turned", "0") == "1").write(merged)
+        paths = [merged]
     layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
     view = pya.LayoutView()
-    view.load_layout(gds, True)
+    view.load_layout(paths[0], True)
     view.load_layer_props(layers)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
@@ -33,7 +58,7 @@ def main():
         view.set_layer_properties(iterator, node)
         iterator.next()
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, int(globals().get("width", 900)), int(globals().get("height", 1100)))
 
 
 main()

@@ -104,11 +104,13 @@ proc place {row x y strap kind parameters nets {drain_drawn 1}} {
             incr index
         }
         # gate, body, drain, source from the left, so the body riser shields the gate riser
-        # from the drain and source risers
+        # from the drain and source risers. an out switch gets a vss riser between body and
+        # drain, because OUT is the ctia's input and its riser beside VDD couples in the supply
+        set shielded [expr {$drain_net eq "OUT"}]
         set gate_x $zone
         set body_x [expr {$zone + $pitch_riser}]
-        set drain_x [expr {$zone + 2 * $pitch_riser}]
-        set source_x [expr {$zone + 3 * $pitch_riser}]
+        set drain_x [expr {$zone + (2 + $shielded) * $pitch_riser}]
+        set source_x [expr {$drain_x + $pitch_riser}]
         set last $source_x
         paint_rect metal2 [expr {[lindex $drains 0] - 38}] [expr {$drain_y - 38}] [expr {$drain_x + 38}] [expr {$drain_y + 38}]
         paint_rect metal2 [expr {[lindex $sources 0] - 38}] [expr {$source_y - 38}] [expr {$source_x + 38}] [expr {$source_y + 38}]
@@ -127,6 +129,9 @@ proc place {row x y strap kind parameters nets {drain_drawn 1}} {
     paint_rect metal1 [expr {$ox + [lindex [dict get $shape ring_x] 1]}] [expr {$ry - 23}] $body_x [expr {$ry + 23}]
     stack_m1 $body_x $ry
     terminal $row $body_net $body_x $ry
+    if {$kind ne "res" && $shielded} {
+        terminal $row VSS [expr {$body_x + $pitch_riser}] $ry
+    }
     return [expr {$last + 40 + 200}]
 }
 

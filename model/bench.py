@@ -35,8 +35,10 @@ DAC_FRAMES = {"alone": 1, "pairs": 6}
 CHAIN_FRACTIONS = [0.0, 0.25, 0.5, 0.75, 1.0]
 FORCED_FRAME = 6
 
-# trip run: the strobe of 30 test frames on a ramp from 15 mV above the threshold to 15 mV below it
-TRIP = {"trip_start": 2e-6, "strobe_count": 30, "trip_span": 0.015}
+# trip run: the strobe of 60 test frames on a ramp from 30 mV above VOVR to 30 mV below it. the
+# drawn comparator at ff_hot trips near 11 mV above VOVR and decided its first strobes high at
+# 12 to 15 mV above it, so a narrower ramp starts inside its band
+TRIP = {"trip_start": 2e-6, "strobe_count": 60, "trip_span": 0.03}
 
 # transistor run and model: two frames with no injection, codes 0 to 15, the overrange frame and
 # code 0 after it

@@ -21,7 +21,6 @@ XDINJ3 low 0 0 vdd vdd inj3_d sky130_fd_sc_hd__buf_1
 XDINJ4 low 0 0 vdd vdd inj4_d sky130_fd_sc_hd__buf_1
 
 * wire estimates of the channel
-Cw_ctia_out ctia_out 0 20f
 Cw_vref vref 0 20f
 Cw_vref_f vref_f 0 30f
 Cw_bias_p vpb 0 30f

@@ -76,3 +76,17 @@ def test_limit_text():
     assert datasheet.limit_text({"min": 60, "unit": "deg"}) == "60 deg or more"
     assert datasheet.limit_text({"min": -3, "max": 3, "unit": "%"}) == "-3 to 3 %"
     assert datasheet.limit_text({"max": 0}) == "0 or less"
+
+
+def test_schematic_figures_read_back():
+    about, figures = datasheet.read_schematic(os.path.join(CASES, "schematic.csv"))
+    assert about == "a short run for the tests"
+    assert figures["ctia_step"] == ("-1.57 %", "ss_hot")
+    assert figures["trip_margin_clamp"] == ("89.8 mV", "tt, 3sigma of 30 samples")
+    assert figures["power_with_sequencer_uw"] == ("87.3 uW", "")
+
+
+@pytest.mark.parametrize("name", ["schematic_short_line.csv", "schematic_no_banner.csv", "absent.csv"])
+def test_garbled_or_missing_schematic_figures_fail(name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_schematic(os.path.join(CASES, name))
