@@ -169,11 +169,11 @@ The sequencer is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
 Characteristics
 ---------------
 
-Each row below is a row of the specification or one of the project's own, with the worst figure over the corners at which it is judged. The mismatch rows give the mean less and plus three standard deviations of 30 samples with fixed seeds, dac_dnl_mismatch and the comparator's trip margins at tt and dac_inl_mismatch and full_scale_mismatch at every corner. Figures marked schematic come from the SPICE subcircuits with junction areas and estimated wire loads, with the injection DAC simulated from the netlist extracted from its layout.
+Each row below is a row of the specification or one of the project's own, with the worst figure over the corners at which it is judged. The mismatch rows give the mean less and plus three standard deviations of 30 samples with fixed seeds, dac_dnl_mismatch and the comparator's trip margins at tt and dac_inl_mismatch and full_scale_mismatch at every corner. Each row gives two worst figures. The first comes from the drawn column: the injection DAC and the four cells of the signal strip simulated from the netlists extracted from their layouts, the bias block and the kit's drivers from their SPICE subcircuits, and the wiring between them from the channel's estimates. The second comes from the schematic as it stood before the strip was drawn, with junction areas and estimated wire loads and the DAC extracted. The source column says where a row's figure comes from when it is not the transistors.
 
 .. include:: generated/rows.rst
 
-The noise stretch goal of 300 e- is not met. Just after the release of a frame at a hundred times full scale IN peaks up to 0.90 V above VREF_F for about 0.3 us, which stands in ``signoff/pending``. Rows that are still open stand in ``signoff/pending`` with their best figure and their reason.
+The noise stretch goal of 300 e- is not met, and with the column drawn and extracted supply_noise misses its 100 e- per mV at ss_cold and ff_cold. Just after the release of a frame at a hundred times full scale IN peaks up to 0.90 V above VREF_F for about 0.3 us, which stands in ``signoff/pending``. Rows that are still open stand in ``signoff/pending`` with their best figure and their reason.
 
 Test mode and the production test
 ---------------------------------
@@ -187,7 +187,7 @@ In test mode the code steps from 0 to 15, one code a frame, then the overrange t
 5. Fit the line through the two end points (codes 0 and 15). The slope over the 30 nA between them is the channel's transimpedance, and the difference of each level from the line, in units of the mean step, is its INL.
 6. Compare the transimpedance of every channel with the mean of the die to read the spread, and hold each channel's INL at 0.5 LSB or less.
 
-The figures to expect, from the channel bench (schematic, DAC extracted):
+The figures to expect, from the channel bench (DAC and signal strip extracted, the run of the rows above):
 
 .. include:: generated/tester.rst
 
@@ -219,7 +219,7 @@ Above full scale the CTIA saturates, and three parts keep a saturated frame from
    * - Forced level
      - When the comparator trips, FORCE pulls the buffer's P stage and OUT to 0 V, closes the clamp switch so X and H sit at the clamp level, lifts the column through a small NMOS follower so it has settled before the next frame's clamp opens, and OVR rises. OUT reads 0 V for the rest of the frame, and OVR is high through the frame flag.
 
-A frame between full scale and saturation at the strobe is not flagged, and reads beyond full scale by itself, compressed. Every frame at 1.5, 2, 10, 60 and 100 times full scale reads at least one LSB beyond the full-scale frame (row ``overrange_margin_lsb``), frames at 10 times full scale and above always raise OVR (row ``missed_flags``), and dark, half-scale and full-scale frames never do (row ``false_flags``). The held levels of the overrange bench (schematic, DAC extracted, detector attached; OVR marks a raised flag):
+A frame between full scale and saturation at the strobe is not flagged, and reads beyond full scale by itself, compressed. Every frame at 1.5, 2, 10, 60 and 100 times full scale reads at least one LSB beyond the full-scale frame (row ``overrange_margin_lsb``), frames at 10 times full scale and above always raise OVR (row ``missed_flags``), and dark, half-scale and full-scale frames never do (row ``false_flags``). The held levels of the overrange bench (DAC and signal strip extracted, detector attached, the run of the rows above; OVR marks a raised flag):
 
 .. include:: generated/transfer.rst
 
@@ -227,7 +227,7 @@ A frame between full scale and saturation at the strobe is not flagged, and read
 
 The dark frame after a frame at a hundred times full scale reads within 0.5 LSB of the dark frame before it (row ``overrange_recovery_lsb``). At ten times full scale IN stays within 50 mV of VREF_F at the strobe (row ``input_rise``), and so it does at a hundred times full scale (row ``input_rise_100x``). Just after the release of a frame at a hundred times full scale, while CTIA_OUT slews down to the clamp at about 1.6 V/us, IN peaks 0.34 to 0.90 V above VREF_F for about 0.3 us, up to 1.75 V at ss_hot, above VDD (figure ``input_peak_100_mv`` of the overrange bench, schematic, sign-off run of 23 December 19:05 UTC; ``signoff/pending``). The channel's own rows are met there, but a bank of columns that shares VREF_F must budget for that peak.
 
-The comparator's trip level lies on average 321 mV below the full-scale detector frame's CTIA output at the strobe and 114 mV above the clamp's level at full-scale current, and 287 mV and 90 mV at mean less three standard deviations (30 mismatch samples at tt, bench ``overrange_trip``, schematic, in the clean-clone CI run of 23 December 2026 at 19:49 UTC; rows ``trip_margin_full_scale`` and ``trip_margin_clamp``).
+The comparator's trip level lies on average 355 mV below the full-scale detector frame's CTIA output at the strobe and 150 mV above the clamp's level at full-scale current, and 270 mV and 101 mV at mean less three standard deviations (30 mismatch samples at tt, bench ``overrange_trip``, DAC and signal strip extracted, the run of the rows above; rows ``trip_margin_full_scale`` and ``trip_margin_clamp``).
 
 Power-up
 --------
@@ -254,12 +254,69 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis 
 
 The chain part is the spectrum at the CDS node in the integrating state weighted by the CDS transfer 4 sin^2(pi f T) with T = 3.0 us. The clamp part is the total noise at X and H in the clamp state, which the clamp opening freezes. The residue is the share of the reset sample that the CDS does not cancel because the CTIA is still settling when the clamp opens (19% of the release at ss_hot; with the detector's common on a fixed level this part also carries VREF_F's noise frozen on the detector at reset). The buffer part is read at OUT in the hold state, unweighted.
 
-Slow supply changes are not rejected. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD: a 1 mV rms sine at 1 Hz on VDD reads 420 to 1400 e- at the input (supply bench at tt, ss_hot, ff_cold and ff_hot, schematic). White noise of 1 mV rms on VDD from 1 Hz to 10 MHz reads 83 to 95 e- at the input over the five corners (row ``supply_noise``, schematic with the DAC extracted), about half of it through the drawn DAC's wiring from OUT to VDD and to the nodes at VREF. A chip that uses this channel must hold VDD steady between frames or take the dark level from a reference column.
+Slow supply changes are not rejected. VREF follows VDD by design and VREF_F passes it below its filter corner, so the clamp freezes it and the dark level follows VDD: a 1 mV rms sine at 1 Hz on VDD reads 420 to 1400 e- at the input (supply bench at tt, ss_hot, ff_cold and ff_hot, schematic). White noise of 1 mV rms on VDD from 1 Hz to 10 MHz reads 92 to 104 e- at the input over the five corners on the extracted column (row ``supply_noise``, 100 e- at most, missed at ss_cold and ff_cold and open in ``signoff/pending``), against 83 to 95 e- on the schematic. The design notes give its paths (Supply rejection of the drawn strip). A chip that uses this channel must hold VDD steady between frames or take the dark level from a reference column.
+
+Layout
+------
+
+The signal path is drawn as a strip of four leaf cells, each 50 um wide, that abut from the top in the order ctia, overrange, row_follower, cds, so that the channels of a 25 um-pitch line array read out on both sides fit side by side. The kit's MIM lies over the devices in the middle of each cell, between x 11.0 and 40.5 um. Every port that runs along the strip is a metal4 rail over the full height of each cell that uses it, at the tracks below (x from the cell's left edge). IN and FB leave the top edge of the ctia, and OUT the bottom edge of the cds, on metal4. The cds fills the empty VOVR and CTIA_OUT tracks with a VSS shield between VDD and COL, which stops 0.4 um short of its top edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - x (um)
+     - Rail
+     - x (um)
+   * - VSS
+     - 0.0 to 1.2
+     - RST_N
+     - 41.0 to 41.5
+   * - VREF_F (cds: VCLAMP)
+     - 1.6 to 2.1
+     - CLAMP_N
+     - 41.9 to 42.4
+   * - VBN
+     - 2.5 to 3.0
+     - SAMPLE
+     - 42.8 to 43.3
+   * - VCN
+     - 3.4 to 3.9
+     - SAMPLE_N
+     - 43.7 to 44.2
+   * - VPC
+     - 5.0 to 5.5
+     - ROW_N
+     - 44.6 to 45.1
+   * - VPB
+     - 5.9 to 6.4
+     - STROBE
+     - 45.5 to 46.0
+   * - VDD
+     - 6.8 to 7.3
+     - FORCE
+     - 46.4 to 46.9
+   * - VOVR
+     - 7.7 to 8.2
+     - OVR
+     - 47.3 to 47.8
+   * - CTIA_OUT
+     - 9.0 to 9.5
+     - VSS
+     - 48.8 to 50.0
+   * - COL
+     - 10.0 to 10.5
+     -
+     -
+
+The input pair of the CTIA is drawn in common centroid in two rows of eight two-finger units with dummies at the ends, its folding sinks interdigitated in pairs in a checkerboard, and its mirror loads and cascodes interdigitated. IN runs between a VSS and a VREF_F bus, and no switching line crosses it. Cint's top plate is on IN and Csmp's on X. The comparator's input pair sits between two dummies, and its latch and output inverters are mirror images about one axis. The injection DAC and its bias mirror are drawn apart from the strip.
+
+.. image:: strip_layout.png
 
 Area
 ----
 
-The injection DAC with its bias mirror is drawn and its area comes from its layout. The sequencer's area is its die from the flow. The other blocks are not drawn, and their area is estimated from their devices: the gate and resistor area of each block is scaled by the ratio of the drawn DAC's area to its own gate and resistor area, and each MIM plate is counted at 1.2 times its area beside the devices, though it can lie above them. The fifteen kit cells that drive the switch gates and the OVR pin add about 60 um2. The overrange comparator adds 22 small transistors and the bias's threshold 21 more and a 1 pF MIM plate, not yet in the estimate below.
+The drawn cells' areas come from their layouts and the sequencer's from its die in the flow. The bias block is not drawn: its gate and resistor area is scaled by the drawn DAC's ratio of area to gate and resistor area, and each MIM plate is counted at 1.2 times its area. The fifteen kit cells that drive the switch gates and the OVR pin add about 60 um2, and the wiring between the DAC, the bias block, the drivers and the strip is estimated in the channel's netlist, not drawn.
 
 .. include:: generated/area.rst
 

@@ -377,11 +377,73 @@ Centroids of the unit array
 
    Equal channel heights would not remove the diode's offset. Five diode units and the single units of cells 0 and 1 cannot all be centred in four rows: with a uniform pitch p the diode sits 0.2 of the column pitch across and 0.1 p along the columns from the units, 4.9 to 5.1 um in all for the two pitches above, against 5.16 um now. The channels were left as they are.
 
+Signal strip
+------------
+
+The CTIA, the overrange comparator, the row follower and the CDS are drawn by ``layout/ctia.tcl``, ``layout/overrange.tcl``, ``layout/row_follower.tcl`` and ``layout/cds.tcl`` as leaf cells 50 um wide that abut from the top in that order. They share the generator and painting procedures of ``layout/common.tcl`` with the DAC, and ``layout/extract.tcl`` extracts each with its schematic's port order and ``mult`` on every merged device. Every port that runs along the strip is a metal4 rail over the cell's full height at a fixed track (datasheet, Layout), so a cell that does not use a rail leaves its track empty. The MIM lies over the devices between x 11.0 and 40.5 um, and the devices and their wiring under it use local interconnect, metal1 and metal2. Each cell has its own configuration, ``signoff/CELL.toml``, with drc, lvs, pex, a row that the cell alone decides and its width. The generator draws no MIM larger than 30 um, so the CDS's 35 um and 44 um capacitors became units of 27.6 um width with the same area, and the two 1 pF capacitors were redrawn at that width.
+
+The cells' own notes follow. The figures are from the runs named, on the extracted layout unless the schematic is named.
+
+CTIA height set by the capacitor spacing
+   Every bottom plate must keep 1.2 um from another plate and from unrelated metal3 (capm.2b, capm.11), which the first drawing, with plates 0.6 um apart and joined in metal3, broke in both decks. With the units 1.2 um apart, as the kit's own array generator spaces them, the 27 um boost capacitor, the eight 19.25 um load units, Cint and the 13 um boost filter cannot stack below about 209 um in a column 29.5 um wide, and the cell is 212.8 um high.
+
+CDS height
+   The first cut was 553.7 um high, 509 um of it capacitor length. The units of each array were brought to 0.84 um apart in capm (capm.2a) with the metal3 between their bottom plates filled, since they share VSS or COL, Ccol was placed 0.58 um above Cbp with their plates joined, and Ccol and Ch were redrawn at the column's width. The cell is 534.26 um high (``signoff run signoff/cds.toml``). A first try with Ccol 0.44 um above Cbp broke met4.2 at the generator's metal4 beyond Cbp's last unit.
+
+Metal3 pads and islands
+   Metal3 pads of 0.4 um square under via stacks broke the 0.24 um2 minimum area (met3.6, m3.6) in the row follower and the comparator; they are 0.5 um square. The comparator's 0.3 um metal3 tracks with 0.4 um pads left notches under the 0.3 um spacing (met3.2); its tracks are as wide as the pads. The CDS's first metal3 islands, which bring the top plates down between the capacitors, sat 0.55 um from the bottom plates (capm.11, capm.2b_a); they sit 1.5 um from either plate. One island carried a via2 with no metal2 under it (via2.4a).
+
+Comparator trip bench
+   ``benches/overrange_offset.sp`` first gathered the decisions in a control loop, where ngspice reads ``<`` and ``>`` as redirections, so every strobe counted as a change. The decisions are read with ``meas`` and compared with ``lt`` and ``gt``. The first strobe after the operating point tripped with CTIA_OUT 20 mV above VOVR and no later one did, so two strobes above the sweep lead it. On the extracted cell the trip level lies 5 mV (tt), 3 mV (ss_cold) and 11 mV (ff_hot) above VOVR, the same in both sweep directions within 1 mV. The schematic without its wire estimates reads 19, 1 and 36 mV, beyond the row's 30 mV at ff_hot (``signoff sim signoff/overrange.toml overrange_offset --schematic``); the row is judged on the extraction.
+
+Build target for one cell
+   ``make build/layout/CELL_pex.spice`` deleted the cell's GDS as an intermediate file of the chain, and DRC and LVS read the GDS. The Makefile keeps every GDS (``.PRECIOUS``).
+
+Reset phase margin lost to VREF_F beside the output
+   With the four cells extracted, ctia_pm_reset read 51.9 deg at ss_cold on the channel configuration (``signoff sim signoff/channel.toml stability``) against 68.4 deg on the schematic, and 60.4 deg in the CTIA's own configuration, where the other cells are schematics. The first track plan put the VREF_F rail 1.7 um from the CTIA_OUT rail and 2.7 um from the COL rail. On copies of the extracted netlists, removing the CDS's 15.4 fF from COL to VCLAMP (which is VREF_F in the channel) gave 60.4 deg, and removing also the CTIA's 10.8 fF from OUT to VREF_F gave 66.6 deg. Both couplings feed the output back to the OTA's non-inverting input. VREF_F and VDD exchanged tracks, so VREF_F lies between VSS and a bias rail at the strip's edge, and the extraction gives 1.9 fF from OUT to VREF_F and 0.1 fF from COL to VCLAMP. The reset margin then read 65.5 deg at ss_cold.
+
+Cint and the coupling the extraction adds around it
+   With Cint drawn at 9.85 um, ctia_step read -6.8% (ss_cold) to -8.8% (ff_hot) on the extracted strip (``signoff sim signoff/channel.toml ctia_step``), against -0.8% to -1.6% on the schematic. The extraction gives 12.1 to 13.4 fF between IN and FB and 2.3 fF between IN and OUT, all in parallel with Cint since the channel ties FB to OUT. Most of it belongs to the generator's MIM itself: a lone 9.85 um plate from the generator, extracted the same way, carries 9.2 fF between its plates besides the device. Cint is drawn smaller so that the plate and the extracted coupling make the 200 fF of a 9.85 um plate: at 9.52 um ctia_step read -1.1% to -3.3%, and at 9.47 um (IN to FB 12.7 fF) -0.1% to -2.4%. The bench's reference capacitor stays a 9.85 um plate, the 200 fF that the specification names. Whether the coupling that Magic adds to a kit MIM is present on silicon in full was not checked; if it is not, the conversion gain is up to 7% higher than these runs give.
+
+Planted faults of the schematic no longer reached the simulation
+   Once a cell has its layout key, the channel's benches simulate its extraction, so the planted faults that edited ``circuit/ctia.spice`` and ``circuit/overrange.spice`` (reset_switch_tenth, clamp_left_out, comparator_inputs_swapped) no longer changed what was simulated. Each now edits the drawing script and the schematic alike and rebuilds the layout. Exchanging the comparator's input gates in its drawing shorted CTIA_OUT to VOVR, because each rail runs straight to its own gate, so that fault exchanges the two rails' labels instead. Each was read on a copy of the project with the patch applied: ctia_pm_reset 55.6 deg at tt, input_rise 528 mV at tt, and 3 missed and 5 false flags at tt. A new fault, in_beside_output, takes IN 100 um down the strip 0.3 um from the output rail; LVS still matches, the extraction adds 12.6 fF from IN to OUT, and ctia_step reads -4.4% to -7.5%.
+
+Model's trip run started inside the drawn comparator's band
+   At ff_hot the model bench stopped with "the flag was not low at the first strobe and high at the last": the drawn comparator decided its first four strobes high with CTIA_OUT 12 to 15 mV above VOVR, the ramp's start, and tripped for good at 5 mV. The trip run now ramps from 30 mV above VOVR to 30 mV below it over 60 strobes, the same 1 mV a strobe, and the model rows at ff_hot read model_agreement -0.17%, model_inl 0.279 LSB and model_levels_lsb 0.041 LSB (``signoff sim signoff/channel.toml model --corner ff_hot``).
+
+Detector-mode gain moved by the hold node's coupling
+   With every drawn cell extracted, detector_gain read -2.32% at ff_hot against -1.51% on the schematic (``signoff sim signoff/channel.toml detector --corner ff_hot``), and detector_flag_settling rose from 0.14 to 0.37 LSB. In detector mode the CTIA is reset at cycle 46, right after the sample opens at cycle 45, so COL and X step by the signal while H holds, and each fF from X or COL to H moves the held level by about 0.17% of the signal at ff_hot. In test mode the reset comes after the held level is read. With only the CDS extracted, removing every coupling of H read -1.35%, removing X to H (2.74 fF) -1.72% and removing H to COL (2.02 fF) -1.85%. Copies of the drawing extracted with parts left out placed them: the COL rail 0.9 um beside Ch's top plate (1.18 fF), each sample switch's X and H straps and risers 0.3 um apart (0.76 and 0.63 fF), Csmp's top plate facing Ch's across the gap (0.62 fF), and the sample row's buses. The attempts, each on the rebuilt cell:
+
+   1. The sample row's buses reordered so VSS lies between X and H: X to H 2.43 fF.
+   2. The sample switches moved to the left edge, out from under Csmp's COL plate: H to COL 1.36 fF, detector_gain -2.19% at ff_hot.
+   3. The COL rail starts at Csmp, since nothing below it uses COL, the two switches' drain and source risers sit 1.2 um apart with the body riser between them, H is on the drain side of both, so the strap under the edge of Csmp carries X, and a metal4 VSS shield crosses the gap between Ch and Csmp between X's island and H's. X to H is 1.03 fF and H to COL 0.09 fF, and detector_gain reads -0.36% to -1.74% over the five corners, detector_flag_settling 0.17 to 0.23 LSB (``signoff sim signoff/channel.toml detector -j 3``). The shield adds 2.5 fF from H to VSS, and cds_gain falls from 0.6125 to 0.6107 at ss_cold.
+
+   About 0.75 fF of what remains lies between the two switches' own drain and source stripes. Straps 2.5 um apart saved only 0.04 fF more.
+
+Supply rejection of the drawn strip
+   With every drawn cell extracted, supply_noise read 118 to 129 e- per mV over the five corners (``signoff sim signoff/channel.toml supply``), against 82 to 95 on the schematic and the specification's 100. Nearly all of the rise is in the transfer from VDD to X. Each figure below is at ss_cold, on copies of the extracted netlists with the named capacitors removed or on the rebuilt cells.
+
+   1. The cds's VDD rail ran 2.7 um from its COL rail over the cell's 534 um, with the empty VOVR and CTIA_OUT tracks between, which gave 21.1 fF from COL to VDD. Removing that capacitor read 116.6 against 129. The empty tracks in the cds now hold a VSS shield from x 7.7 to 9.5, joined to VSS through the metal3 straps of the bottom plates and stopping 0.4 um short of the top edge, where the row follower's CTIA_OUT rail ends. COL to VDD fell to 5.7 fF and the bench read 118.7.
+   2. VPB follows VDD through the bias block's 8 pF, and lay next to VCN (52.3 fF in the cds, 20.8 fF in the ctia). Removing those read 112.7. A 0.3 um VSS rail between them read 119.9, because VPB's coupling to VSS rose from 12.6 to 70.2 fF, which costs as much as the coupling it saved; the rail was also narrower than its via3 (met4.2).
+   3. The same shield at 0.5 um with VPB moved next to VDD read 117.9, now with VPC, which also follows VDD, facing the shield.
+   4. No shield, 1.1 um between VCN and VPB: 116.4. With VPB next to VDD as well: 116.0, the layout as built, with the bias rails at the tracks of the datasheet's Layout section.
+
+   After step 4 supply_noise reads 102.9 to 116.0 e- per mV (``signoff sim signoff/channel.toml supply -j 3``), and the stability, ctia_step and noise rows keep their figures. With every coupling of VDD, VPB and VPC removed from the four strip cells the bench still read 104.8, so the strip alone cannot bring the row within 100 e- per mV at ss_cold. The DAC's 8.7 fF between OUT, which is IN, and VDD (Supply case doubled by the wiring on OUT) is worth about 15 e- per mV, and with it and the cds's COL to VDD capacitor removed the bench read 101.3. The coupling between IN and FB or OUT, which the drawn Cint counts on to make 200 fF, lowers the gain from IN to X by 7% (22.3 against 23.8 Mohm at 30 kHz), and every supply path behind the CTIA is referred to the input through that gain.
+   5. The DAC's 8.74 fF from OUT to VDD lay in the metal3 risers of the five out switches: with gate, body, drain and source risers from the left, each drain riser to OUT ran 0.4 um from its body riser on VDD for 15.3 um. Drawings of the DAC extracted on their own gave 5.28 fF with an empty track between the two risers and 1.66 fF with a VSS riser in it. Each out switch now has that VSS riser, which moves its drain and source risers and the rest of its row 0.8 um right. OUT to VSS rose from 16.1 to 24.0 fF and each steered node gained 0.2 to 0.7 fF. ``signoff run signoff/injection_dac.toml`` passed (SIGNOFF PASS), and supply_noise read 91.5 to 103.6 e- per mV, 102.8 at ss_cold and 103.6 at ff_cold, while ctia_step (-0.11 to -2.36%), the channel's INL (0.262 LSB at ff_hot) and the DAC's rows kept their figures (``signoff sim signoff/channel.toml ROW -j 3``). On a copy of that netlist with the remaining 1.66 fF removed, the bench read 99.9 at ss_cold.
+   6. The same VSS riser in the dump switches cut DUMP to VDD from 8.52 to 1.44 fF, and supply_noise read 102.84 at ss_cold and 103.65 at ff_cold against 102.79 and 103.58, so that change was not kept.
+
+   After the hold node's shield (Detector-mode gain moved by the hold node's coupling) the sign-off run of 24 December 00:45 UTC read 91.9 to 104.1 e- per mV, 103.2 at ss_cold and 104.1 at ff_cold, and the row stays open. At ss_cold the three parts read 96.1 (integrating), 18.6 (clamp) and 31.4 (hold) e- per mV on the extracted column against 90.7, 14.6 and 25.1 on the schematic, so the rest of the rise is spread over the CDS's clamp level, its buffer and the CTIA, not held by one coupling.
+
+Crossings on the extracted column
+   ``make crossings`` on the extracted column (24 December 01:07 UTC, 8 min 16 s) met every row at seven of the eight crossings but the noise stretch goal. At ff, 1.98 V, 70 C with high passives detector_gain read -2.02% and the noise estimate 546 e-, against -1.78% and 491 e- on the schematic. The specification states noise at the slow corner and 70 C only, where it reads 457 e-. Both stand in ``signoff/pending``.
+
 Run times
 ---------
 
 With the overrange cells the channel bench runs 122.9 us (codes 0 to 15, the overrange frame and code 0 again), 1 min 40 s to 2 min of wall time at tt on a lightly loaded machine. The overrange bench (78 us, one channel with its sequencer) takes 2.5 to 4 min a corner, about 2 s of simulation time a microsecond, against 0.8 s for test frames, because the frames at 60 and 100 times full scale slew and force. The trip bench takes 36 to 70 s a sample. In a whole ``signoff run signoff/channel.toml`` on 23 December with all eight cores busy, the rows took 1622 s, and the two-channel detector bench and the power-up bench did not finish in 20 minutes at a corner, where they had taken about 4 and 8 minutes before the overrange cells, so both now have 40 minutes. In the ``.ci/run`` of a clean clone with an empty HOME started at 05:00 UTC on 23 December (8 cores, with two other simulations running beside it) the rows of ``signoff run signoff/channel.toml`` took 2335 s. The next one, started at 07:43 UTC with the model's block runs, the leakage bench and the column lift, took 74 min 28 s of wall time in all on 8 cores, with one or two other simulations beside it for most of the run: the rows 2848 s, the six planted faults 1353 s and ``signoff run signoff/injection_dac.toml`` about 1.5 minutes; both configurations ended in SIGNOFF PASS. The run of 09:09 UTC, on an otherwise idle machine and with only documents changed, took 59 min 11 s (rows 2008 s, faults 1277 s, 273 min of CPU), again SIGNOFF PASS. Both are far over the 30-minute aim. The two runs, on the same circuits, agree in every row but the model bench's, which read model_agreement +0.32% and model_levels_lsb 0.059 LSB in the first and +0.35% and 0.063 LSB in the second (ss_cold in both); the cause was not traced. The longest single runs are the power-up bench at ss_cold and the two-channel detector bench, and the 30 samples of the trip bench. With the co-simulated benches clocked by the digital oscillator (Clock edges set the time step of the co-simulated benches) and the two configurations run side by side, the ``.ci/run`` of a clean clone with an empty HOME started at 19:49 UTC on 23 December, on an otherwise idle machine with 8 cores, took 25 min 28 s of wall time and 87 min of CPU: the rows of ``signoff run signoff/channel.toml`` 483 s, its six planted faults 846 s (the longest, dac_cell_model, reruns the model bench at every corner in 830 s), and ``signoff run signoff/injection_dac.toml`` under 2 minutes beside them. Both configurations ended in SIGNOFF PASS. That is within the 30-minute aim.
 
 One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes 3.5 to 7 minutes a corner (``signoff sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 23 December 2026, with a load average near 8 on the 8 cores from other work: at tt the DAC's cells 8 s, the cells alone and in pairs at reltol 1e-5 193 s, the CTIA run 89 s, the trip run 26 s, the chain run 22 s and the transistor run of the test frames 92 s, 7 min 11 s in all, and 5 min 28 s to 6 min 14 s at the other corners; an earlier run of the same decks at ff_hot on a lighter machine took 3 min 26 s), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
+
+With the DAC and the four cells of the signal strip extracted, ``signoff run`` on the six configurations side by side, started at 00:45 UTC on 24 December on an otherwise idle machine with 8 cores, took 22 min 7 s of wall time: the channel's rows 520 s and its seven planted faults 804 s, each rebuilding the layouts it patches, and the five drawn cells' configurations 1 to 3 minutes each beside them. ``make layout`` draws and extracts the five cells in about 7 s. CIRUN
 
 A whole ``signoff run signoff/channel.toml`` took 626 s for the rows and 76 s for the four planted faults, and ``signoff run signoff/injection_dac.toml`` under a minute. The whole of ``.ci/run`` on a clean clone with an empty HOME (build, flow, tests and both sign-off runs) took 15 minutes 0 s of wall time and 54 minutes 29 s of CPU on 8 cores on 22 December 2026, against a budget of 30 minutes. Both configurations ended in SIGNOFF PASS.
