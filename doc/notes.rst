@@ -444,6 +444,6 @@ With the overrange cells the channel bench runs 122.9 us (codes 0 to 15, the ove
 
 One channel run at tt (``signoff sim signoff/channel.toml channel --corner tt``, 116.5 us of transient with the sequencer in Icarus and the DAC from its merged extraction) took 89 s of user time on one core and 91 s of wall time on an idle machine with 8 cores on 22 December 2026, against a budget of 3 minutes. The longest single bench is the power-up run at ss_cold (312 us of transient with the extracted DAC), 8 minutes 19 s of wall time on one core (``signoff sim signoff/channel.toml powerup --corner ss_cold``). The model bench takes 3.5 to 7 minutes a corner (``signoff sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 23 December 2026, with a load average near 8 on the 8 cores from other work: at tt the DAC's cells 8 s, the cells alone and in pairs at reltol 1e-5 193 s, the CTIA run 89 s, the trip run 26 s, the chain run 22 s and the transistor run of the test frames 92 s, 7 min 11 s in all, and 5 min 28 s to 6 min 14 s at the other corners; an earlier run of the same decks at ff_hot on a lighter machine took 3 min 26 s), the sequencer bench 2 s, and ``make flow`` 90 to 130 s on two cores.
 
-With the DAC and the four cells of the signal strip extracted, ``signoff run`` on the six configurations side by side, started at 00:45 UTC on 24 December on an otherwise idle machine with 8 cores, took 22 min 7 s of wall time: the channel's rows 520 s and its seven planted faults 804 s, each rebuilding the layouts it patches, and the five drawn cells' configurations 1 to 3 minutes each beside them. ``make layout`` draws and extracts the five cells in about 7 s. CIRUN
+With the DAC and the four cells of the signal strip extracted, ``signoff run`` on the six configurations side by side, started at 00:45 UTC on 24 December on an otherwise idle machine with 8 cores, took 22 min 7 s of wall time: the channel's rows 520 s and its seven planted faults 804 s, each rebuilding the layouts it patches, and the five drawn cells' configurations 1 to 3 minutes each beside them. ``make layout`` draws and extracts the five cells in about 7 s. The ``.ci/run`` of a clean clone with an empty HOME, started at 01:19 UTC on 24 December on an otherwise idle machine with 8 cores, took 29 min 14 s of wall time, within the 30-minute aim with little to spare: the channel's rows 652 s and its seven planted faults 934 s, with the build, the flow and the tests before them. Every configuration ended in SIGNOFF PASS but the channel's, which ended in SIGNOFF OPEN with supply_noise open.
 
 A whole ``signoff run signoff/channel.toml`` took 626 s for the rows and 76 s for the four planted faults, and ``signoff run signoff/injection_dac.toml`` under a minute. The whole of ``.ci/run`` on a clean clone with an empty HOME (build, flow, tests and both sign-off runs) took 15 minutes 0 s of wall time and 54 minutes 29 s of CPU on 8 cores on 22 December 2026, against a budget of 30 minutes. Both configurations ended in SIGNOFF PASS.
