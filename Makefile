@@ -42,8 +42,8 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(LAYOUT_DIR)/$*/magic.log 2>&1 || (tail -20 $(LAYOUT_DIR)/$*/magic.log; exit 1)
 	test -s $@
 
-# extracted netlist that the sign-off simulates, with parallel fingers merged. the last two
-# checks fail unless every merged device carries mult equal to its M
+# extracted netlist that the sign-off simulates, with parallel fingers merged. the last check
+# fails unless every merged device carries mult equal to its M
 $(LAYOUT_DIR)/%_pex.spice: $(LAYOUT_DIR)/%.gds layout/extract.tcl circuit/%.spice
 	CELL=$* LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(LAYOUT_DIR)/$*/extract.log 2>&1 || (tail -20 $(LAYOUT_DIR)/$*/extract.log; exit 1)
 	grep -q '^.subckt $* ' $@

@@ -12,7 +12,8 @@ CREF iref 0 2p
 XDAC vdd 0 iref vbp vbpc 0 0 0 0 0 0 vref vref injection_dac
 XBIAS vdd 0 vbp vbpc 0 vref vref_f vpb vpc vbn vcn vovr bias
 
-* column from an ideal source 0.5 V above VREF_F, about the row follower's shift
+* column from an ideal source 0.5 V above VREF_F; the row follower's gain bench puts its dark
+* COL 0.36 V (ff_hot), 0.52 V (tt) and 0.66 V (ss_cold) above its IN
 ECOL coldark 0 vref_f 0 1
 VCOL col coldark PWL(0 0.5 1.6u 0.5 1.65u 0.5 6.3u 0.5 6.35u 0.5 8u 0.5 8.05u 0.5 12.7u 0.5 12.75u 0.5 14.4u 0.5 14.45u 0.4 19.1u 0.4 19.15u 0.5 20.8u 0.5 20.85u 0.1 25.5u 0.1 25.55u 0.5)
 

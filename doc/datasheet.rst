@@ -259,7 +259,7 @@ Slow supply changes are not rejected. VREF follows VDD by design and VREF_F pass
 Layout
 ------
 
-The signal path is drawn as a strip of four leaf cells, each 50 um wide, that abut from the top in the order ctia, overrange, row_follower, cds, so that the channels of a 25 um-pitch line array read out on both sides fit side by side. The kit's MIM lies over the devices in the middle of each cell, between x 11.0 and 40.5 um. Every port that runs along the strip is a metal4 rail over the full height of each cell that uses it, at the tracks below (x from the cell's left edge). IN and FB leave the top edge of the ctia, and OUT the bottom edge of the cds, on metal4. The cds fills the empty VOVR and CTIA_OUT tracks with a VSS shield between VDD and COL, which stops 0.4 um short of its top edge.
+The signal path is drawn as a strip of four leaf cells, each 50 um wide, that abut from the top in the order ctia, overrange, row_follower, cds, so that the channels of a 25 um-pitch line array read out on both sides fit side by side. The kit's MIM lies over the devices in the middle of each cell, between x 11.0 and 40.5 um. Every port that runs along the strip is a metal4 rail over the full height of each cell that uses it, at the tracks below (x from the cell's left edge), but for the cds's COL rail, which runs from its top edge down to Csmp, the lowest device on COL. IN and FB leave the top edge of the ctia, and OUT the bottom edge of the cds, on metal4. The cds fills the empty VOVR and CTIA_OUT tracks with a VSS shield between VDD and COL, which stops 0.4 um short of its top edge.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 # clamping cds, drawn from the kit's device generators
 #
 # coordinates are magic internal units of 5 nm; sizes below are written in um and
-# converted by u. the capacitors fill the column between the rails from top to bottom,
+# converted by um. the capacitors fill the column between the rails from top to bottom,
 # and each device row sits under a capacitor with its channel of metal2 buses in the gap
 # below it. a capacitor's top plate drops through a metal3 island in that gap onto the
 # bus of its net, so no metal3 runs under the mim. switch gates leave their rows upwards
@@ -10,8 +10,6 @@
 set top cds
 source layout/common.tcl
 start_cell
-
-proc u {x} {return [expr {int(round($x * 200))}]}
 
 set pitch_riser 120
 set pitch_bus 180
@@ -26,14 +24,14 @@ set rails {
 }
 set rail_x [dict create]
 foreach {net x1 x2} $rails {
-    if {![dict exists $rail_x $net]} {dict set rail_x $net [u [expr {($x1 + $x2) / 2.0}]]}
+    if {![dict exists $rail_x $net]} {dict set rail_x $net [um [expr {($x1 + $x2) / 2.0}]]}
 }
-set mim_left [u 11.0]
+set mim_left [um 11.0]
 
 # the empty VOVR and CTIA_OUT tracks hold a VSS shield between VDD and COL. it stops short
 # of the top edge, because the row follower's CTIA_OUT rail ends on that edge above it
 set shield {7.7 9.5}
-set shield_gap [u 0.4]
+set shield_gap [um 0.4]
 
 # painting
 
@@ -121,8 +119,8 @@ proc plate_strap {net x1 x2 y} {
     paint_rect metal3 $x1 [expr {$y - 150}] $x2 [expr {$y + 150}]
     foreach {name r1 r2} [concat $rails VSS $shield] {
         if {$name ne $net} continue
-        set a [u $r1]
-        set b [u $r2]
+        set a [um $r1]
+        set b [um $r2]
         if {$b < $x1 || $a > $x2} continue
         for {set vx [expr {$a + 60}]} {$vx + 60 <= $b} {incr vx 120} {
             foreach dy {-90 0 90} {via via3 $vx [expr {$y + $dy}] 32}
@@ -244,7 +242,7 @@ proc row {drop_y nets x devices drops {apart 0}} {
     dict for {net xs} $reach {lappend risers_x {*}$xs}
     set places [dict create]
     foreach {net wanted} $drops {
-        set dx [u $wanted]
+        set dx [um $wanted]
         while {[llength [lmap r $risers_x {expr {abs($r - $dx) < 110 ? 1 : [continue]}}]]} {incr dx 20}
         dict set places $net $dx
         dict set labels $net $dx
@@ -278,11 +276,11 @@ set one {w 27.6 l 17.54}
 # a bottom plate keeps 1.2 um from unrelated metal3, so the islands sit 1.5 um from either
 # plate. the islands also stay off the generator's own metal4 at the middle and right edge
 # of every capacitor
-set clear [u 1.5]
+set clear [um 1.5]
 
 # output sink stacks, on the bottom edge
-set drop_y [u 4.2]
-lassign [row $drop_y {OUT NS VBN VSS} [u 0.6] {
+set drop_y [um 4.2]
+lassign [row $drop_y {OUT NS VBN VSS} [um 0.6] {
     {nmos {w 2 l 2 nf 8} {OUT NS VBN VSS}}
     {nmos {w 2 l 2 nf 8} {NS VSS VBN VSS}}
 } {OUT 31.0}] bus_o2 top_o2 drops
@@ -294,7 +292,7 @@ port_label OUT metal4 [expr {$out_x - 50}] 0 [expr {$out_x + 50}] 200
 
 # p and n followers, under Ch
 set drop_y [expr {[lindex [dict get $cout bottom] 3] + $clear}]
-lassign [row $drop_y {H OUT PS VDD VSS VPB} [u 0.6] {
+lassign [row $drop_y {H OUT PS VDD VSS VPB} [um 0.6] {
     {pmos_lvt {w 8 l 1 nf 2} {VSS PS H PS}}
     {pmos {w 4 l 2 nf 4} {PS VDD VPB VDD}}
     {nmos_lvt {w 8 l 0.5 nf 4} {VDD OUT PS VSS}}
@@ -308,7 +306,7 @@ plate_tab $ch [dict get $drops H] $drop_y
 # sample switches, under Csmp
 # H is on the drain side, because the source strap lies under the edge of Csmp's COL plate
 set drop_y [expr {[lindex [dict get $ch bottom] 3] + $clear}]
-lassign [row $drop_y {X VSS H VDD} [u 0.6] {
+lassign [row $drop_y {X VSS H VDD} [um 0.6] {
     {pmos_lvt {w 2 l 0.35 nf 1} {H X SAMPLE_N VDD}}
     {nmos_lvt {w 1 l 0.5 nf 1} {H X SAMPLE VSS}}
 } {X 13.0 H 19.0 VSS 16.3} 1] bus_s top_s drops
@@ -320,11 +318,11 @@ plate_tab $csmp [dict get $drops X] $drop_y
 set middle [dict get $drops VSS]
 paint_rect metal4 $mim_left [expr {$drop_y - 220}] [expr {$middle + 60}] [expr {$drop_y - 110}]
 paint_rect metal4 [expr {$middle - 60}] [expr {$drop_y - 220}] [expr {$middle + 60}] [expr {$drop_y + 170}]
-paint_rect metal4 [expr {$middle - 60}] [expr {$drop_y + 110}] [u 39.5] [expr {$drop_y + 170}]
+paint_rect metal4 [expr {$middle - 60}] [expr {$drop_y + 110}] [um 39.5] [expr {$drop_y + 170}]
 
 # column source, clamp switch and column lift, under Ccb
 set drop_y [expr {[lindex [dict get $csmp bottom] 3] + $clear}]
-lassign [row $drop_y {VCB X VSS VDD VPB COL} [u 0.6] {
+lassign [row $drop_y {VCB X VSS VDD VPB COL} [um 0.6] {
     {pmos {w 4 l 2 nf 2} {COL VDD VPB VDD}}
     {pmos_lvt {w 4 l 0.35 nf 1} {X VCB CLAMP_N VCB}}
     {nmos {w 0.42 l 1 nf 1} {VDD COL FORCE VSS}}
@@ -335,7 +333,7 @@ plate_tab $ccb [dict get $drops VCB] $drop_y
 
 # clamp level buffer, under Cbp
 set drop_y [expr {[lindex [dict get $ccb bottom] 3] + $clear}]
-lassign [row $drop_y {BP VCB BNC VSS VDD VPB VCN VBN VCLAMP} [u 0.6] {
+lassign [row $drop_y {BP VCB BNC VSS VDD VPB VCN VBN VCLAMP} [um 0.6] {
     {pmos_lvt {w 8 l 1 nf 1} {VSS BP VCLAMP BP}}
     {pmos {w 4 l 2 nf 1} {BP VDD VPB VDD}}
     {nmos_lvt {w 5 l 0.5 nf 2} {VDD VCB BP VSS}}
@@ -351,16 +349,16 @@ plate_tab $cbp [dict get $drops BP] $drop_y
 # because the generator runs Cbp's metal4 0.22 um past its last unit and Ccol's contact
 # column must keep 0.3 um from it (met4.2)
 set y [lindex [dict get $cbp bottom] 3]
-set ccol [place_cap $one $mim_left [expr {$y + [u 0.58]}]]
+set ccol [place_cap $one $mim_left [expr {$y + [um 0.58]}]]
 paint_rect metal3 $mim_left $y [lindex [dict get $ccol bottom] 2] [lindex [dict get $ccol bottom] 1]
 set col_y [expr {[lindex [dict get $ccol bottom] 3] + $clear}]
-set col_x [u 14.0]
+set col_x [um 14.0]
 plate_tab $ccol $col_x $col_y
 island $col_x $col_y
 set cx [dict get $rail_x COL]
 paint_rect metal3 [expr {$cx - 50}] [expr {$col_y - 50}] $col_x [expr {$col_y + 50}]
 via via3 $cx $col_y 32
-set height [expr {$col_y + [u 0.8]}]
+set height [expr {$col_y + [um 0.8]}]
 
 # bottom plates into the VSS rails
 # Cout's plate also takes the right rail, which joins the two
@@ -369,7 +367,7 @@ foreach cap [list $cout $ch $ccb $cbp $ccol] {
     plate_strap VSS 0 [expr {$bx1 + 200}] [expr {($by1 + $by2) / 2}]
 }
 lassign [dict get $cout bottom] bx1 by1 bx2 by2
-plate_strap VSS [expr {$bx2 - 200}] [u 50.0] [expr {($by1 + $by2) / 2 + 600}]
+plate_strap VSS [expr {$bx2 - 200}] [um 50.0] [expr {($by1 + $by2) / 2 + 600}]
 
 # Csmp's bottom plate is COL, joined to the COL rail along its left edge
 lassign [dict get $csmp bottom] bx1 by1 bx2 by2
@@ -382,12 +380,12 @@ for {set vy [expr {$by1 + 400}]} {$vy < $by2 - 400} {incr vy 400} {
 # nothing below Csmp takes COL, so its rail starts there and stays clear of H
 foreach {net x1 x2} $rails {
     set bottom [expr {$net eq "COL" ? [lindex [dict get $csmp bottom] 1] : 0}]
-    paint_rect metal4 [u $x1] $bottom [u $x2] $height
-    port_label $net metal4 [u $x1] $bottom [u $x2] $height
+    paint_rect metal4 [um $x1] $bottom [um $x2] $height
+    port_label $net metal4 [um $x1] $bottom [um $x2] $height
 }
 
 lassign $shield x1 x2
-paint_rect metal4 [u $x1] 0 [u $x2] [expr {$height - $shield_gap}]
+paint_rect metal4 [um $x1] 0 [um $x2] [expr {$height - $shield_gap}]
 
 # inner nets named for probes
 foreach {net bus} [list X $bus_c H $bus_s VCB $bus_b BP $bus_b PS $bus_o1 NS $bus_o2 BNC $bus_b] {

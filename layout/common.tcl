@@ -110,6 +110,16 @@ proc device_cell {kind parameters {extra ""}} {
     return $shape
 }
 
+# um to magic internal units
+proc um {value} {return [expr {round($value * 200)}]}
+
+# centre of a rail's track, from the script's track array of x spans in um
+proc track_x {net} {
+    global track
+    lassign $track($net) a b
+    return [um [expr {($a + $b) / 2.0}]]
+}
+
 # painting. vias are kept aside and painted last, so no later paint of a metal cuts them
 
 set vias {}

@@ -10,8 +10,6 @@ set top ctia
 source layout/common.tcl
 start_cell
 
-proc um {value} {return [expr {round($value * 200)}]}
-
 set cell_width [um 50.0]
 set pitch_bus 110
 set riser_gap 60

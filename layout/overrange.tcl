@@ -10,8 +10,6 @@ set top overrange
 source layout/common.tcl
 start_cell
 
-proc um {value} {return [expr {round($value * 200)}]}
-
 # floorplan tracks, metal4
 set track(VSS) {0.0 1.2}
 set track(VDD) {6.8 7.3}
@@ -21,12 +19,6 @@ set track(STROBE) {45.5 46.0}
 set track(FORCE) {46.4 46.9}
 set track(OVR) {47.3 47.8}
 set track(VSS_RIGHT) {48.8 50.0}
-
-proc track_x {net} {
-    global track
-    lassign $track($net) a b
-    return [um [expr {($a + $b) / 2.0}]]
-}
 
 # painting
 

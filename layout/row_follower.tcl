@@ -8,8 +8,6 @@ set top row_follower
 source layout/common.tcl
 start_cell
 
-proc um {value} {return [expr {round($value * 200)}]}
-
 # floorplan tracks, metal4
 set track(VSS) {0.0 1.2}
 set track(VDD) {6.8 7.3}
@@ -17,12 +15,6 @@ set track(IN) {9.0 9.5}
 set track(COL) {10.0 10.5}
 set track(ROW_N) {44.6 45.1}
 set track(VSS_RIGHT) {48.8 50.0}
-
-proc track_x {net} {
-    global track
-    lassign $track($net) a b
-    return [um [expr {($a + $b) / 2.0}]]
-}
 
 proc rail {net label y1 y2} {
     global track

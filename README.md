@@ -136,7 +136,7 @@ The second installs the Python packages and passes the tests:
 
 ## Layout
 
-The signal path is drawn as a strip of four leaf cells 50 um wide that abut from the top: the CTIA (`layout/ctia.tcl`), the overrange comparator (`layout/overrange.tcl`), the row follower (`layout/row_follower.tcl`) and the CDS (`layout/cds.tcl`). Each script places the kit's device generators in rows under the MIM, which fills the middle of the cell, and every port that runs along the strip is a metal4 rail at a fixed track over the cell's height (datasheet, Layout). The CTIA's input pair is in common centroid with dummies, its folding sinks and mirror loads interdigitated, IN runs between VSS and VREF_F and no switching line crosses it, Cint's top plate is on IN and Csmp's on X, and the CDS's hold node H is shielded from X and COL. The injection DAC and its bias mirror are drawn apart by `layout/injection_dac.tcl`, with the 16 units, the 5-unit diode and the precharge replica in one common-centroid array inside a ring of dummies, the divider finger at the centre of the 100 reference fingers, and the NMOS turnaround in common centroid. `make layout` draws all five into `build/layout/`, and `layout/extract.tcl` extracts each flat with parallel fingers merged, `mult` on every merged device and every coupling capacitance kept; the channel's benches simulate those netlists. Each drawn cell has its own configuration (`signoff/CELL.toml`) with DRC in Magic's full rules and the kit's KLayout deck, LVS, extraction, a row on the cell alone and its width, at tt, ss_cold and ff_hot; each ended in SIGNOFF PASS in the run of the results above, the CDS's and the DAC's with a planted layout fault that LVS catches (`cds_sample_via`, `unit_drain_contact`). The CTIA's row holds the other cells as schematics; the channel's rows hold every cell extracted.
+The signal path is drawn as a strip of four leaf cells 50 um wide that abut from the top: the CTIA (`layout/ctia.tcl`), the overrange comparator (`layout/overrange.tcl`), the row follower (`layout/row_follower.tcl`) and the CDS (`layout/cds.tcl`). Each script places the kit's device generators in rows under the MIM, which fills the middle of the cell, and every port that runs along the strip is a metal4 rail at a fixed track (datasheet, Layout). The CTIA's input pair is in common centroid with dummies, its folding sinks and mirror loads interdigitated, IN runs between VSS and VREF_F and no switching line crosses it, Cint's top plate is on IN and Csmp's on X, and the CDS's hold node H is shielded from X and COL. The injection DAC and its bias mirror are drawn apart by `layout/injection_dac.tcl`, with the 16 units, the 5-unit diode and the precharge replica in one common-centroid array inside a ring of dummies, the divider finger at the centre of the 100 reference fingers, and the NMOS turnaround in common centroid. `make layout` draws all five into `build/layout/`, and `layout/extract.tcl` extracts each flat with parallel fingers merged, `mult` on every merged device and every coupling capacitance kept; the channel's benches simulate those netlists. Each drawn cell has its own configuration (`signoff/CELL.toml`) with DRC in Magic's full rules and the kit's KLayout deck, LVS, extraction, a row on the cell alone and its width, at tt, ss_cold and ff_hot; each ended in SIGNOFF PASS in the run of the results above, the CDS's and the DAC's with a planted layout fault that LVS catches (`cds_sample_via`, `unit_drain_contact`). The CTIA's row holds the other cells as schematics; the channel's rows hold every cell extracted.
 
 | Cell | Width x height (um) | Row on the cell alone |
 |---|---|---|
