@@ -169,7 +169,7 @@ The sequencer is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
 Characteristics
 ---------------
 
-Each row below is a row of the specification or one of the project's own, with the worst figure over the corners at which it is judged. The mismatch rows give the mean less and plus three standard deviations of 30 samples with fixed seeds, dac_dnl_mismatch and the comparator's trip margins at tt and dac_inl_mismatch and full_scale_mismatch at every corner. Each row gives two worst figures. The first comes from the drawn column: the injection DAC and the four cells of the signal strip simulated from the netlists extracted from their layouts, the bias block and the kit's drivers from their SPICE subcircuits, and the wiring between them from the channel's estimates. The second comes from the schematic as it stood before the strip was drawn, with junction areas and estimated wire loads and the DAC extracted. The source column says where a row's figure comes from when it is not the transistors.
+Each row below is a row of the specification or one of the project's own, with the worst figure over the corners at which it is judged. The mismatch rows give the mean less and plus three standard deviations of 30 samples with fixed seeds (for dac_dnl_mismatch, of each sample's least DNL; the 300 samples of the design notes read -0.158 LSB), dac_dnl_mismatch and the comparator's trip margins at tt and dac_inl_mismatch and full_scale_mismatch at every corner. Each row gives two worst figures. The first comes from the drawn column: the injection DAC and the four cells of the signal strip simulated from the netlists extracted from their layouts, the bias block and the kit's drivers from their SPICE subcircuits, and the wiring between them from the channel's estimates. The second comes from the schematic as it stood before the strip was drawn, with junction areas and estimated wire loads and the DAC extracted. The source column says where a row's figure comes from when it is not the transistors.
 
 .. include:: generated/rows.rst
 
@@ -193,12 +193,12 @@ The figures to expect, from the channel bench (DAC and signal strip extracted, t
 
 .. image:: staircase_tt.png
 
-The transimpedance follows Cint, which moves with the kit's capacitor corner, and the test current, which is within 10% of 32 nA at every corner. A channel's gain read in this way is the product of its Cint and its own test current, so the spread that the tester reads contains the full-scale spread of the DAC under mismatch (row ``full_scale_mismatch``) as well as the spread of Cint. The test-mode gain read with no detector differs from the detector-mode gain by the settling of the CTIA with the detector attached, within 2% at every corner (row ``detector_gain``).
+The transimpedance follows Cint, which moves with the kit's capacitor corner, and the test current, which is within 10% of 32 nA at every corner. A channel's gain read in this way is the product of its Cint and its own test current, so the spread that the tester reads contains the full-scale spread of the DAC under mismatch (row ``full_scale_mismatch``) as well as the spread of Cint. At equal current the test-mode gain differs from the detector-mode gain by the settling of the CTIA with the detector attached, within 2% at every corner (row ``detector_gain``). The tester's reading over the nominal 30 nA also carries the DAC's full-scale error.
 
 Detector mode, linear range and overrange
 -----------------------------------------
 
-In detector mode the CTIA integrates from the reset release at cycle 10 to the sample at cycle 45, and the CDS takes the move from the clamp opening at cycle 15. The linear photocurrent range is dark to 32 nA: at 32 nA the detector-mode gain is within 2% of the test-mode gain at every corner (row ``detector_gain``).
+In detector mode the CTIA integrates from the reset release at cycle 10 to the sample at cycle 45, and the CDS takes the move from the clamp opening at cycle 15. The linear photocurrent range is dark to 32 nA: at 32 nA the detector-mode gain is within 2% of the test-mode gain at equal current at every corner (row ``detector_gain``).
 
 Above full scale the CTIA saturates, and three parts keep a saturated frame from reading inside the valid range:
 
@@ -211,7 +211,7 @@ Above full scale the CTIA saturates, and three parts keep a saturated frame from
    * - Anti-blooming clamp
      - An NMOS from IN to CTIA_OUT on VBN, a scaled copy of the bias's sink stack. It holds a saturated CTIA where it carries the photocurrent and holds the loop closed on its own up to ten times full scale. Its width is set so that it takes little of the code-15 frame's charge at ss, 1.62 V, 0 C with low passives, where that frame ends about 0.15 V above ground. With its source at ground it carries only about 3 uA, so further up an overrange path takes over.
    * - Overrange path
-     - A copy of the CTIA's PMOS load senses the mirror branch and holds BOOST at ground in every valid frame. When the input pair is steered far enough that the mirror branch falls below about half its current, BOOST rises, a second NMOS clamp from IN to CTIA_OUT on BOOST takes the photocurrent, and a triode sink on BOOST takes it from CTIA_OUT to ground. A 1.4 pF capacitor with 35 kohm in series and 0.34 pF beside it sets the path's speed and keeps it from oscillating. The saturated CTIA sits at 0.14 to 0.17 V at 64 nA and 0.030 to 0.035 V at 3.2 uA (model bench's block runs of the CTIA, schematic, every corner, sign-off run of 23 December 19:05 UTC).
+     - A copy of the CTIA's PMOS load senses the mirror branch and holds BOOST at ground in every valid frame. When the input pair is steered far enough that the mirror branch falls below about half its current, BOOST rises, a second NMOS clamp from IN to CTIA_OUT on BOOST takes the photocurrent, and a triode sink on BOOST takes it from CTIA_OUT to ground. A 1.4 pF capacitor with 35 kohm in series and 0.34 pF beside it sets the path's speed. At sixty and a hundred times full scale the path does not settle, and IN rings around VREF_F until the end of integration. The flag, the forced level and the next frame are not affected. The saturated CTIA sits at 0.14 to 0.17 V at 64 nA and 0.030 to 0.035 V at 3.2 uA (model bench's block runs of the CTIA, schematic, every corner, sign-off run of 23 December 19:05 UTC).
    * - Threshold VOVR
      - Made in the bias from a follower and a sink on VBN, at the clamp's level for a current 3000 times below its full current: 0.26 to 0.32 V over the corners. It draws nothing from VREF_F.
    * - Comparator (``circuit/overrange.spice``)
@@ -219,7 +219,7 @@ Above full scale the CTIA saturates, and three parts keep a saturated frame from
    * - Forced level
      - When the comparator trips, FORCE pulls the buffer's P stage and OUT to 0 V, closes the clamp switch so X and H sit at the clamp level, lifts the column through a small NMOS follower so it has settled before the next frame's clamp opens, and OVR rises. OUT reads 0 V for the rest of the frame, and OVR is high through the frame flag.
 
-A frame between full scale and saturation at the strobe is not flagged, and reads beyond full scale by itself, compressed. Every frame at 1.5, 2, 10, 60 and 100 times full scale reads at least one LSB beyond the full-scale frame (row ``overrange_margin_lsb``), frames at 10 times full scale and above always raise OVR (row ``missed_flags``), and dark, half-scale and full-scale frames never do (row ``false_flags``). The held levels of the overrange bench (DAC and signal strip extracted, detector attached, the run of the rows above; OVR marks a raised flag):
+A frame between full scale and saturation at the strobe is not flagged at the sign-off corners, and reads beyond full scale by itself, compressed. At ss, 1.62 V, 0 C with low passives a frame at 1.1 times full scale is already flagged (``make crossings``), and a full-scale frame there lies within the comparator's mismatch of its trip level. Every frame at 1.5, 2, 10, 60 and 100 times full scale reads at least one LSB beyond the full-scale frame (row ``overrange_margin_lsb``), frames at 10 times full scale and above always raise OVR (row ``missed_flags``), and dark, half-scale and full-scale frames do not with nominal devices (row ``false_flags``). The held levels of the overrange bench (DAC and signal strip extracted, detector attached, the run of the rows above; OVR marks a raised flag):
 
 .. include:: generated/transfer.rst
 

@@ -23,7 +23,7 @@ The blocks are one SPICE subcircuit each in `circuit/`, with the reason for each
 
 ## Operation
 
-A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is reset in cycles 0 to 9, the clamp closes in cycles 8 to 14, the cells selected by the code inject in cycles 16 to 45 (exactly 3.0 us), the sample gate opens at cycle 54 and the frame flag marks the held output in cycles 56 to 63. The code steps 0 to 15, then comes the overrange test frame, in which the CTIA is not reset until cycle 51, right after the strobe, and every cell injects in every cycle (with 10 more cycles of full code at the end of the code-15 frame, after its sample), so the CTIA saturates and the tester sees OVR rise in every channel; the code then starts again at 0, and that frame clamps from cycle 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge, so a low of one clock period plus the setup and hold of a flip-flop is always seen. The mode of each frame is TEST_EN, through the second stage of its synchroniser, at the edge that starts cycle 62 of the frame before, and a rise is taken from the second and a third stage. The comparator's STROBE rises at cycle 50 in test mode and 40 in detector mode and falls at the frame start, so OVR is valid with FRAME and clears at the next frame. In detector mode the CTIA is reset from cycle 46 to cycle 9, the clamp closes in cycles 8 to 14 and the sample opens at cycle 45, so the CDS window is the same 3.0 us. STARTUP (32 frames after reset) shorts the VREF_F filter, and PRECHARGE (12 frames) pulls the DAC unit gate line down from VDD. The output falls as the input charge rises.
+A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is reset in cycles 0 to 9, the clamp closes in cycles 8 to 14, the cells selected by the code inject in cycles 16 to 45 (exactly 3.0 us), the sample gate opens at cycle 54 and the frame flag marks the held output in cycles 56 to 63. The code steps 0 to 15, then comes the overrange test frame, in which the CTIA is not reset until cycle 51, after the strobe, and every cell injects in every cycle (with 10 more cycles of full code at the end of the code-15 frame, after its sample), so the CTIA saturates and the tester sees OVR rise in every channel; the code then starts again at 0, and that frame clamps from cycle 0. TEST_EN low at any rising clock edge restarts the code at 0 in the first test frame whose mode is sampled after that edge, so a low of one clock period plus the setup and hold of a flip-flop is always seen. The mode of each frame is TEST_EN, through the second stage of its synchroniser, at the edge that starts cycle 62 of the frame before, and a rise is taken from the second and a third stage. The comparator's STROBE rises at cycle 40 in both modes and falls at the frame start, so OVR is valid with FRAME and clears at the next frame. In detector mode the CTIA is reset from cycle 46 to cycle 9, the clamp closes in cycles 8 to 14 and the sample opens at cycle 45, so the CDS window is the same 3.0 us. STARTUP (32 frames after reset) shorts the VREF_F filter, and PRECHARGE (12 frames) pulls the DAC unit gate line down from VDD. The output falls as the input charge rises.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -36,7 +36,7 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is rese
 
 ## Results
 
-The figures in the first column come from `signoff run` on every configuration side by side, started at 00:45 UTC on 24 December 2026 on an otherwise idle machine with 8 cores, with the circuits, layouts and benches as they stand here; it took 22 min 7 s, every drawn cell's configuration ended in SIGNOFF PASS and the channel's in SIGNOFF OPEN, with supply_noise as its one open row. Every bench simulates the injection DAC and the four cells of the signal strip from the netlists extracted from their layouts, with `mult` on every merged device; the bias block and the kit drivers are schematics, and the wiring between the blocks is estimated in `circuit/channel.spice`. The second column comes from the schematic as it stood before the strip was drawn (schematics with junction areas and estimated wire loads, DAC extracted), from a `signoff run` of 23 December at 22:37 UTC that ended in SIGNOFF PASS. The model bench is not repeatable to the last few hundredths of an LSB from run to run (design notes, Run times). Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds.
+The figures in the first column come from `signoff run` on every configuration side by side, started at 00:45 UTC on 24 December 2026 on an otherwise idle machine with 8 cores, with the circuits, layouts and benches as they stand here; it took 22 min 7 s, every drawn cell's configuration ended in SIGNOFF PASS and the channel's in SIGNOFF OPEN, with supply_noise as its one open row. Every bench simulates the injection DAC and the four cells of the signal strip from the netlists extracted from their layouts, with `mult` on every merged device; the bias block and the kit drivers are schematics, and the wiring between the blocks is estimated in `circuit/channel.spice`. The second column comes from the schematic as it stood before the strip was drawn (schematics with junction areas and estimated wire loads, DAC extracted), from a `signoff run` of 23 December at 22:37 UTC that ended in SIGNOFF PASS. The model bench is not repeatable to the last few hundredths of an LSB from run to run (design notes, Run times). Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds (for dac_dnl_mismatch, of each sample's least DNL; the 300 samples of the design notes read -0.158 LSB).
 
 | Row | Limit | Drawn column, extracted | Schematic |
 |---|---|---|---|
