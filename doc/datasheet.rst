@@ -169,7 +169,7 @@ The sequencer is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
 Characteristics
 ---------------
 
-Each row below is a row of the specification or one of the project's own, with the worst figure over the corners at which it is judged. The mismatch rows give the mean less and plus three standard deviations of 30 samples with fixed seeds (for dac_dnl_mismatch, of each sample's least DNL; the 300 samples of the design notes read -0.158 LSB), dac_dnl_mismatch and the comparator's trip margins at tt and dac_inl_mismatch and full_scale_mismatch at every corner. Each row gives two worst figures. The first comes from the drawn column: the injection DAC and the four cells of the signal strip simulated from the netlists extracted from their layouts, the bias block and the kit's drivers from their SPICE subcircuits, and the wiring between them from the channel's estimates. The second comes from the schematic as it stood before the strip was drawn, with junction areas and estimated wire loads and the DAC extracted. The source column says where a row's figure comes from when it is not the transistors.
+Each row below is a row of the specification or one of the project's own, with the worst figure over the corners at which it is judged. The mismatch rows give the mean less and plus three standard deviations of 30 samples with fixed seeds (for dac_dnl_mismatch, of each sample's least DNL; 300 samples on the extracted DAC read -0.158 LSB, design notes, Merged devices drew the mismatch of one finger), dac_dnl_mismatch and the comparator's trip margins at tt and dac_inl_mismatch and full_scale_mismatch at every corner. Each row gives two worst figures. The first comes from the drawn column: the injection DAC and the four cells of the signal strip simulated from the netlists extracted from their layouts, the bias block and the kit's drivers from their SPICE subcircuits, and the wiring between them from the channel's estimates. The second comes from the schematic as it stood before the strip was drawn, with junction areas and estimated wire loads and the DAC extracted. The source column says where a row's figure comes from when it is not the transistors.
 
 .. include:: generated/rows.rst
 
@@ -219,7 +219,7 @@ Above full scale the CTIA saturates, and three parts keep a saturated frame from
    * - Forced level
      - When the comparator trips, FORCE pulls the buffer's P stage and OUT to 0 V, closes the clamp switch so X and H sit at the clamp level, lifts the column through a small NMOS follower so it has settled before the next frame's clamp opens, and OVR rises. OUT reads 0 V for the rest of the frame, and OVR is high through the frame flag.
 
-A frame between full scale and saturation at the strobe is not flagged at the sign-off corners, and reads beyond full scale by itself, compressed. At ss, 1.62 V, 0 C with low passives a frame at 1.1 times full scale is already flagged (``make crossings``), and a full-scale frame there lies within the comparator's mismatch of its trip level. Every frame at 1.5, 2, 10, 60 and 100 times full scale reads at least one LSB beyond the full-scale frame (row ``overrange_margin_lsb``), frames at 10 times full scale and above always raise OVR (row ``missed_flags``), and dark, half-scale and full-scale frames do not with nominal devices (row ``false_flags``). The held levels of the overrange bench (DAC and signal strip extracted, detector attached, the run of the rows above; OVR marks a raised flag):
+A frame between full scale and saturation at the strobe is not flagged at the sign-off corners, and reads beyond full scale by itself, compressed. At ss, 1.62 V, 0 C with low passives a frame at 1.1 times full scale is already flagged (``make crossings`` of 24 December 01:07 UTC, DAC and signal strip extracted), and a full-scale frame there lies within the comparator's mismatch of its trip level. Every frame at 1.5, 2, 10, 60 and 100 times full scale reads at least one LSB beyond the full-scale frame (row ``overrange_margin_lsb``), frames at 10 times full scale and above always raise OVR (row ``missed_flags``), and dark, half-scale and full-scale frames do not with nominal devices (row ``false_flags``). The held levels of the overrange bench (DAC and signal strip extracted, detector attached, the run of the rows above; OVR marks a raised flag):
 
 .. include:: generated/transfer.rst
 

@@ -36,7 +36,7 @@ A frame is 64 cycles of the 10 MHz clock (6.4 us). In test mode the CTIA is rese
 
 ## Results
 
-The figures in the first column come from `signoff run` on every configuration side by side, started at 00:45 UTC on 24 December 2026 on an otherwise idle machine with 8 cores, with the circuits, layouts and benches as they stand here; it took 22 min 7 s, every drawn cell's configuration ended in SIGNOFF PASS and the channel's in SIGNOFF OPEN, with supply_noise as its one open row. Every bench simulates the injection DAC and the four cells of the signal strip from the netlists extracted from their layouts, with `mult` on every merged device; the bias block and the kit drivers are schematics, and the wiring between the blocks is estimated in `circuit/channel.spice`. The second column comes from the schematic as it stood before the strip was drawn (schematics with junction areas and estimated wire loads, DAC extracted), from a `signoff run` of 23 December at 22:37 UTC that ended in SIGNOFF PASS. The model bench is not repeatable to the last few hundredths of an LSB from run to run (design notes, Run times). Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds (for dac_dnl_mismatch, of each sample's least DNL; the 300 samples of the design notes read -0.158 LSB).
+The figures in the first column come from `signoff run` on every configuration side by side, started at 00:45 UTC on 24 December 2026 on an otherwise idle machine with 8 cores, with the circuits, layouts and benches as they stand here; it took 22 min 7 s, every drawn cell's configuration ended in SIGNOFF PASS and the channel's in SIGNOFF OPEN, with supply_noise as its one open row. Every bench simulates the injection DAC and the four cells of the signal strip from the netlists extracted from their layouts, with `mult` on every merged device; the bias block and the kit drivers are schematics, and the wiring between the blocks is estimated in `circuit/channel.spice`. The second column comes from the schematic as it stood before the strip was drawn (schematics with junction areas and estimated wire loads, DAC extracted), from a `signoff run` of 23 December at 22:37 UTC that ended in SIGNOFF PASS. The model bench is not repeatable to the last few hundredths of an LSB from run to run (design notes, Run times). Each figure is the worst over the corners its row is judged at: tt (1.80 V, 25 C), ss_hot (1.62 V, 70 C), ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C), with the passives high on ss and low on ff. The mismatch rows take 30 samples with the run's fixed seeds (for dac_dnl_mismatch, of each sample's least DNL; 300 samples on the extracted DAC read -0.158 LSB, design notes, Merged devices drew the mismatch of one finger).
 
 | Row | Limit | Drawn column, extracted | Schematic |
 |---|---|---|---|
